@@ -1,0 +1,149 @@
+"""Trim search and line measurements for the command benches, on DC-settled transients of the whole macro."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from achtic import decode
+
+ROOT = Path(__file__).resolve().parent.parent
+TAPS = 40
+PERIOD_TAPS = 32
+CODE_BITS = 5
+
+# The clock starts at 0 from a DC point at the trial code. Edge 2 (at 2 ns) is the one whose crossings we time, and
+# launch rises in the low phase before the edge at 4 ns, so the start bank samples a line that has filled.
+LAUNCH_NS = 3.1
+READ_NS = 6.4
+STOP_NS = 6.5
+TIMED_EDGE = 2
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def header_at(text, temp=None, vdd=None):
+    """The corner's header with its temperature and supply replaced, for a search at 27 C and 1.2 V."""
+    if temp is not None:
+        text, found = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
+        if found != 1:
+            raise SimulationError("the header has no single .temp line")
+    if vdd is not None:
+        text, found = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd}", text)
+        if found != 1:
+            raise SimulationError("the header has no single .param vdd line")
+    return text
+
+
+def _bits(prefix):
+    return " ".join(f"{prefix}{index}" for index in range(TAPS))
+
+
+def core_deck(header, netlist, code, measure_line=False):
+    """Whole macro in trim mode at a fixed code: one launch, the start word read at READ_NS."""
+    levels = "\n".join(f".include {ROOT / name}" for name in
+                       ("spice/delay_line.spice", "spice/tree.spice", "spice/bank.spice", "spice/achtic.spice",
+                        "benches/word_load.spice"))
+    code_sources = "\n".join(
+        f"vcode{bit} code{bit}_source 0 {{{(code >> bit) & 1}*vdd}}\nrcode{bit} code{bit}_source code{bit} 50"
+        for bit in range(CODE_BITS))
+    measures = [f"meas tran word_{index} find v(ts{index}) at={READ_NS}n" for index in range(TAPS)]
+    measures.append(f"meas tran witness_bit find v(tw) at={READ_NS}n")
+    if measure_line:
+        measures += [f"meas tran line_{index} when v(xdut.tap{index})={{vdd/2}} rise={TIMED_EDGE}"
+                     for index in range(TAPS)]
+        measures += [f"meas tran leaf_{leaf} when v(xdut.sck{leaf})={{vdd/2}} rise=1" for leaf in range(8)]
+    return f"""* trim core at code {code}
+.include {header}
+.include {netlist}
+{levels}
+
+vsupply vdd 0 {{vdd}}
+vclk clk_source 0 pulse(0 {{vdd}} 0 50p 50p 0.95n 2n)
+rclk clk_source clk_ref 50
+vlaunch launch_source 0 pwl(0 0 {LAUNCH_NS}n 0 {LAUNCH_NS + 0.05}n {{vdd}})
+rlaunch launch_source launch 50
+vbusy busy_source 0 {{vdd}}
+rbusy busy_source busy 50
+iref vdd iref 20u
+{code_sources}
+
+xdut clk_ref 0 0 iref code0 code1 code2 code3 code4 busy launch 0
++ {_bits("ts")}
++ {_bits("tp")}
++ tw clk_count ev_start ev_stop vdd 0 achtic
+xload_ts {_bits("ts")} vdd 0 word_load
+xload_tp {_bits("tp")} vdd 0 word_load
+xload_tw tw_load tw vdd 0 sg13g2_inv_1
+xload_count count_load clk_count vdd 0 sg13g2_inv_1
+xload_ev_start ev_start_load ev_start vdd 0 sg13g2_inv_1
+xload_ev_stop ev_stop_load ev_stop vdd 0 sg13g2_inv_1
+
+.control
+set num_threads=1
+save {_bits("ts")} tw {" ".join(f"xdut.tap{index}" for index in range(TAPS)) if measure_line else ""}
++ {" ".join(f"xdut.sck{leaf}" for leaf in range(8)) if measure_line else ""}
+tran 5p {STOP_NS}n 0 5p
+{chr(10).join(measures)}
+.endc
+.end
+"""
+
+
+def run(deck_text, folder, name):
+    """Run one deck with ngspice; every measure must have run. Returns {name: value}."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?mi)^\s*error\b|timestep too small|aborted", done.stdout + done.stderr):
+        raise SimulationError(f"ngspice failed on {deck}; see {log}")
+    values = {}
+    for match in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout):
+        values[match[1].lower()] = float(match[2])
+    wanted = re.findall(r"(?m)^meas tran (\w+)", deck_text)
+    missing = [key for key in wanted if key.lower() not in values]
+    if missing:
+        raise SimulationError(f"{deck}: measures did not run: {', '.join(missing[:5])}")
+    return values
+
+
+def word_of(values, vdd):
+    return "".join("1" if values[f"word_{index}"] > vdd / 2 else "0" for index in range(TAPS))
+
+
+def search(header, netlist, folder, vdd, log=print):
+    """MSB first: a trial bit is kept when one clock period spans at most 32 taps."""
+    kept = 0
+    for bit in reversed(range(CODE_BITS)):
+        trial = kept | (1 << bit)
+        values = run(core_deck(header, netlist, trial), folder, f"search_{trial:02d}")
+        word = word_of(values, vdd)
+        count = decode.trim_count(word)
+        keep = count is not None and count <= PERIOD_TAPS
+        log(f"search code {trial:2d} word {word} count {count} {'kept' if keep else 'dropped'}")
+        if keep:
+            kept = trial
+    return kept
+
+
+def line_times(header, netlist, folder, code):
+    """Crossing times of one clock edge at every tap and of one launch edge at every leaf, in seconds."""
+    values = run(core_deck(header, netlist, code, measure_line=True), folder, f"line_{code:02d}")
+    taps = [values[f"line_{index}"] for index in range(TAPS)]
+    leaves = [values[f"leaf_{leaf}"] for leaf in range(8)]
+    return taps, leaves
+
+
+def environment():
+    """Header, netlist and folder that signoff hands a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ.get("SIGNOFF_DIR", ".")), float(os.environ["SIGNOFF_VDD"]),
+                float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as missing:
+        raise SimulationError(f"not run by signoff: {missing} is not set") from None

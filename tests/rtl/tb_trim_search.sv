@@ -1,0 +1,291 @@
+`timescale 1ns/1ps
+
+// Self-checking testbench of trim_search against a behavioural delay line
+module tb_trim_search;
+
+  logic        clk_search = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        start_trim = 1'b0;
+  logic [4:0]  fuse = 5'b10110;
+  logic [39:0] ts = '0;
+  logic        tw = 1'b0;
+  logic [4:0]  code;
+  logic        busy, launch, witness, done, error, saturated;
+
+  trim_search dut (.*);
+
+  int failures = 0;
+  int checks = 0;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL at %0t ns: %s", $time, what);
+    end
+  endtask
+
+  // Search clock
+  bit clock_running = 1'b1;
+
+  always #4 if (clock_running) clk_search = ~clk_search;
+
+  // Behavioural line
+  // Positions are in sixteenths of a tap. The period in taps grows with code, as the LSB falls with code. The first
+  // rising transition sits first_16 / 16 taps down the line.
+  int first_16 = 56;
+  int period0_16 = 448;
+  int slope_16 = 5;
+  int launches_served = 1000;
+  int launches_seen = 0;
+  int bubble_from[$];
+
+  function automatic int period_16(input logic [4:0] c);
+    return period0_16 + slope_16 * int'(c);
+  endfunction
+
+  function automatic logic [39:0] snapshot(input int x0_16, input int p_16);
+    logic [39:0] w;
+    for (int i = 0; i < 40; i++) begin
+      int u;
+      u = (x0_16 - 16 * i) % p_16;
+      if (u < 0) u += p_16;
+      w[i] = (2 * u < p_16);
+    end
+    return w;
+  endfunction
+
+  // A bubble goes on the first tap at or after each start whose two neighbours on each side agree with it, so the
+  // filter can restore it.
+  function automatic logic [39:0] add_bubbles(input logic [39:0] w);
+    logic [39:0] out;
+    out = w;
+    foreach (bubble_from[k])
+      for (int b = (bubble_from[k] < 2 ? 2 : bubble_from[k]); b <= 37; b++)
+        if (w[b-2] == w[b] && w[b-1] == w[b] && w[b+1] == w[b] && w[b+2] == w[b]) begin
+          out[b] = ~w[b];
+          break;
+        end
+    return out;
+  endfunction
+
+  always @(posedge launch) begin
+    logic [4:0] applied;
+    logic       witness_now;
+    applied = code;
+    witness_now = witness;
+    launches_seen++;
+    if (launches_seen <= launches_served) begin
+      #1.5;
+      ts = add_bubbles(snapshot(first_16, period_16(applied)));
+      tw = witness_now;
+    end
+  end
+
+  // Reference search
+  function automatic int taps_counted(input logic [4:0] c);
+    int first_tap, second_tap;
+    first_tap = first_16 / 16;
+    second_tap = (first_16 + period_16(c)) / 16;
+    if (first_tap > 7) return -1;
+    if (second_tap > 38) return 99;
+    return second_tap - first_tap;
+  endfunction
+
+  function automatic logic [4:0] reference_code();
+    logic [4:0] kept, trial;
+    kept = '0;
+    for (int b = 4; b >= 0; b--) begin
+      trial = kept | (5'b1 << b);
+      if (taps_counted(trial) <= 32) kept = trial;
+    end
+    return kept;
+  endfunction
+
+  // Edge numbering
+  // Edge 0 is the rising edge of clk_search that first samples start_trim high. Outputs are recorded at the following
+  // falling edge, so entry n holds the state after edge n.
+  int edge_number = -100;
+
+  always @(posedge clk_search) edge_number++;
+
+  logic [4:0] code_trace[-1:45];
+  logic       busy_trace[-1:45], launch_trace[-1:45], witness_trace[-1:45];
+  logic       done_trace[-1:45], error_trace[-1:45], saturated_trace[-1:45];
+
+  task automatic record(input int n);
+    code_trace[n] = code;
+    busy_trace[n] = busy;
+    launch_trace[n] = launch;
+    witness_trace[n] = witness;
+    done_trace[n] = done;
+    error_trace[n] = error;
+    saturated_trace[n] = saturated;
+  endtask
+
+  task automatic record_search(input int last_edge);
+    @(negedge clk_search);
+    edge_number = -1;
+    start_trim = 1'b1;
+    record(-1);
+    for (int n = 0; n <= last_edge; n++) begin
+      @(negedge clk_search);
+      check(edge_number == n, $sformatf("edge count %0d, expected %0d", edge_number, n));
+      record(n);
+    end
+  endtask
+
+  // Schedule check
+  // A clean search toggles witness after edges 0, 6, ... 24, holds launch high after edges 3, 9, ... 27 only, and
+  // ends with done at edge 34. A search that fails on bit k ends at edge 6k + 5.
+  task automatic check_schedule(input int end_edge, input bit clean, input string name);
+    for (int n = 0; n <= 40; n++) begin
+      bit launch_expected, busy_expected, toggled;
+      launch_expected = (n % 6 == 3) && (n < 30) && (n < end_edge);
+      busy_expected = (n < end_edge);
+      toggled = witness_trace[n] != witness_trace[n-1];
+      check(launch_trace[n] == launch_expected,
+            $sformatf("%s: launch %b after edge %0d", name, launch_trace[n], n));
+      check(busy_trace[n] == busy_expected, $sformatf("%s: busy %b after edge %0d", name, busy_trace[n], n));
+      check(toggled == ((n % 6 == 0) && n < 30 && n < end_edge),
+            $sformatf("%s: witness toggle %b after edge %0d", name, toggled, n));
+      check(done_trace[n] == (clean && n >= 34), $sformatf("%s: done %b after edge %0d", name, done_trace[n], n));
+      check(error_trace[n] == (!clean && n >= end_edge),
+            $sformatf("%s: error %b after edge %0d", name, error_trace[n], n));
+      if (!clean && n >= end_edge)
+        check(code_trace[n] == fuse, $sformatf("%s: code %0d after error, fuse %0d", name, code_trace[n], fuse));
+    end
+    check(!busy_trace[-1] && !launch_trace[-1], $sformatf("%s: busy or launch before the start", name));
+  endtask
+
+  task automatic clean_search(input logic [4:0] expected, input string name);
+    launches_seen = 0;
+    record_search(40);
+    check_schedule(34, 1'b1, name);
+    check(code_trace[34] == expected, $sformatf("%s: code %0d, expected %0d", name, code_trace[34], expected));
+    check(saturated_trace[34] == (expected == 0 || expected == 31),
+          $sformatf("%s: saturated %b with code %0d", name, saturated_trace[34], expected));
+    check(launches_seen == 5, $sformatf("%s: %0d launches", name, launches_seen));
+    @(negedge clk_search) start_trim = 1'b0;
+    repeat (2) @(negedge clk_search);
+  endtask
+
+  task automatic failing_search(input int end_edge, input string name);
+    launches_seen = 0;
+    record_search(40);
+    check_schedule(end_edge, 1'b0, name);
+    @(negedge clk_search) start_trim = 1'b0;
+    repeat (2) @(negedge clk_search);
+  endtask
+
+  task automatic reset_pulse();
+    @(negedge clk_search) rst_n = 1'b0;
+    #3;
+    rst_n = 1'b1;
+    repeat (2) @(negedge clk_search);
+  endtask
+
+  initial begin
+    // Reset
+    #13 rst_n = 1'b1;
+    repeat (2) @(negedge clk_search);
+    check(code == fuse && !busy && !launch && !done && !error && !saturated, "outputs after reset");
+    fuse = 5'b01001;
+    #1 check(code == 5'b01001, "code follows fuse after reset");
+    fuse = 5'b10110;
+
+    // Known answer
+    // Period 28 + 5/16 * code taps, first transition at 3.5 taps: code 14 spans 32 taps, code 15 spans 33
+    first_16 = 56; period0_16 = 448; slope_16 = 5;
+    check(reference_code() == 14, "reference search gives 14");
+    clean_search(5'd14, "known answer");
+
+    // Code held after start_trim drops
+    repeat (10) @(negedge clk_search);
+    check(code == 5'd14 && done && !busy && !error, "code held after done");
+    fuse = 5'b00011;
+    #1 check(code == 5'd14, "trimmed code ignores fuse");
+    fuse = 5'b10110;
+
+    // Reset returns code to fuse
+    reset_pulse();
+    check(code == fuse && !done && !busy && !error, "code on fuse after reset");
+
+    // Sweep of line speeds
+    for (int p = 22 * 16; p <= 35 * 16; p += 11) begin
+      logic [4:0] expected;
+      period0_16 = p;
+      slope_16 = 6;
+      first_16 = 16 * (p % 8) + 8;
+      expected = reference_code();
+      clean_search(expected, $sformatf("sweep period %0d/16 first %0d/16", p, first_16));
+    end
+
+    // Bubbles
+    first_16 = 56; period0_16 = 448; slope_16 = 5;
+    bubble_from = '{10};
+    clean_search(5'd14, "bubble from tap 10");
+    bubble_from = '{2};
+    clean_search(5'd14, "bubble from tap 2");
+    bubble_from = '{20};
+    clean_search(5'd14, "bubble from tap 20");
+    bubble_from = '{30};
+    clean_search(5'd14, "bubble from tap 30");
+    bubble_from = '{8, 24};
+    clean_search(5'd14, "two bubbles");
+    bubble_from = '{};
+
+    // Saturation at 0, no second transition at any code
+    period0_16 = 36 * 16; slope_16 = 4;
+    clean_search(5'd0, "saturation at 0");
+    check(saturated, "saturated held at 0");
+
+    // Saturation at 31
+    period0_16 = 20 * 16; slope_16 = 4;
+    clean_search(5'd31, "saturation at 31");
+
+    // Clock stopped during the third bit
+    period0_16 = 448; slope_16 = 5;
+    launches_served = 2;
+    failing_search(17, "stale word");
+    launches_served = 1000;
+
+    // No first transition in taps 0 to 7
+    first_16 = 8 * 16 + 8;
+    failing_search(5, "no first transition");
+    first_16 = 56;
+
+    // A later search clears the error
+    clean_search(5'd14, "search after error");
+
+    // Unknown search clock
+    launches_seen = 0;
+    @(negedge clk_search);
+    start_trim = 1'b1;
+    repeat (8) @(negedge clk_search);
+    check(busy, "busy before the unknown clock");
+    clock_running = 1'b0;
+    #2 clk_search = 1'bx;
+    #2 clk_search = 1'b0;
+    clock_running = 1'b1;
+    #1 check(error && !busy && !launch && !done && code == fuse, "error on unknown clock");
+    repeat (40) @(negedge clk_search);
+    check(error && !busy && !done && code == fuse, "search stays stopped after unknown clock");
+    start_trim = 1'b0;
+    reset_pulse();
+    check(!error && code == fuse, "reset clears the clock error");
+    clean_search(5'd14, "search after clock error");
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  initial begin
+    #200000;
+    $display("FAIL: time-out");
+    $display("failures = %0d", failures + 1);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,56 @@
+`timescale 1ns/1ps
+
+// Reset test of trim_search: every output bit must be known once rst_n has been low
+module tb_trim_search_reset;
+
+  logic        clk_search = 1'b0;
+  logic        rst_n;
+  logic        start_trim = 1'b0;
+  logic [4:0]  fuse = 5'b01101;
+  logic [39:0] ts;
+  logic        tw;
+  logic [4:0]  code;
+  logic        busy, launch, witness, done, error, saturated;
+
+  trim_search dut (.*);
+
+  always #4 clk_search = ~clk_search;
+
+  logic [10:0] outputs_now;
+  logic [10:0] ever_unknown = '0;
+  int samples = 0;
+
+  assign outputs_now = {code, busy, launch, witness, done, error, saturated};
+
+  // ts and tw stay unknown throughout, as no launch has sampled the line yet
+  task automatic sample_outputs(input int cycles);
+    repeat (cycles) begin
+      @(negedge clk_search);
+      samples++;
+      for (int i = 0; i < 11; i++)
+        if ($isunknown(outputs_now[i])) ever_unknown[i] = 1'b1;
+    end
+  endtask
+
+  initial begin
+    // Power-up with rst_n unknown, then reset
+    #10 rst_n = 1'b0;
+    #1 sample_outputs(3);
+    rst_n = 1'b1;
+    sample_outputs(20);
+
+    // Reset in the middle of a search
+    start_trim = 1'b1;
+    repeat (10) @(negedge clk_search);
+    #1 rst_n = 1'b0;
+    sample_outputs(2);
+    rst_n = 1'b1;
+    start_trim = 1'b0;
+    sample_outputs(20);
+
+    $display("samples = %0d", samples);
+    $display("unknown_outputs = %0d", $countones(ever_unknown));
+    $finish;
+  end
+
+endmodule
