@@ -10,6 +10,7 @@ from pathlib import Path
 LSB_PS = 62.5
 CODES = 32
 STAGES = 5
+# 44 line cells, six launch stages and the half stage, which counts twice
 LINE_CELLS = 52
 SETTLE_STEP_NS = 1.0
 SETTLE_STOP_NS = 41.0

@@ -4,65 +4,38 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -200 0 0 {name=p1 lab=in sim_pinnumber=1}
-C {opin.sym} -400 -160 0 0 {name=p2 lab=out sim_pinnumber=2}
-C {ipin.sym} -400 -120 0 0 {name=p3 lab=vbp sim_pinnumber=3}
-C {ipin.sym} -400 -80 0 0 {name=p4 lab=vbn sim_pinnumber=4}
-C {iopin.sym} -400 -40 0 0 {name=p5 lab=vdd sim_pinnumber=5}
-C {iopin.sym} -400 0 0 0 {name=p6 lab=vss sim_pinnumber=6}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MPS1 l=0.15u w=5.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -150 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 -90 0 0 {name=l2 sig_type=std_logic lab=vp1}
-C {lab_pin.sym} -20 -120 0 0 {name=l3 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 -120 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {starve, 0.81 um2 a device for AVt matching, L near minimum} 140 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -40 0 0 {name=MPI1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -70 0 0 {name=l5 sig_type=std_logic lab=vp1}
-C {lab_pin.sym} 20 -10 0 0 {name=l6 sig_type=std_logic lab=mid}
-C {lab_pin.sym} -20 -40 0 0 {name=l7 sig_type=std_logic lab=in}
-C {lab_pin.sym} 20 -40 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {inverter, drives one gate pair} 140 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MNI1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l9 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 20 90 0 0 {name=l10 sig_type=std_logic lab=vn1}
-C {lab_pin.sym} -20 60 0 0 {name=l11 sig_type=std_logic lab=in}
-C {lab_pin.sym} 20 60 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {inverter, drives one gate pair} 140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=MNS1 l=0.15u w=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 110 0 0 {name=l13 sig_type=std_logic lab=vn1}
-C {lab_pin.sym} 20 170 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 140 0 0 {name=l15 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 140 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {starve, 0.81 um2 a device for AVt matching, L near minimum} 140 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=MPS2 l=0.15u w=5.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -150 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 -90 0 0 {name=l18 sig_type=std_logic lab=vp2}
-C {lab_pin.sym} 880 -120 0 0 {name=l19 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 920 -120 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {starve, 0.81 um2 a device for AVt matching, L near minimum} 1040 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -40 0 0 {name=MPI2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -70 0 0 {name=l21 sig_type=std_logic lab=vp2}
-C {lab_pin.sym} 920 -10 0 0 {name=l22 sig_type=std_logic lab=out}
-C {lab_pin.sym} 880 -40 0 0 {name=l23 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 920 -40 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {inverter, drives the tap: next stage, two flip-flops, wire} 1040 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 60 0 0 {name=MNI2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 30 0 0 {name=l25 sig_type=std_logic lab=out}
-C {lab_pin.sym} 920 90 0 0 {name=l26 sig_type=std_logic lab=vn2}
-C {lab_pin.sym} 880 60 0 0 {name=l27 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 920 60 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {inverter, drives the tap: next stage, two flip-flops, wire} 1040 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 140 0 0 {name=MNS2 l=0.15u w=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 110 0 0 {name=l29 sig_type=std_logic lab=vn2}
-C {lab_pin.sym} 920 170 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 880 140 0 0 {name=l31 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 920 140 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {starve, 0.81 um2 a device for AVt matching, L near minimum} 1040 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 300 0 0 {name=CW1 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 300 270 0 0 {name=l33 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 300 330 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {wire estimate, mid node} 320 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 300 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 270 0 0 {name=l35 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1200 330 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {wire estimate, tap to both banks} 1220 290 0 0 0.2 0.2 {}
+C {ipin.sym} -300 -200 0 0 {name=p_in lab=in}
+C {opin.sym} -300 -180 0 0 {name=p_out lab=out}
+C {ipin.sym} -300 -160 0 0 {name=p_vbp lab=vbp}
+C {ipin.sym} -300 -140 0 0 {name=p_vbn lab=vbn}
+C {iopin.sym} -300 -120 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -300 -100 0 0 {name=p_vss lab=vss}
+T {One current-starved inverter a stage. A pair of inverters cannot reach 62.5 ps at the ss corner on sg13_lv,} -300 -300 0 0 0.2 0.2 {}
+T {so each stage inverts and the banks restore the polarity of odd taps.} -300 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MPS l=0.15u w=10.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -120 0 0 {name=l_MPS_d lab=vp}
+C {lab_pin.sym} -20 -150 0 0 {name=l_MPS_g lab=vbp}
+C {lab_pin.sym} 20 -180 0 0 {name=l_MPS_s lab=vdd}
+C {lab_pin.sym} 20 -150 0 0 {name=l_MPS_b lab=vdd}
+T {starve, 1.6 um2 for AVt matching, near minimum length; 8x the bias diode} 60 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -50 0 0 {name=MPI l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -20 0 0 {name=l_MPI_d lab=out}
+C {lab_pin.sym} -20 -50 0 0 {name=l_MPI_g lab=in}
+C {lab_pin.sym} 20 -80 0 0 {name=l_MPI_s lab=vp}
+C {lab_pin.sym} 20 -50 0 0 {name=l_MPI_b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=MNI l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 50 0 0 {name=l_MNI_d lab=out}
+C {lab_pin.sym} -20 80 0 0 {name=l_MNI_g lab=in}
+C {lab_pin.sym} 20 110 0 0 {name=l_MNI_s lab=vn}
+C {lab_pin.sym} 20 80 0 0 {name=l_MNI_b lab=vss}
+T {inverter: next stage, two flip-flop inputs and wire; 2:1 for equal edges} 60 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=MNS l=0.15u w=10.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 150 0 0 {name=l_MNS_d lab=vn}
+C {lab_pin.sym} -20 180 0 0 {name=l_MNS_g lab=vbn}
+C {lab_pin.sym} 20 210 0 0 {name=l_MNS_s lab=vss}
+C {lab_pin.sym} 20 180 0 0 {name=l_MNS_b lab=vss}
+T {starve, as the PMOS} 60 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 250 50 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 250 20 0 0 {name=l_CW1_a lab=out}
+C {lab_pin.sym} 250 80 0 0 {name=l_CW1_b lab=vss}
+T {wire estimate, tap to both banks} 270 50 0 0 0.2 0.2 {}
