@@ -52,8 +52,9 @@ def core_deck(header, netlist, code, measure_line=False):
     measures = [f"meas tran word_{index} find v(ts{index}) at={READ_NS}n" for index in range(TAPS)]
     measures.append(f"meas tran witness_bit find v(tw) at={READ_NS}n")
     if measure_line:
-        measures += [f"meas tran line_{index} when v(xdut.tap{index})={{vdd/2}} rise={TIMED_EDGE}"
-                     for index in range(TAPS)]
+        # every stage inverts: the clock's rising edge falls at even taps
+        measures += [f"meas tran line_{index} when v(xdut.tap{index})={{vdd/2}} "
+                     f"{'rise' if index % 2 else 'fall'}={TIMED_EDGE}" for index in range(TAPS)]
         measures += [f"meas tran leaf_{leaf} when v(xdut.sck{leaf})={{vdd/2}} rise=1" for leaf in range(8)]
     return f"""* trim core at code {code}
 .include {header}

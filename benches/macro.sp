@@ -116,7 +116,7 @@ abridge_probe [d_events9 d_events8 d_events7 d_events6 d_events5 d_events4 d_eve
 set num_threads=1
 save events9 events8 events7 events6 events5 events4 events3 events2 events1 events0
 + clk_ref clk_search start_trim start stop clk_count ev_start ev_stop code4 code3 code2 code1 code0 busy launch
-+ witness done error saturated tw xdut.tap0 xdut.tap39 xdut.xlaunch_start.gated
++ witness done error saturated tw xdut.tap1 xdut.tap39 xdut.xlaunch_start.gated
 + ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 ts10 ts11 ts12 ts13 ts14 ts15 ts16 ts17 ts18 ts19
 + ts20 ts21 ts22 ts23 ts24 ts25 ts26 ts27 ts28 ts29 ts30 ts31 ts32 ts33 ts34 ts35 ts36 ts37 ts38 ts39
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19
@@ -125,7 +125,7 @@ tran 0.1n 376n 0 5p
 
 * edges at full resolution, words on a 100 ps grid for the post script
 wrdata macro_edges.txt clk_ref clk_search start_trim start stop clk_count ev_start ev_stop busy launch witness
-+ done error saturated tw xdut.tap0 xdut.tap39 xdut.xlaunch_start.gated
++ done error saturated tw xdut.tap1 xdut.tap39 xdut.xlaunch_start.gated
 linearize
 wrdata macro_words.txt code4 code3 code2 code1 code0
 + events9 events8 events7 events6 events5 events4 events3 events2 events1 events0

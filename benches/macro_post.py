@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from achtic import counter, decode, waves  # noqa: E402
 
 EDGES = ["clk_ref", "clk_search", "start_trim", "start", "stop", "clk_count", "ev_start", "ev_stop", "busy",
-         "launch", "witness", "done", "error", "saturated", "tw", "tap0", "tap39", "gated"]
+         "launch", "witness", "done", "error", "saturated", "tw", "tap1", "tap39", "gated"]
 WORDS = [f"code{bit}" for bit in (4, 3, 2, 1, 0)] + [f"events{bit}" for bit in range(9, -1, -1)] + [f"ts{i}" for i in range(40)] + [f"tp{i}" for i in range(40)]
 
 SEARCH_PERIOD = 8e-9
@@ -31,15 +31,19 @@ def code_at(words, when, vdd):
 
 
 def tap_delays(edges, vdd):
-    """Mean tap delay for each clock edge, from its crossings of tap 0 and tap 39."""
-    first = waves.crossings(*edges["tap0"], vdd / 2)
+    """Mean tap delay for each rising clock edge, from its crossings of taps 1 and 39.
+
+    Every stage inverts, so odd taps carry the clock's own polarity; two odd taps also hold equal numbers of rising
+    and falling stage delays between them.
+    """
+    first = waves.crossings(*edges["tap1"], vdd / 2)
     last = waves.crossings(*edges["tap39"], vdd / 2)
     times, delays = [], []
     for start in first:
-        match = last[(last > start + 1.6e-9) & (last < start + 3.4e-9)]
+        match = last[(last > start + 1.5e-9) & (last < start + 3.3e-9)]
         if len(match) == 1:
             times.append(start)
-            delays.append((match[0] - start) / 39)
+            delays.append((match[0] - start) / 38)
     return np.array(times), np.array(delays)
 
 

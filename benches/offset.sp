@@ -58,13 +58,13 @@ xload_ev_stop ev_stop_load ev_stop vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save start ev_start ev_stop xdut.tap0 xdut.tap39
+save start ev_start ev_stop xdut.tap1 xdut.tap39
 + ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 ts10 ts11 ts12 ts13 ts14 ts15 ts16 ts17 ts18 ts19
 + ts20 ts21 ts22 ts23 ts24 ts25 ts26 ts27 ts28 ts29 ts30 ts31 ts32 ts33 ts34 ts35 ts36 ts37 ts38 ts39
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19
 + tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31 tp32 tp33 tp34 tp35 tp36 tp37 tp38 tp39
 tran 0.1n 30n 0 5p
-wrdata offset_edges.txt start ev_start ev_stop xdut.tap0 xdut.tap39
+wrdata offset_edges.txt start ev_start ev_stop xdut.tap1 xdut.tap39
 linearize
 wrdata offset_words.txt
 + ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 ts10 ts11 ts12 ts13 ts14 ts15 ts16 ts17 ts18 ts19

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from achtic import decode, extract, waves  # noqa: E402
 
-EDGES = ["start", "ev_start", "ev_stop", "tap0", "tap39"]
+EDGES = ["start", "ev_start", "ev_stop", "tap1", "tap39"]
 WORDS = [f"ts{i}" for i in range(40)] + [f"tp{i}" for i in range(40)]
 READ_AFTER = 1.4e-9
 
@@ -37,8 +37,9 @@ ev_start = waves.crossings(*edges["ev_start"], vdd / 2)
 ev_stop = waves.crossings(*edges["ev_stop"], vdd / 2)
 print(f"event_skew_ps = {float(np.mean(ev_stop[:8] - ev_start[:8])) * 1e12:.3f}")
 
-first = waves.crossings(*edges["tap0"], vdd / 2)
+first = waves.crossings(*edges["tap1"], vdd / 2)
 last = waves.crossings(*edges["tap39"], vdd / 2)
-lsb = np.mean([(last[(last > t + 1.6e-9) & (last < t + 3.4e-9)][0] - t) / 39 for t in first[2:6]])
+# odd taps carry the clock's polarity
+lsb = np.mean([(last[(last > t + 1.5e-9) & (last < t + 3.3e-9)][0] - t) / 38 for t in first[2:6]])
 print(f"lsb_ps = {lsb * 1e12:.3f}")
 print(f"offset_lsb = {extract.offset_lsb(starts, stops):.4f}")
