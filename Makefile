@@ -21,6 +21,8 @@ build/cells/%.spice: cells/%.sch $(symbols) xschemrc
 	  -o $(CURDIR)/$(@D) -N $(@F) $(CURDIR)/$< </dev/null
 	@grep -q 'IS MISSING' $@ && { echo "$@: missing symbol"; rm -f $@; exit 1; } || true
 	sed -i 's/^\*\*\.\(subckt\|ends\)/.\1/' $@
+	@# keep the cell alone: each child has its own netlist, and a second copy would define it twice
+	awk '{ print } /^\.ends/ { exit }' $@ > $@.top && mv $@.top $@
 
 logic: build/trim_search_cosim.vvp
 

@@ -1,0 +1,23 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -10 60 80 {}
+T {clk_in} -50 -30 0 0 0.25 0.25 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=clk_ref dir=in}
+L 4 -80 10 -60 10 {}
+T {clk_ref} -55 4 0 0 0.2 0.2 {}
+B 5 77.5 27.5 82.5 32.5 {name=out dir=out}
+L 4 60 30 80 30 {}
+T {out} 55 24 0 1 0.2 0.2 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=vdd dir=inout}
+L 4 -80 50 -60 50 {}
+T {vdd} -55 44 0 0 0.2 0.2 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=vss dir=inout}
+L 4 -80 70 -60 70 {}
+T {vss} -55 64 0 0 0.2 0.2 {}
