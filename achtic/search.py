@@ -41,8 +41,10 @@ def _bits(prefix):
     return " ".join(f"{prefix}{index}" for index in range(TAPS))
 
 
-def core_deck(header, netlist, code, measure_line=False):
-    """Whole macro in trim mode at a fixed code: one launch, the start word read at READ_NS."""
+def core_deck(header, netlist, code, vdd, measure_line=False):
+    """Whole macro in trim mode at a fixed code: one launch, the start word read at READ_NS.
+
+    Measures in a .control block cannot read parameters, so the half-supply level is written as a number."""
     levels = "\n".join(f".include {ROOT / name}" for name in
                        ("spice/delay_line.spice", "spice/tree.spice", "spice/bank.spice", "spice/achtic.spice",
                         "benches/word_load.spice"))
@@ -53,9 +55,9 @@ def core_deck(header, netlist, code, measure_line=False):
     measures.append(f"meas tran witness_bit find v(tw) at={READ_NS}n")
     if measure_line:
         # every stage inverts: the clock's rising edge falls at even taps
-        measures += [f"meas tran line_{index} when v(xdut.tap{index})={{vdd/2}} "
+        measures += [f"meas tran line_{index} when v(xdut.tap{index})={vdd / 2:.6g} "
                      f"{'rise' if index % 2 else 'fall'}={TIMED_EDGE}" for index in range(TAPS)]
-        measures += [f"meas tran leaf_{leaf} when v(xdut.sck{leaf})={{vdd/2}} rise=1" for leaf in range(8)]
+        measures += [f"meas tran leaf_{leaf} when v(xdut.sck{leaf})={vdd / 2:.6g} rise=1" for leaf in range(8)]
     return f"""* trim core at code {code}
 .include {header}
 .include {netlist}
@@ -122,7 +124,7 @@ def search(header, netlist, folder, vdd, log=print):
     kept = 0
     for bit in reversed(range(CODE_BITS)):
         trial = kept | (1 << bit)
-        values = run(core_deck(header, netlist, trial), folder, f"search_{trial:02d}")
+        values = run(core_deck(header, netlist, trial, vdd), folder, f"search_{trial:02d}")
         word = word_of(values, vdd)
         count = decode.trim_count(word)
         keep = count is not None and count <= PERIOD_TAPS
@@ -132,9 +134,9 @@ def search(header, netlist, folder, vdd, log=print):
     return kept
 
 
-def line_times(header, netlist, folder, code):
+def line_times(header, netlist, folder, code, vdd):
     """Crossing times of one clock edge at every tap and of one launch edge at every leaf, in seconds."""
-    values = run(core_deck(header, netlist, code, measure_line=True), folder, f"line_{code:02d}")
+    values = run(core_deck(header, netlist, code, vdd, measure_line=True), folder, f"line_{code:02d}")
     taps = [values[f"line_{index}"] for index in range(TAPS)]
     leaves = [values[f"leaf_{leaf}"] for leaf in range(8)]
     return taps, leaves

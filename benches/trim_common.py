@@ -17,7 +17,7 @@ def trimmed_code():
     trim_header.write_text(search.header_at(header.read_text(), TRIM_TEMP, TRIM_VDD))
     code = search.search(trim_header, netlist, folder, TRIM_VDD)
     print(f"trim_code = {code}")
-    return code, header, netlist, folder
+    return code, header, netlist, folder, vdd
 
 
 def thresholds(taps, leaves):
