@@ -39,7 +39,7 @@ def starve_devices(netlist):
     match = re.search(r"^\.subckt\s+delay_cell\s.*?^\.ends", text, re.M | re.S | re.I)
     if not match:
         fail("delay_cell is not in the netlist")
-    for cell in ["bias_dac", "tspc_dff"]:
+    for cell in ["bias_dac", "tg_dff"]:
         if not re.search(rf"^\.subckt\s+{cell}\s", text, re.M | re.I):
             fail(f"{cell} is not in the netlist")
     found = {}
@@ -101,7 +101,7 @@ def sweep_deck(header, netlist, vdd, starve):
     # start and stop bank inputs on every tap, clocks held low
     for i in range(STAGES):
         for bank in ["start", "stop"]:
-            lines.append(f"xff_{bank}{i} tap{i} 0 q_{bank}{i} vdd 0 tspc_dff")
+            lines.append(f"xff_{bank}{i} tap{i} 0 q_{bank}{i} vdd 0 tg_dff")
     lines += lumped_load(starve, LINE_CELLS - len(nodes) + 1)
 
     half = vdd / 2

@@ -82,26 +82,26 @@ C {sg13g2_pr/cap_cpara.sym} 1250 400 0 0 {name=CWO model=cparasitic C=3f spicepr
 C {lab_pin.sym} 1250 370 0 0 {name=l_CWO_a lab=out}
 C {lab_pin.sym} 1250 430 0 0 {name=l_CWO_b lab=vss}
 T {wire estimate} 1250 360 0 0 0.2 0.2 {}
-C {tspc_dff.sym} 1500 0 0 0 {name=XFF0}
+C {tg_dff.sym} 1500 0 0 0 {name=XFF0}
 C {lab_pin.sym} 1420 10 0 0 {name=l_XFF0_1 lab=vss}
 C {lab_pin.sym} 1420 30 0 0 {name=l_XFF0_2 lab=out}
 C {lab_pin.sym} 1580 50 0 0 {name=l_XFF0_3 lab=ff_dummy0}
 C {lab_pin.sym} 1420 70 0 0 {name=l_XFF0_4 lab=vdd}
 C {lab_pin.sym} 1420 90 0 0 {name=l_XFF0_5 lab=vss}
 T {dummy flip-flop clocks, four} 1500 -40 0 0 0.2 0.2 {}
-C {tspc_dff.sym} 1500 200 0 0 {name=XFF1}
+C {tg_dff.sym} 1500 200 0 0 {name=XFF1}
 C {lab_pin.sym} 1420 210 0 0 {name=l_XFF1_1 lab=vss}
 C {lab_pin.sym} 1420 230 0 0 {name=l_XFF1_2 lab=out}
 C {lab_pin.sym} 1580 250 0 0 {name=l_XFF1_3 lab=ff_dummy1}
 C {lab_pin.sym} 1420 270 0 0 {name=l_XFF1_4 lab=vdd}
 C {lab_pin.sym} 1420 290 0 0 {name=l_XFF1_5 lab=vss}
-C {tspc_dff.sym} 1500 400 0 0 {name=XFF2}
+C {tg_dff.sym} 1500 400 0 0 {name=XFF2}
 C {lab_pin.sym} 1420 410 0 0 {name=l_XFF2_1 lab=vss}
 C {lab_pin.sym} 1420 430 0 0 {name=l_XFF2_2 lab=out}
 C {lab_pin.sym} 1580 450 0 0 {name=l_XFF2_3 lab=ff_dummy2}
 C {lab_pin.sym} 1420 470 0 0 {name=l_XFF2_4 lab=vdd}
 C {lab_pin.sym} 1420 490 0 0 {name=l_XFF2_5 lab=vss}
-C {tspc_dff.sym} 1500 600 0 0 {name=XFF3}
+C {tg_dff.sym} 1500 600 0 0 {name=XFF3}
 C {lab_pin.sym} 1420 610 0 0 {name=l_XFF3_1 lab=vss}
 C {lab_pin.sym} 1420 630 0 0 {name=l_XFF3_2 lab=out}
 C {lab_pin.sym} 1580 650 0 0 {name=l_XFF3_3 lab=ff_dummy3}

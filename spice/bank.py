@@ -19,17 +19,17 @@ def netlist():
     for j in range(TAPS):
         clock = clocks[j // PER_LEAF]
         if j % 2 == 0:
-            lines.append(f"xff{j} tap{j} {clock} qn{j} vdd vss tspc_dff")
+            lines.append(f"xff{j} tap{j} {clock} qn{j} vdd vss tg_dff")
             lines.append(f"xinv{j} q{j} qn{j} vdd vss sg13g2_inv_1")
         else:
-            lines.append(f"xff{j} tap{j} {clock} q{j} vdd vss tspc_dff")
+            lines.append(f"xff{j} tap{j} {clock} q{j} vdd vss tg_dff")
     lines += [
         "",
         "* witness on leaf 0, and a dummy on every other leaf so the eight loads match",
-        f"xwitness wd {clocks[0]} wq vdd vss tspc_dff",
+        f"xwitness wd {clocks[0]} wq vdd vss tg_dff",
     ]
     for i, clock in enumerate(clocks[1:], start=1):
-        lines.append(f"xwitness_dummy{i} vss {clock} wq_dummy{i} vdd vss tspc_dff")
+        lines.append(f"xwitness_dummy{i} vss {clock} wq_dummy{i} vdd vss tg_dff")
     lines.append(".ends bank")
     return "\n".join(lines) + "\n"
 

@@ -8,7 +8,7 @@ V {}
 S {}
 E {}
 B 4 -60 -10 60 120 {}
-T {tspc_dff} -50 -30 0 0 0.25 0.25 {}
+T {tg_dff} -50 -30 0 0 0.25 0.25 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=d dir=in}
 L 4 -80 10 -60 10 {}
 T {d} -55 4 0 0 0.2 0.2 {}
