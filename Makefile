@@ -3,12 +3,13 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= tt_1v20_27
 CONFIG := signoff/achtic.toml
+JOBS ?= 8
 
 cells := $(basename $(notdir $(wildcard cells/*.sch)))
 netlists := $(patsubst %,build/cells/%.spice,$(cells))
 symbols := $(wildcard cells/*.sym)
 
-.PHONY: all netlists logic typ trim layout density test pytest signoff clean
+.PHONY: all netlists logic macro test pytest signoff clean
 
 all: netlists logic
 
@@ -31,6 +32,19 @@ build/trim_search_cosim.vvp: rtl/trim_search.sv rtl/trim_search_cosim.sv
 	@mkdir -p $(@D)
 	@case "$(CURDIR)" in *[A-Z]*) echo "the project path $(CURDIR) has capitals, which d_cosim cannot open"; exit 1;; esac
 	iverilog -g2012 -s trim_search_cosim -o $@ $^
+
+# the project's tests: netlists and logic build, unit tests, then the whole sign-off; only SIGNOFF PASS is signed off
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG) -j $(JOBS)
+
+# the macro bench (trim search, then conversions) at one corner, while designing
+macro: all
+	signoff sim $(CONFIG) macro --corner $(CORNER)
 
 clean:
 	rm -rf build

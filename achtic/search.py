@@ -12,11 +12,13 @@ TAPS = 40
 PERIOD_TAPS = 32
 CODE_BITS = 5
 
-# The clock starts at 0 from a DC point at the trial code. Edge 2 (at 2 ns) is the one whose crossings we time, and
-# launch rises in the low phase before the edge at 4 ns, so the start bank samples a line that has filled.
-LAUNCH_NS = 3.1
-READ_NS = 6.4
-STOP_NS = 6.5
+# The clock starts at 0 from a DC point at the trial code. A search deck launches in the low phase before the edge
+# at 2 ns: the DC line is the state that follows a falling edge, so the word then already shows the edge of 0 ns 32
+# taps behind the edge of 2 ns, and it reads as the word of a later edge does (same word at code 10, typical, 25 %
+# less CPU). A line deck times edge 2 (at 2 ns) at every tap, so it launches before the edge at 4 ns and runs until
+# edge 2 has left tap 39.
+SEARCH_TIMES = (1.1, 4.4, 4.5)   # launch, read, stop in ns
+LINE_TIMES = (3.1, 6.4, 6.5)
 TIMED_EDGE = 2
 
 
@@ -42,17 +44,18 @@ def _bits(prefix):
 
 
 def core_deck(header, netlist, code, vdd, measure_line=False):
-    """Whole macro in trim mode at a fixed code: one launch, the start word read at READ_NS.
+    """Whole macro in trim mode at a fixed code: one launch, the start word read after it.
 
     Measures in a .control block cannot read parameters, so the half-supply level is written as a number."""
+    launch_ns, read_ns, stop_ns = LINE_TIMES if measure_line else SEARCH_TIMES
     levels = "\n".join(f".include {ROOT / name}" for name in
                        ("spice/delay_line.spice", "spice/tree.spice", "spice/bank.spice", "spice/achtic.spice",
                         "benches/word_load.spice"))
     code_sources = "\n".join(
         f"vcode{bit} code{bit}_source 0 {{{(code >> bit) & 1}*vdd}}\nrcode{bit} code{bit}_source code{bit} 50"
         for bit in range(CODE_BITS))
-    measures = [f"meas tran word_{index} find v(ts{index}) at={READ_NS}n" for index in range(TAPS)]
-    measures.append(f"meas tran witness_bit find v(tw) at={READ_NS}n")
+    measures = [f"meas tran word_{index} find v(ts{index}) at={read_ns}n" for index in range(TAPS)]
+    measures.append(f"meas tran witness_bit find v(tw) at={read_ns}n")
     if measure_line:
         # every stage inverts: the clock's rising edge falls at even taps
         measures += [f"meas tran line_{index} when v(xdut.tap{index})={vdd / 2:.6g} "
@@ -66,7 +69,7 @@ def core_deck(header, netlist, code, vdd, measure_line=False):
 vsupply vdd 0 {{vdd}}
 vclk clk_source 0 pulse(0 {{vdd}} 0 50p 50p 0.95n 2n)
 rclk clk_source clk_ref 50
-vlaunch launch_source 0 pwl(0 0 {LAUNCH_NS}n 0 {LAUNCH_NS + 0.05}n {{vdd}})
+vlaunch launch_source 0 pwl(0 0 {launch_ns}n 0 {launch_ns + 0.05:.2f}n {{vdd}})
 rlaunch launch_source launch 50
 vbusy busy_source 0 {{vdd}}
 rbusy busy_source busy 50
@@ -88,7 +91,7 @@ xload_ev_stop ev_stop_load ev_stop vdd 0 sg13g2_inv_1
 set num_threads=1
 save {_bits("ts")} tw {" ".join(f"xdut.tap{index}" for index in range(TAPS)) if measure_line else ""}
 + {" ".join(f"xdut.sck{leaf}" for leaf in range(8)) if measure_line else ""}
-tran 5p {STOP_NS}n 0 5p
+tran 5p {stop_ns}n 0 5p
 {chr(10).join(measures)}
 .endc
 .end

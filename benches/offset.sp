@@ -5,8 +5,9 @@
 .include spice/achtic.spice
 .include benches/word_load.spice
 
-* The typical trimmed code of the schematic. The offset hardly moves with code and is read in this run's own LSB.
-.param code=8
+* Near the typical trimmed code of the schematic (the line runs 62.9 ps a stage at code 10). The offset hardly
+* moves with code and is read in this run's own LSB.
+.param code=10
 
 vsupply vdd 0 {vdd}
 vclk_ref clk_ref_source 0 pulse(0 {vdd} 0 50p 50p 0.95n 2n)

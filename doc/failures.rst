@@ -19,3 +19,60 @@ clk_ref edge right after launch had dropped, with ``method=gear reltol=1e-4`` al
 time with trap integration, a larger rshunt or a smaller gmin, and ran through with a 1 ps or a 5 ps step cap. The
 benches therefore set the maximum step explicitly in every ``tran`` line (5 ps), and the step comparison of the
 macro bench records what a smaller cap changes.
+
+One inverter a stage, where the specification asks for inverter pairs
+----------------------------------------------------------------------
+
+The specification describes the line as current-starved inverter-pair cells. A pair of starved inverters on sg13_lv
+could not reach 62.5 ps at ss_1v08_m40 with any code in the first sizing, so each stage of the line is one starved
+inverter and every tap alternates in polarity; the banks restore the polarity of even taps with one inverter. This is
+a departure from the specification's text, not a fix: it stays in the pending list under ``inverter_pair_stage``
+until a pair cell reaches the LSB at every corner or the specification changes.
+
+Each netlist carried its children's subcircuits
+-----------------------------------------------
+
+xschem writes the subcircuit of every own cell that a schematic places, so ``launch.spice`` and ``clk_in.spice``
+each held copies of ``delay_cell`` and ``in_buf``, and a deck that included several netlists defined them twice.
+The Makefile now keeps only the top subcircuit of each netlist; each child comes from its own netlist.
+
+Measures in a .control block never saw the supply parameter
+-----------------------------------------------------------
+
+The search and line decks wrote the half-supply level as ``{vdd/2}`` inside ``.control``. Brace expressions are only
+evaluated in netlist lines, so every ``meas ... when v(tap)={vdd/2}`` failed (``vexprint``) and the command benches
+stopped with missing measures. The decks now write the level as a number, computed from the corner's supply.
+
+The operating point of the whole macro took 80 s
+------------------------------------------------
+
+With ngspice's default sparse solver the DC point of the macro needed source stepping: about 4,000 iterations and
+75 to 85 s a run, half of each short search deck. With ``klu`` and ``itl1=1000`` in the sign-off options the same
+point takes 375 iterations and 7.4 s, and the trim-mode word and line crossings are unchanged.
+
+The TSPC flip-flops barely sampled
+----------------------------------
+
+The first bank used true single-phase clock flip-flops. In the trim-mode core run at code 10 (typical) the start
+word read ``1111010100000000000000010111111111111111``: bubbles at taps 4 to 7 and 23 to 24. The waveforms showed two
+causes. The input stage's node X, almost all of it the gate of the evaluating NMOS, dropped from 1.28 V to 0.7 V by
+coupling as the clock rose, so node Y discharged slowly and, for a tap that changed near the edge, stalled near
+0.7 V for a whole nanosecond. And a rising tap was decided about 50 ps after the clock while a falling tap had to
+arrive about 50 ps before it (a scan of one flip-flop with 60 ps data edges), so even and odd taps, which carry the
+edge in opposite directions, were sampled about 100 ps apart: one and a half LSB. Sizing could not close a gap built
+into the TSPC structure.
+
+Two sense-amplifier samplers were tried in scratch runs and dropped. Against a half-supply reference, the NMOS input
+pair had about 0.15 V of overdrive, the reference sagged from 0.60 V to 0.44 V under the kick of 42 samplers on
+150 fF, and decisions took 300 ps. Against the neighbouring tap, the comparator stalled while both inputs were low
+(a falling tap leads its rising neighbour), so the two polarities were again decided 50 ps apart.
+
+The bank now uses ``tg_dff``, a transmission-gate master-slave flip-flop. The tap reaches the master node through a
+full switch whose NMOS half takes the local inverted clock and whose PMOS half takes a second inverter's output, so
+both halves open at about the same time; a PMOS half on the raw clock decided rising taps 40 ps early, and one on the
+second inverter 25 ps late until the NMOS half was widened to 0.6 um and the PMOS half narrowed to 0.4 um. A scan of
+one flip-flop, clock ramp 100 ps from a stiff source, data edges 60 and 120 ps, 2 ps steps, gives a rising-minus-
+falling decision of 0 to -6 ps at tt_1v20_27, -2 to -10 ps at ss_1v08_m40 and 0 to -8 ps at ff_1v32_125. Both latches
+are static, so the word holds. The trim-mode core run at code 10 now reads the clean thermometer
+``1111100000000000000001111111111111111000``, a period of 32 taps. The heavier tap load (the master node) slows the
+line from 52.7 ps to 62.9 ps a stage at code 10 on the schematic.
