@@ -1,0 +1,82 @@
+"""Bisection of flip-flop sampling offsets against a stand-in for ngspice with known offsets."""
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+from achtic import sampling, search
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import trim_common  # noqa: E402
+
+VDD = 1.2
+LAG = 2.0e-12                       # tap node behind its source's ramp midpoint
+LEAF = [2.6e-9 + leaf * 1.0e-12 for leaf in range(8)]
+
+
+def fake_run(known_offsets):
+    """Answers a sampling deck as flip-flops whose offsets against their leaves are known_offsets."""
+    def run(deck_text, folder, name):
+        values = {f"leaf_{leaf}": LEAF[leaf] for leaf in range(8)}
+        for match in re.finditer(r"(?m)^vd(\d+) \S+ 0 pwl\(0 \{(\d)\*vdd\} ([\d.]+)n \S+ ([\d.]+)n \{(\d)\*vdd\}\)",
+                                 deck_text):
+            index, old, start, end, new = int(match[1]), int(match[2]), float(match[3]), float(match[4]), int(match[5])
+            crossing = (start + end) / 2 * 1e-9 + LAG
+            values[f"tap_{index}"] = crossing
+            taken = crossing < LEAF[index // 5] + known_offsets[index]
+            values[f"q_{index}"] = (new if taken else old) * VDD
+        return values
+    return run
+
+
+def test_bisection_finds_known_offsets(monkeypatch):
+    known = [(-17.3 if index % 2 else -8.6) * 1e-12 + index * 0.37e-12 for index in range(40)]
+    monkeypatch.setattr(sampling.search, "run", fake_run(known))
+    found = sampling.offsets(Path("h"), Path("n"), Path("."), VDD, sampling.tap_polarities(40))
+    assert len(found) == 40
+    for got, want in zip(found, known):
+        assert abs(got - want) <= 0.5e-12
+
+
+def test_offset_outside_the_bracket_fails(monkeypatch):
+    known = [0.0] * 40
+    known[7] = 80e-12
+    monkeypatch.setattr(sampling.search, "run", fake_run(known))
+    with pytest.raises(search.SimulationError, match="flip-flop 7 took a tap 64 ps late"):
+        sampling.offsets(Path("h"), Path("n"), Path("."), VDD, sampling.tap_polarities(40))
+
+
+def test_a_flip_flop_that_never_takes_the_tap_fails(monkeypatch):
+    known = [0.0] * 40
+    known[3] = -400e-12
+    monkeypatch.setattr(sampling.search, "run", fake_run(known))
+    with pytest.raises(search.SimulationError, match="flip-flop 3 missed a tap 300 ps before its clock"):
+        sampling.offsets(Path("h"), Path("n"), Path("."), VDD, sampling.tap_polarities(40))
+
+
+def test_polarities_alternate_from_a_falling_tap_0():
+    assert sampling.tap_polarities(4) == [False, True, False, True]
+
+
+@pytest.mark.parametrize("count", [0, 41])
+def test_bank_size_is_checked(count):
+    with pytest.raises(ValueError):
+        sampling.offsets(Path("h"), Path("n"), Path("."), VDD, [True] * count)
+
+
+def test_threshold_moves_earlier_by_a_later_offset():
+    taps = [100e-12 * index for index in range(40)]
+    leaves = [10e-12] * 8
+    offsets = [0.0] * 40
+    offsets[3] = 5e-12
+    plain = trim_common.thresholds(taps, leaves, [0.0] * 40)
+    moved = trim_common.thresholds(taps, leaves, offsets)
+    assert moved[3] == pytest.approx(plain[3] - 5e-12)
+    assert moved[2] == plain[2] and moved[4] == plain[4]
+
+
+def test_thresholds_need_one_offset_a_tap():
+    with pytest.raises(ValueError):
+        trim_common.thresholds([0.0] * 40, [0.0] * 8, [0.0] * 39)
