@@ -4,12 +4,15 @@ PYTHON ?= python3
 CORNER ?= tt_1v20_27
 CONFIG := signoff/achtic.toml
 JOBS ?= 8
+# the kit: the machine image keeps it under /opt/pdk
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
 
 cells := $(basename $(notdir $(wildcard cells/*.sch)))
 netlists := $(patsubst %,build/cells/%.spice,$(cells))
 symbols := $(wildcard cells/*.sym)
 
-.PHONY: all netlists logic macro test pytest signoff clean
+.PHONY: all netlists logic macro typ trim test pytest signoff clean
 
 all: netlists logic
 
@@ -45,6 +48,20 @@ signoff: all
 # the macro bench (trim search, then conversions) at one corner, while designing
 macro: all
 	signoff sim $(CONFIG) macro --corner $(CORNER)
+
+# the macro bench at typical: the trim word, then each conversion's start and stop words and their decoded taps
+typ: all
+	signoff sim $(CONFIG) macro --corner tt_1v20_27
+
+# the macro bench on CORNER's process at CORNER's supply and temperature (PROCESS_<v>V<mv>_<temp>, m for minus),
+# for instance CORNER=ss_1v20_27: the searched code and the period in taps
+trim_process = $(word 1,$(subst _, ,$(CORNER)))
+trim_vdd = $(subst v,.,$(word 2,$(subst _, ,$(CORNER))))
+trim_temp = $(subst m,-,$(word 3,$(subst _, ,$(CORNER))))
+trim_corner = $(firstword $(filter $(trim_process)_%,tt_1v20_27 ss_1v08_m40 ff_1v32_125))
+trim: all
+	@[ -n "$(trim_corner)" ] || { echo "CORNER=$(CORNER): no sign-off corner has the process $(trim_process)"; exit 1; }
+	signoff sim $(CONFIG) macro --corner $(trim_corner) --at vdd=$(trim_vdd) --at temp=$(trim_temp)
 
 clean:
 	rm -rf build

@@ -27,7 +27,8 @@ ITERATIONS = 7                 # 128 ps / 2**7 = 1 ps
 def deck(header, netlist, vdd, crossings_ns, polarities):
     """One deck: the source of flip-flop i crosses half supply at crossings_ns[i], after the first clock edge."""
     edge = EDGE_PS * 1e-3
-    lines = [f"* sampling offsets of {len(crossings_ns)} flip-flops", f".include {header}", f".include {netlist}", "",
+    lines = [f"* sampling offsets of {len(crossings_ns)} flip-flops", f".include {header}", f".include {netlist}",
+             f".include {search.kit_cells()}", "",
              "vsupply vdd 0 {vdd}",
              f"vclk clk_source 0 pwl(0 0 {CLOCK_NS[0]}n 0 {CLOCK_NS[0] + 0.05}n {{vdd}} {CLOCK_NS[0] + 1}n {{vdd}} "
              f"{CLOCK_NS[0] + 1.05}n 0 {CLOCK_NS[1]}n 0 {CLOCK_NS[1] + 0.05}n {{vdd}})",

@@ -39,6 +39,18 @@ def header_at(text, temp=None, vdd=None):
     return text
 
 
+def kit_cells():
+    """The kit's standard-cell netlist: the banks restore even taps and the benches load each word bit with its
+    inverter, and a command bench's netlist holds only the project's own cells."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise SimulationError(f"the kit's standard-cell netlist is missing: {path}")
+    return path
+
+
 def _bits(prefix):
     return " ".join(f"{prefix}{index}" for index in range(TAPS))
 
@@ -64,6 +76,7 @@ def core_deck(header, netlist, code, vdd, measure_line=False):
     return f"""* trim core at code {code}
 .include {header}
 .include {netlist}
+.include {kit_cells()}
 {levels}
 
 vsupply vdd 0 {{vdd}}
