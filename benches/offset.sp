@@ -19,27 +19,28 @@ vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vcode4 code4 0 {vdd*floor(code/16)}
 
-* Event k at 5 ns + 3 ns k + k LSB / 8; each pin has its own 50 ohm source with the same waveform.
-.func ev(k) {5n + k*3n + k*7.8125p}
+* Event k at 5 ns + 2.5 ns k + k LSB / 8, each pin high 1.2 ns and low 1.3 ns; each pin has its own 50 ohm source
+* with the same waveform.
+.func ev(k) {5n + k*2.5n + k*7.8125p}
 vstart start_source 0 pwl(0 0
-+ {ev(0)} 0 {ev(0)+50p} {vdd} {ev(0)+1.5n} {vdd} {ev(0)+1.55n} 0
-+ {ev(1)} 0 {ev(1)+50p} {vdd} {ev(1)+1.5n} {vdd} {ev(1)+1.55n} 0
-+ {ev(2)} 0 {ev(2)+50p} {vdd} {ev(2)+1.5n} {vdd} {ev(2)+1.55n} 0
-+ {ev(3)} 0 {ev(3)+50p} {vdd} {ev(3)+1.5n} {vdd} {ev(3)+1.55n} 0
-+ {ev(4)} 0 {ev(4)+50p} {vdd} {ev(4)+1.5n} {vdd} {ev(4)+1.55n} 0
-+ {ev(5)} 0 {ev(5)+50p} {vdd} {ev(5)+1.5n} {vdd} {ev(5)+1.55n} 0
-+ {ev(6)} 0 {ev(6)+50p} {vdd} {ev(6)+1.5n} {vdd} {ev(6)+1.55n} 0
-+ {ev(7)} 0 {ev(7)+50p} {vdd} {ev(7)+1.5n} {vdd} {ev(7)+1.55n} 0)
++ {ev(0)} 0 {ev(0)+50p} {vdd} {ev(0)+1.2n} {vdd} {ev(0)+1.25n} 0
++ {ev(1)} 0 {ev(1)+50p} {vdd} {ev(1)+1.2n} {vdd} {ev(1)+1.25n} 0
++ {ev(2)} 0 {ev(2)+50p} {vdd} {ev(2)+1.2n} {vdd} {ev(2)+1.25n} 0
++ {ev(3)} 0 {ev(3)+50p} {vdd} {ev(3)+1.2n} {vdd} {ev(3)+1.25n} 0
++ {ev(4)} 0 {ev(4)+50p} {vdd} {ev(4)+1.2n} {vdd} {ev(4)+1.25n} 0
++ {ev(5)} 0 {ev(5)+50p} {vdd} {ev(5)+1.2n} {vdd} {ev(5)+1.25n} 0
++ {ev(6)} 0 {ev(6)+50p} {vdd} {ev(6)+1.2n} {vdd} {ev(6)+1.25n} 0
++ {ev(7)} 0 {ev(7)+50p} {vdd} {ev(7)+1.2n} {vdd} {ev(7)+1.25n} 0)
 rstart start_source start 50
 vstop stop_source 0 pwl(0 0
-+ {ev(0)} 0 {ev(0)+50p} {vdd} {ev(0)+1.5n} {vdd} {ev(0)+1.55n} 0
-+ {ev(1)} 0 {ev(1)+50p} {vdd} {ev(1)+1.5n} {vdd} {ev(1)+1.55n} 0
-+ {ev(2)} 0 {ev(2)+50p} {vdd} {ev(2)+1.5n} {vdd} {ev(2)+1.55n} 0
-+ {ev(3)} 0 {ev(3)+50p} {vdd} {ev(3)+1.5n} {vdd} {ev(3)+1.55n} 0
-+ {ev(4)} 0 {ev(4)+50p} {vdd} {ev(4)+1.5n} {vdd} {ev(4)+1.55n} 0
-+ {ev(5)} 0 {ev(5)+50p} {vdd} {ev(5)+1.5n} {vdd} {ev(5)+1.55n} 0
-+ {ev(6)} 0 {ev(6)+50p} {vdd} {ev(6)+1.5n} {vdd} {ev(6)+1.55n} 0
-+ {ev(7)} 0 {ev(7)+50p} {vdd} {ev(7)+1.5n} {vdd} {ev(7)+1.55n} 0)
++ {ev(0)} 0 {ev(0)+50p} {vdd} {ev(0)+1.2n} {vdd} {ev(0)+1.25n} 0
++ {ev(1)} 0 {ev(1)+50p} {vdd} {ev(1)+1.2n} {vdd} {ev(1)+1.25n} 0
++ {ev(2)} 0 {ev(2)+50p} {vdd} {ev(2)+1.2n} {vdd} {ev(2)+1.25n} 0
++ {ev(3)} 0 {ev(3)+50p} {vdd} {ev(3)+1.2n} {vdd} {ev(3)+1.25n} 0
++ {ev(4)} 0 {ev(4)+50p} {vdd} {ev(4)+1.2n} {vdd} {ev(4)+1.25n} 0
++ {ev(5)} 0 {ev(5)+50p} {vdd} {ev(5)+1.2n} {vdd} {ev(5)+1.25n} 0
++ {ev(6)} 0 {ev(6)+50p} {vdd} {ev(6)+1.2n} {vdd} {ev(6)+1.25n} 0
++ {ev(7)} 0 {ev(7)+50p} {vdd} {ev(7)+1.2n} {vdd} {ev(7)+1.25n} 0)
 rstop stop_source stop 50
 
 xdut clk_ref start stop iref code0 code1 code2 code3 code4 0 0 0
@@ -64,7 +65,7 @@ save start ev_start ev_stop xdut.tap1 xdut.tap39
 + ts20 ts21 ts22 ts23 ts24 ts25 ts26 ts27 ts28 ts29 ts30 ts31 ts32 ts33 ts34 ts35 ts36 ts37 ts38 ts39
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19
 + tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31 tp32 tp33 tp34 tp35 tp36 tp37 tp38 tp39
-tran 0.1n 30n 0 5p
+tran 0.1n 25n 0 5p
 wrdata offset_edges.txt start ev_start ev_stop xdut.tap1 xdut.tap39
 linearize
 wrdata offset_words.txt
