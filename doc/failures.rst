@@ -76,3 +76,41 @@ falling decision of 0 to -6 ps at tt_1v20_27, -2 to -10 ps at ss_1v08_m40 and 0 
 are static, so the word holds. The trim-mode core run at code 10 now reads the clean thermometer
 ``1111100000000000000001111111111111111000``, a period of 32 taps. The heavier tap load (the master node) slows the
 line from 52.7 ps to 62.9 ps a stage at code 10 on the schematic.
+
+A coarse step cap moved the line by tens of picoseconds
+-------------------------------------------------------
+
+Runs of the trim-mode core deck (whole macro, code 10, tt_1v20_27) with different step caps gave the same word but
+not the same times. Against a 2 ps cap, a 5 ps cap keeps every tap delay within 0.14 ps and every tap threshold
+(crossing less leaf arrival) within 2.4 ps; a 10 ps cap moves tap delays by up to 0.6 ps and thresholds by 7 ps, and a
+20 ps cap with ``reltol=1e-3`` moves the crossings by 48 ps. A cap of 50 ps with ``trtol=1`` stays within 0.8 ps of
+the 5 ps run but costs 40 % more. ``reltol=1e-3`` alone changes nothing at a 5 ps cap. Every bench keeps the 5 ps cap.
+
+The macro bench is ten times over its CPU budget
+------------------------------------------------
+
+At a 5 ps step the whole macro costs 14 CPU seconds a simulated nanosecond on an idle machine and about 20 with
+the machine loaded, so one macro run (376 ns: trim search, then sixteen conversions) takes about two and a half
+hours, against the plan's 16 minutes. The plan assumed about 1,600 transistors; the macro has about 2,800, 1,640 of
+them in the two banks. Six macro runs cannot fit in CI's two hours beside the other benches, so the bench's time-out
+is the plan's budget, 16 minutes, and its rows (lsb_trimmed, trim_cycles, function_typ, function) stand in the
+pending list. The search decks of the command benches were shortened instead: they launch before the clock edge at
+2 ns and read the word at 3.4 ns while the slave latches are open (same words at codes 10, 12 and 13 at typical),
+about a third less CPU a deck.
+
+Command benches could not find the standard-cell inverter
+---------------------------------------------------------
+
+The first whole sign-off run stopped every drift, dnl and inl run at the first search deck with ``unknown subckt
+sg13g2_inv_1``: the banks restore even taps with the kit's inverter, and a command bench's netlist holds only the
+project's own cells. The search and sampling decks now include the kit's standard-cell netlist from ``$PDK_ROOT``,
+and fail with a clear message when it is missing.
+
+The trim range covers typical only
+----------------------------------
+
+With the transmission-gate flip-flops on the taps, the dac bench gives 72.1 ps at code 0 and 56.1 ps at code 31 at
+tt_1v20_27, but 99.0 to 84.1 ps at ss_1v08_m40 and 59.2 to 43.4 ps at ff_1v32_125: 62.5 ps lies inside the range
+at typical alone. The range is about +-13 % around the middle code while the process moves the line by about
++-35 %. The starving ratio and the DAC's base branch must be reworked for the corners; until then the rows that
+need 62.5 ps at ss and ff cannot be met, and the gap stands in the pending list under ``dac_range``.
