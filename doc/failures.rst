@@ -98,6 +98,26 @@ pending list. The search decks of the command benches were shortened instead: th
 2 ns and read the word at 3.4 ns while the slave latches are open (same words at codes 10, 12 and 13 at typical),
 about a third less CPU a deck.
 
+Attempts on the solver, each the macro deck's first 14 ns at tt_1v20_27, one thread, idle machine, CPU time from
+ngspice's ``rusage`` (scratch runs, not committed):
+
+============================================  ======  ========  ==========  =======
+options                                       points  rejected  iterations  CPU s
+============================================  ======  ========  ==========  =======
+gear, reltol 1e-4, 5 ps cap (the benches')     3,472       364      12,683    208.9
+gear, reltol 1e-3, 5 ps cap                    2,914         0       9,826    169.1
+trap, reltol 1e-3, 5 ps cap                    2,894         0       9,738    167.9
+gear, reltol 1e-4, 10 ps cap                   3,941     1,075           -    237.5
+gear, reltol 1e-4, 5 ps cap, xtrtol 7          2,898         -           -    200.0
+gear, reltol 1e-3, 5 ps cap, xtrtol 7          2,894         -           -    173.7
+============================================  ======  ========  ==========  =======
+
+The 5 ps cap binds (a mean step of 4.8 ps), each point takes about 3.4 Newton iterations and each iteration about
+16.5 ms, some 8 us a transistor, two and a half times the plan's figure. A looser ``reltol`` saves a fifth, which
+does not close a factor of ten, and a wider cap costs more through rejected steps. The fix left open is a shorter
+bench: fewer simulated nanoseconds at the 5 ps cap (for instance a bench that starts the conversions from the code
+that the search returns, and a search with fewer idle clock periods), or a smaller bank for the trim-mode part.
+
 Command benches could not find the standard-cell inverter
 ---------------------------------------------------------
 
