@@ -14,13 +14,12 @@ CODE_BITS = 5
 
 # The clock starts at 0 from a DC point at the trial code. A search deck launches in the low phase before the edge
 # at 2 ns: the DC line is the state that follows a falling edge, so the word then already shows the edge of 0 ns 32
-# taps behind the edge of 2 ns, and it reads as the word of a later edge does. The word is read 0.35 ns after the
-# leaves rise (about 3.05 ns), while the slave latches are still open and the bits sit at the rails. At typical, code
-# 10 gave the same word launched before the 2 ns edge and read at 4.4 ns as launched before the 4 ns edge and read at
-# 6.4 ns, and codes 12 and 13 gave the same words read at 3.4 ns as at 4.4 ns; a deck costs about a third less.
+# taps behind the edge of 2 ns, and it reads as the word of a later edge does. At typical, code 10 gave the same word
+# launched before the 2 ns edge and read at 4.4 ns as launched before the 4 ns edge and read at 6.4 ns. The word is
+# read at 4.4 ns: on the slow process at 27 C and 1.2 V the bits still move at 3.4 ns and settle by 4.0 ns.
 # A line deck times edge 2 (at 2 ns) at every tap, so it launches before the edge at 4 ns and runs until edge 2 has
 # left tap 39.
-SEARCH_TIMES = (1.1, 3.4, 3.5)   # launch, read, stop in ns
+SEARCH_TIMES = (1.1, 4.4, 4.5)   # launch, read, stop in ns
 LINE_TIMES = (3.1, 6.4, 6.5)
 TIMED_EDGE = 2
 

@@ -12,7 +12,8 @@ from achtic import decode, extract, waves  # noqa: E402
 
 EDGES = ["start", "ev_start", "ev_stop", "tap1", "tap39"]
 WORDS = [f"ts{i}" for i in range(40)] + [f"tp{i}" for i in range(40)]
-READ_AFTER = 1.4e-9
+# words are read just before the next event; at ss_1v08_m40 a bit still moves 1.4 ns after its event
+READ_AFTER = 2.4e-9
 
 
 def word(words, prefix, when, vdd):

@@ -39,28 +39,30 @@ Findings of the plan's review
      - Macro bench, eight phases across the period with N - M from clk_count; decoder tests
        ``test_capture_choice_at_the_boundaries``, ``test_coarse_count_recovers_the_edge_on_a_trimmed_line``,
        ``test_event_just_after_a_clock_edge``.
-     - Decoder tests pass. Macro bench: see the README's results (session run at typical); sign-off: time-out.
+     - Decoder tests pass. Macro bench: no run has finished (time-out at 16 minutes in the sign-off run), so the
+       conversions across the period are pending.
    * - R3
      - The bias could not settle in three search cycles.
      - high
      - Starve devices near 0.8 um2 at minimum length; bias diodes for a time constant under 5 ns.
      - dac bench: vbp, vbn and the tap delay after code steps 0 to 16 and 16 to 15 at every corner; row
        trim_cycles.
-     - dac bench at all three corners in the sign-off run (README). trim_cycles: macro bench, pending.
+     - dac bench, sign-off run: settled to a quarter code in 14.1 ns (ss), 15.0 ns (tt) and 16.6 ns (ff), inside
+       the 24 ns that the search waits. trim_cycles: the macro run times out, pending.
    * - R4
      - The searched code was lost on leaving trim mode.
      - high
      - A search that ends without error keeps its code until reset or a new search; the mux select is busy.
      - Logic bench (``tests/rtl/tb_trim_search.sv`` through ``test_logic_bench``): code held after done, fuse after
        reset; macro bench prints the code at each conversion.
-     - Logic bench passes. Macro bench: see the README.
+     - Logic bench passes. Macro bench: no run has finished (time-out, pending).
    * - R5
      - adc_bridge's unknown band gave two clock events per edge.
      - high
      - in_low = in_high = vdd/2 on every bridge; all delays and levels set; an unknown clk_search stops the search.
      - Macro bench prints launch widths, gated pulses per launch and logic events per clk_search edge;
        ``benches/cosim_check.sp``; logic bench case "error on unknown clock".
-     - Logic bench passes. Macro bench: see the README.
+     - Logic bench passes. Macro bench: no run has finished (time-out, pending).
    * - R6
      - A stale word after a lost clock was taken as fresh.
      - medium
@@ -73,13 +75,14 @@ Findings of the plan's review
      - Starving near 70 %, base branch near 40, saturated flag at codes 0 and 31.
      - dac bench: LSB at codes 0 and 31 at every corner.
      - Fails at the corners: the range at codes 0 and 31 is 72.1 to 56.1 ps at tt, 99.0 to 84.1 ps at ss and 59.2
-       to 43.4 ps at ff (sign-off run). 62.5 ps lies inside at tt only. Pending (``dac_range``).
+       to 43.4 ps at ff (sign-off run of 2026-12-25). 62.5 ps lies inside at tt only. Pending (``dac_range``).
    * - R8
      - Supply drift left no margin at full starving.
      - medium
      - About 70 % starving, so the inverter's own drive cancels half of the supply term.
      - drift bench at its 12 points, with the searched code and code plus one; row lsb_drift.
-     - See the README; pending where unmet.
+     - drift bench, sign-off run: 53.871 to 72.739 ps at tt (code 12), unmet at -40 C and 1.08 V; 57.695 to
+       69.114 ps at ff (code 1); no figure at ss, whose words were read too early (fixed since). Pending.
    * - R9
      - The macro bench's CPU time.
      - medium
@@ -90,12 +93,14 @@ Findings of the plan's review
        delays by up to 0.6 ps and thresholds by 7 ps, 20 ps with reltol 1e-3 by 48 ps. The benches keep 5 ps. At
        that step the whole macro costs about 14 to 20 CPU seconds a simulated nanosecond, so a macro run (376 ns)
        takes about two hours against a budget of 16 minutes: failure noted, pending.
+       In the sign-off run of 2026-12-25 every other bench is also over its budget a run (README), and the
+       whole spec check took 102 minutes.
    * - R10
      - The power budget left out whole terms.
      - low
      - Every term in the budget; the power bench prints each group.
      - power bench at typical, by group.
-     - See the README.
+     - power bench, sign-off run: 1.539 mW (line 0.914, banks 0.137, clock 0.217, bias 0.271 mW), unmet. Pending.
 
 Cases of the second review
 --------------------------

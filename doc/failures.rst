@@ -96,7 +96,8 @@ them in the two banks. Six macro runs cannot fit in CI's two hours beside the ot
 is the plan's budget, 16 minutes, and its rows (lsb_trimmed, trim_cycles, function_typ, function) stand in the
 pending list. The search decks of the command benches were shortened instead: they launch before the clock edge at
 2 ns and read the word at 3.4 ns while the slave latches are open (same words at codes 10, 12 and 13 at typical),
-about a third less CPU a deck.
+about a third less CPU a deck. That read came too early on the slow process (next note), and the decks now read at
+4.4 ns.
 
 Attempts on the solver, each the macro deck's first 14 ns at tt_1v20_27, one thread, idle machine, CPU time from
 ngspice's ``rusage`` (scratch runs, not committed):
@@ -134,3 +135,71 @@ tt_1v20_27, but 99.0 to 84.1 ps at ss_1v08_m40 and 59.2 to 43.4 ps at ff_1v32_12
 at typical alone. The range is about +-13 % around the middle code while the process moves the line by about
 +-35 %. The starving ratio and the DAC's base branch must be reworked for the corners; until then the rows that
 need 62.5 ps at ss and ff cannot be met, and the gap stands in the pending list under ``dac_range``.
+
+The slow corner's word was read while it still moved
+----------------------------------------------------
+
+In the sign-off run of 2026-12-25 every drift, inl and offset run at ss_1v08_m40 stopped without a figure. The
+search decks failed on the word ``0101010000000000000101010101010101000000``, which no clock snapshot can give, and
+the offset post found a bit at 0.147 V 1.4 ns after its event. A scratch copy of the first search deck (ss process,
+27 C, 1.2 V, code 16) run to 6 ns showed the cause: the odd bits sat at the rails, but the even bits, which pass the
+restoring inverter, were still rising at 3.4 ns and the word settled to ``11111000...`` by 4.0 ns. The launch path,
+tree and flip-flop take about 1.9 ns from the clock edge on the slow process, against 1.05 ns at typical. The
+search decks now read at 4.4 ns (tran to 4.5 ns, about 30 % more CPU a deck), and the offset and macro posts read
+each word 2.4 ns after its event, just before the next one. ``signoff sim signoff/achtic.toml inl --corner
+ss_1v08_m40`` and ``signoff sim signoff/achtic.toml offset --corner ss_1v08_m40,ff_1v32_125 --samples 0`` were run
+again with the fix: the ss search runs to its end (code 31, 30 taps a period) and the ss offset is 0 LSB.
+
+The offset deck's fixed code leaves some words without a rising edge at ff
+--------------------------------------------------------------------------
+
+The offset deck runs the macro at code 10 with no search. At ff_1v32_125 that code gives taps so short that 40 of
+them span less than one period, and a word such as ``0000000000000000001111111111111111111111`` holds only a falling
+transition, so the post stops. The deck needs the corner's own trimmed code, which a plain deck cannot search; the
+row stays pending until the offset bench takes the code from a search.
+
+The flip-flops load the line less while they sample
+---------------------------------------------------
+
+In the offset deck at typical, tap 39 follows tap 1 by 2.393 ns (63.0 ps a stage) for the first two clock edges
+and by 2.08 to 2.16 ns (55 to 57 ps) once start and stop events arrive every 2.5 ns. While a tg_dff's clock is
+high its master switch is open, and the tap drives only the switch's junction, so the line runs faster while the
+banks hold a word. The trim measures the line with the banks idle, and so does a conversion whose events are far
+apart, but a stop that follows its start within a period sees a line partly lightened by the start bank. The error
+that this gives on an interval has not been measured; it stands in the pending list as ``bank_load_modulation``. A
+sampler whose input load does not depend on its clock (an input buffer before the master switch) is the likely fix.
+
+Every bench is over its CPU budget
+----------------------------------
+
+Wall time of each run in the sign-off run of 2026-12-25 (8 runs at once on 8 cores, one ngspice thread each, so
+close to the CPU time), against the plan's CPU budget a run:
+
+=======  ====  ================  ==========
+bench    runs  minutes a run     budget
+=======  ====  ================  ==========
+macro       6  16, time-out      16
+power       1  27.3              4 (share)
+dnl        20  12.0 to 14.3      1
+offset     23  5.7 to 6.8        2
+drift      12  1.3 to 10.4       1
+inl         3  1.3 to 10.1       2
+dac         3  2.8 to 3.2        2
+hold        1  4.2               4 (share)
+=======  ====  ================  ==========
+
+The whole spec check took 102 minutes. Each transistor evaluation costs about two and a half times the plan's
+figure (see the solver attempts above), the macro holds 2,800 transistors rather than 1,600, and the command
+benches run a five-deck search before their own decks. The dnl bench pays most: twenty samples, each with a search
+and a sampling-offset bisection. The fix left open is fewer and shorter decks (a sampling-offset table measured once
+per corner, a line deck that stops when edge 2 leaves tap 39) and the shorter macro bench of the note above. Until
+then CI runs longer than its limit, listed as ``ci_time``.
+
+Power is a third over at typical
+--------------------------------
+
+The power bench gives 1.539 mW at typical (line 0.914, banks 0.137, clock 0.217, bias 0.271 mW), against 1.2 mW.
+The line alone takes twice its budget of 0.46 mW: one starved inverter a stage with a tg_dff input on every tap and the
+restoring inverters on the even taps is a heavier load than the plan's. The deck also runs at code 8, below the searched
+code 12, which would run the line faster and draw more. The line's load and its crowbar current are the work left;
+the row stands in the pending list with this figure.
