@@ -96,8 +96,8 @@ Trim
 ----
 
 The search keeps a trial bit when one period spans at most 32 taps. The launch path puts the first rising
-transition half a stage past tap 3, so a count of at most 32 means that the next transition lies before tap 36,
-that is 2 ns / LSB < 32.5, and the next faster code has a count of at least 33. The kept code therefore gives
+transition about half a stage into its tap (between taps 4 and 5 in the example above), so a count of at most 32
+means that 2 ns / LSB < 32.5, and the next faster code has a count of at least 33. The kept code therefore gives
 
     2 ns / 32.5 < LSB <= 2 ns / 32.5 + one DAC step
 
