@@ -144,8 +144,9 @@ Figures
      - inl bench, sign-off run (ss: ``signoff sim``)
    * - LSB across supply and temperature, 27 C code
      - 53.125 to 71.875 ps
-     - 53.871 to 72.739 ps (tt, code 12), 57.695 to 69.114 ps (ff, code 1); unmet at tt, -40 C, 1.08 V
-     - drift bench, sign-off run
+     - 53.871 to 72.739 ps (tt, code 12), 57.695 to 69.114 ps (ff, code 1), 54.380 to 83.655 ps (ss, code 31);
+       unmet at 1.08 V on tt and ss
+     - drift bench, sign-off run (ss: CI run on a clean clone)
    * - start-to-stop offset, zero interval
      - 1 LSB
      - 0 LSB (tt, ss); ff not measured

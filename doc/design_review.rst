@@ -82,7 +82,7 @@ Findings of the plan's review
      - About 70 % starving, so the inverter's own drive cancels half of the supply term.
      - drift bench at its 12 points, with the searched code and code plus one; row lsb_drift.
      - drift bench, sign-off run: 53.871 to 72.739 ps at tt (code 12), unmet at -40 C and 1.08 V; 57.695 to
-       69.114 ps at ff (code 1); no figure at ss, whose words were read too early (fixed since). Pending.
+       69.114 ps at ff (code 1); ss (code 31) 54.380 to 83.655 ps in the CI run after the read-time fix. Pending.
    * - R9
      - The macro bench's CPU time.
      - medium

@@ -188,7 +188,8 @@ dac         3  2.8 to 3.2        2
 hold        1  4.2               4 (share)
 =======  ====  ================  ==========
 
-The whole spec check took 102 minutes. Each transistor evaluation costs about two and a half times the plan's
+The whole spec check took 102 minutes, and 110 minutes in the CI run that followed with the later read of the
+search decks (README). Each transistor evaluation costs about two and a half times the plan's
 figure (see the solver attempts above), the macro holds 2,800 transistors rather than 1,600, and the command
 benches run a five-deck search before their own decks. The dnl bench pays most: twenty samples, each with a search
 and a sampling-offset bisection. The fix left open is fewer and shorter decks (a sampling-offset table measured once
