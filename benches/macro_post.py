@@ -17,7 +17,7 @@ WORDS = [f"code{bit}" for bit in (4, 3, 2, 1, 0)] + [f"events{bit}" for bit in r
 SEARCH_PERIOD = 8e-9
 NOMINAL_LSB = 62.5e-12
 APPLIED = 1.3e-9
-# words are read just before the next event; at ss_1v08_m40 a bit still moves 1.4 ns after its event
+# each word is read before its own bank's next event (4 ns on); at ss_1v08_m40 a bit still moves 1.4 ns after its event
 READ_AFTER = 2.4e-9
 CONVERSIONS_FROM = 300e-9
 PAIR = 2
