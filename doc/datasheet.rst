@@ -83,7 +83,8 @@ Reading a word
 --------------
 
 A rising clock edge shows as a 1 at tap i and a 0 at tap i + 1, tap 0 being nearest the clock input. For example
-the start word ``1111100000000000000001111111111111111000`` (tap 0 first) holds rising edges at taps 4 and 36, and
+the start word ``1111100000000000000001111111111111111000`` (tap 0 first, from a trim-mode run of the schematic
+at typical and code 10) holds rising edges at taps 4 and 36, and
 the decoder takes the most recent one, tap 4. A single-tap bubble is removed by a majority of three. A word with no
 rising edge, with edges out of place, with the wrong length or with characters other than 0 and 1 raises an
 error naming the word (``achtic.decode``).
