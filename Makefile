@@ -12,7 +12,7 @@ cells := $(basename $(notdir $(wildcard cells/*.sch)))
 netlists := $(patsubst %,build/cells/%.spice,$(cells))
 symbols := $(wildcard cells/*.sym)
 
-.PHONY: all netlists logic macro typ trim test pytest signoff plots clean
+.PHONY: all netlists logic macro typ trim steps test pytest signoff plots clean
 
 all: netlists logic
 
@@ -62,6 +62,10 @@ trim_corner = $(firstword $(filter $(trim_process)_%,tt_1v20_27 ss_1v08_m40 ff_1
 trim: all
 	@[ -n "$(trim_corner)" ] || { echo "CORNER=$(CORNER): no sign-off corner has the process $(trim_process)"; exit 1; }
 	signoff sim $(CONFIG) macro --corner $(trim_corner) --at vdd=$(trim_vdd) --at temp=$(trim_temp)
+
+# CPU against error of the step cap and reltol on the whole macro at typical, against a 1 ps run
+steps: all
+	$(PYTHON) benches/step_table.py build/steps
 
 # the datasheet's trim curve, from the dac bench's logs of the last sign-off run
 plots:

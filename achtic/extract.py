@@ -65,6 +65,27 @@ def offset_lsb(start_words, stop_words):
     return float(np.mean(differences))
 
 
+def thresholds(taps, leaves, offsets, per_leaf=5):
+    """Event time of each tap's decision: the line crossing less the sampling leaf's arrival and less the
+    flip-flop's sampling offset (the time after its leaf before which the tap must cross)."""
+    taps, leaves, offsets = list(taps), list(leaves), list(offsets)
+    if not taps or not len(taps) == len(offsets) == per_leaf * len(leaves):
+        raise ValueError(f"{len(taps)} taps, {len(offsets)} offsets and {len(leaves)} leaves do not make a bank")
+    return [tap - leaves[index // per_leaf] - offsets[index] for index, tap in enumerate(taps)]
+
+
+def offset_from_thresholds(start_thresholds, stop_thresholds, period_taps=32):
+    """Start-to-stop offset of a zero interval in LSB of the start side, over one period of thresholds.
+
+    For an event phase spread evenly over the period, the mean of stop tap less start tap is the mean of the
+    start thresholds less the stop ones, in LSB: a stop side that decides later decodes fewer taps, so the
+    offset is negative."""
+    start = _times(start_thresholds, "start thresholds", period_taps + 1)[:period_taps + 1]
+    stop = _times(stop_thresholds, "stop thresholds", period_taps + 1)[:period_taps + 1]
+    lsb = (start[-1] - start[0]) / period_taps
+    return float(np.mean(start[:period_taps] - stop[:period_taps]) / lsb)
+
+
 def worst(values):
     """Value of largest magnitude, with its sign."""
     array = np.asarray(values, dtype=float).ravel()
@@ -81,6 +102,24 @@ def worst_dnl(thresholds):
 
 def worst_inl(thresholds):
     return worst(inl(thresholds))
+
+
+def worst_pair_mean(values, pairs):
+    """Mean of each pair of conversions (indices into values), and of those the one of largest magnitude."""
+    values = list(values)
+    used = [index for pair in pairs for index in pair]
+    if not pairs or any(len(pair) != 2 for pair in pairs):
+        raise ValueError(f"pairs of two conversions, not {pairs!r}")
+    if len(set(used)) != len(used) or min(used) < 0 or max(used) >= len(values):
+        raise ValueError(f"pairs {pairs!r} do not index {len(values)} conversions once each")
+    return worst([(values[first] + values[second]) / 2 for first, second in pairs])
+
+
+def place_in_tap(sample, passed, following):
+    """Where a sample falls between an edge's crossings of tap i (passed) and tap i + 1, as a share of the tap."""
+    if not passed < following:
+        raise ValueError(f"crossings out of order: {passed:.4g} s, then {following:.4g} s")
+    return (sample - passed) / (following - passed)
 
 
 def read_numbers(path):

@@ -17,11 +17,11 @@ CODE_BITS = 5
 # taps behind the edge of 2 ns, and it reads as the word of a later edge does. At typical, code 10 gave the same word
 # launched before the 2 ns edge and read at 4.4 ns as launched before the 4 ns edge and read at 6.4 ns. The word is
 # read at 4.4 ns: on the slow process at 27 C and 1.2 V the bits still move at 3.4 ns and settle by 4.0 ns.
-# A line deck times edge 2 (at 2 ns) at every tap, so it launches before the edge at 4 ns and runs until edge 2 has
-# left tap 39.
+# A line deck times edge 2 (at 2 ns) at every tap and fires the pins once it has left tap 39 on the slow process.
 SEARCH_TIMES = (1.1, 4.4, 4.5)   # launch, read, stop in ns
-LINE_TIMES = (3.1, 6.4, 6.5)
+EVENT_TIMES = (2.0, 6.0, 7.0)    # timed edge, pins, stop in ns
 TIMED_EDGE = 2
+LEAVES = 8
 
 
 class SimulationError(RuntimeError):
@@ -57,25 +57,14 @@ def _bits(prefix):
     return " ".join(f"{prefix}{index}" for index in range(TAPS))
 
 
-def core_deck(header, netlist, code, vdd, measure_line=False):
-    """Whole macro in trim mode at a fixed code: one launch, the start word read after it.
-
-    Measures in a .control block cannot read parameters, so the half-supply level is written as a number."""
-    launch_ns, read_ns, stop_ns = LINE_TIMES if measure_line else SEARCH_TIMES
+def _macro_deck(title, header, netlist, code, vdd, sources, measures, saves, stop_ns):
     levels = "\n".join(f".include {ROOT / name}" for name in
                        ("spice/delay_line.spice", "spice/tree.spice", "spice/bank.spice", "spice/achtic.spice",
                         "benches/word_load.spice"))
     code_sources = "\n".join(
         f"vcode{bit} code{bit}_source 0 {{{(code >> bit) & 1}*vdd}}\nrcode{bit} code{bit}_source code{bit} 50"
         for bit in range(CODE_BITS))
-    measures = [f"meas tran word_{index} find v(ts{index}) at={read_ns}n" for index in range(TAPS)]
-    measures.append(f"meas tran witness_bit find v(tw) at={read_ns}n")
-    if measure_line:
-        # every stage inverts: the clock's rising edge falls at even taps
-        measures += [f"meas tran line_{index} when v(xdut.tap{index})={vdd / 2:.6g} "
-                     f"{'rise' if index % 2 else 'fall'}={TIMED_EDGE}" for index in range(TAPS)]
-        measures += [f"meas tran leaf_{leaf} when v(xdut.sck{leaf})={vdd / 2:.6g} rise=1" for leaf in range(8)]
-    return f"""* trim core at code {code}
+    return f"""* {title}
 .include {header}
 .include {netlist}
 .include {kit_cells()}
@@ -84,14 +73,11 @@ def core_deck(header, netlist, code, vdd, measure_line=False):
 vsupply vdd 0 {{vdd}}
 vclk clk_source 0 pulse(0 {{vdd}} 0 50p 50p 0.95n 2n)
 rclk clk_source clk_ref 50
-vlaunch launch_source 0 pwl(0 0 {launch_ns}n 0 {launch_ns + 0.05:.2f}n {{vdd}})
-rlaunch launch_source launch 50
-vbusy busy_source 0 {{vdd}}
-rbusy busy_source busy 50
 iref vdd iref 20u
 {code_sources}
+{sources}
 
-xdut clk_ref 0 0 iref code0 code1 code2 code3 code4 busy launch 0
+xdut clk_ref start stop iref code0 code1 code2 code3 code4 busy launch 0
 + {_bits("ts")}
 + {_bits("tp")}
 + tw clk_count ev_start ev_stop vdd 0 achtic
@@ -104,13 +90,55 @@ xload_ev_stop ev_stop_load ev_stop vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save {_bits("ts")} tw {" ".join(f"xdut.tap{index}" for index in range(TAPS)) if measure_line else ""}
-+ {" ".join(f"xdut.sck{leaf}" for leaf in range(8)) if measure_line else ""}
+save {saves}
 tran 5p {stop_ns}n 0 5p
 {chr(10).join(measures)}
+rusage cputime
 .endc
 .end
 """
+
+
+def core_deck(header, netlist, code, vdd):
+    """Whole macro in trim mode at a fixed code: one launch, the start word read after it.
+
+    Measures in a .control block cannot read parameters, so the half-supply level is written as a number."""
+    launch_ns, read_ns, stop_ns = SEARCH_TIMES
+    sources = f"""vlaunch launch_source 0 pwl(0 0 {launch_ns}n 0 {launch_ns + 0.05:.2f}n {{vdd}})
+rlaunch launch_source launch 50
+vbusy busy_source 0 {{vdd}}
+rbusy busy_source busy 50
+vstart start 0 0
+vstop stop 0 0"""
+    measures = [f"meas tran word_{index} find v(ts{index}) at={read_ns}n" for index in range(TAPS)]
+    measures.append(f"meas tran witness_bit find v(tw) at={read_ns}n")
+    return _macro_deck(f"trim core at code {code}", header, netlist, code, vdd, sources, measures,
+                       f"{_bits('ts')} tw", stop_ns)
+
+
+def event_deck(header, netlist, code, vdd):
+    """Whole macro in normal mode at a fixed code: the crossings of one clock edge at every tap, then start and
+    stop fired together from their pins, with the arrival of each tree's eight leaves.
+
+    The pins fire after the timed edge has left tap 39, so both banks load the line as they do between events."""
+    edge_ns, pins_ns, stop_ns = EVENT_TIMES
+    pulse = f"pwl(0 0 {pins_ns}n 0 {pins_ns + 0.05:.2f}n {{vdd}})"
+    sources = f"""vbusy busy 0 0
+vlaunch launch 0 0
+vstart start_source 0 {pulse}
+rstart start_source start 50
+vstop stop_source 0 {pulse}
+rstop stop_source stop 50"""
+    # every stage inverts: the clock's rising edge falls at even taps
+    measures = [f"meas tran line_{index} when v(xdut.tap{index})={vdd / 2:.6g} "
+                f"{'rise' if index % 2 else 'fall'}={TIMED_EDGE}" for index in range(TAPS)]
+    for tree in ("sck", "pck"):
+        measures += [f"meas tran {tree}_{leaf} when v(xdut.{tree}{leaf})={vdd / 2:.6g} rise=1"
+                     for leaf in range(LEAVES)]
+    saves = " ".join([f"xdut.tap{index}" for index in range(TAPS)] +
+                     [f"xdut.{tree}{leaf}" for tree in ("sck", "pck") for leaf in range(LEAVES)])
+    return _macro_deck(f"line and trees at code {code}", header, netlist, code, vdd, sources, measures, saves,
+                       stop_ns)
 
 
 def run(deck_text, folder, name):
@@ -152,12 +180,31 @@ def search(header, netlist, folder, vdd, log=print):
     return kept
 
 
+def meets_criterion(counts, code):
+    """The 32-tap criterion at a searched code, from the counts of the trials: at most 32 taps at the code and more
+    at the next. A count of None is more than the line holds. A search keeps code only after trying it and, below
+    31, after trying and dropping code + 1, so both must be among the trials."""
+    if code not in counts:
+        return False
+    at_code = counts[code]
+    if at_code is None or at_code > PERIOD_TAPS:
+        return False
+    if code == 2 ** CODE_BITS - 1:
+        return False
+    if code + 1 not in counts:
+        return False
+    above = counts[code + 1]
+    return above is None or above > PERIOD_TAPS
+
+
 def line_times(header, netlist, folder, code, vdd):
-    """Crossing times of one clock edge at every tap and of one launch edge at every leaf, in seconds."""
-    values = run(core_deck(header, netlist, code, vdd, measure_line=True), folder, f"line_{code:02d}")
+    """Crossing times of one clock edge at every tap, and each tree's leaf arrivals after start and stop fired
+    together, in seconds: (taps, start leaves, stop leaves)."""
+    values = run(event_deck(header, netlist, code, vdd), folder, f"line_{code:02d}")
     taps = [values[f"line_{index}"] for index in range(TAPS)]
-    leaves = [values[f"leaf_{leaf}"] for leaf in range(8)]
-    return taps, leaves
+    start = [values[f"sck_{leaf}"] for leaf in range(LEAVES)]
+    stop = [values[f"pck_{leaf}"] for leaf in range(LEAVES)]
+    return taps, start, stop
 
 
 def environment():

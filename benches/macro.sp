@@ -16,55 +16,57 @@ vclk_search clk_search_source 0 pulse(0 {vdd} 1n 50p 50p 3.95n 8n)
 rclk_search clk_search_source clk_search 50
 
 * reset, trim request, fuses at 00000
-vreset reset_source 0 pwl(0 0 10n 0 10.05n {vdd})
+vreset reset_source 0 pwl(0 0 5n 0 5.05n {vdd})
 rreset reset_source rst_n 50
-vtrim trim_source 0 pwl(0 0 20n 0 20.05n {vdd} 60n {vdd} 60.05n 0)
+vtrim trim_source 0 pwl(0 0 10n 0 10.05n {vdd} 50n {vdd} 50.05n 0)
 rtrim trim_source start_trim 50
 
 * reference current into the pin
 iref vdd iref 20u
 
-* Conversions start at 310 ns in 4 ns slots. Place p (0 to 7) moves the start by p * 250 ps against the clock and
-* the second of each pair adds half a nominal LSB, so each pair spans one LSB. Stop follows start by 1.3 ns.
-.param t0=310n
-.param ph0=0 ph1=31.25p ph2=250p ph3=281.25p ph4=500p ph5=531.25p ph6=750p ph7=781.25p
-.param ph8=1000p ph9=1031.25p ph10=1250p ph11=1281.25p ph12=1500p ph13=1531.25p ph14=1750p ph15=1781.25p
-.func st(k, ph) {t0 + k*4n + ph}
+* Sixteen conversions of 1.3 ns in 3 ns slots from t0. Slot k starts at t0 + 3 ns k + o_k, so its phase to the
+* 2 ns clock is place p (0 to 7) times 250 ps, and slots k and k + 2 of a pair differ by half a nominal LSB, so
+* each pair spans one LSB. The offsets never fall from one slot to the next, so each pin stays low at least
+* 1.75 ns and every word is read before its bank's next event.
+.param t0=205n
+.param o0=0p o1=0p o2=31.25p o3=31.25p o4=250p o5=250p o6=281.25p o7=281.25p
+.param o8=500p o9=500p o10=531.25p o11=531.25p o12=750p o13=750p o14=781.25p o15=781.25p
+.func st(k, o) {t0 + k*3n + o}
 vstart start_source 0 pwl(0 0
-+ {st(0,ph0)} 0 {st(0,ph0)+50p} {vdd} {st(0,ph0)+1.5n} {vdd} {st(0,ph0)+1.55n} 0
-+ {st(1,ph1)} 0 {st(1,ph1)+50p} {vdd} {st(1,ph1)+1.5n} {vdd} {st(1,ph1)+1.55n} 0
-+ {st(2,ph2)} 0 {st(2,ph2)+50p} {vdd} {st(2,ph2)+1.5n} {vdd} {st(2,ph2)+1.55n} 0
-+ {st(3,ph3)} 0 {st(3,ph3)+50p} {vdd} {st(3,ph3)+1.5n} {vdd} {st(3,ph3)+1.55n} 0
-+ {st(4,ph4)} 0 {st(4,ph4)+50p} {vdd} {st(4,ph4)+1.5n} {vdd} {st(4,ph4)+1.55n} 0
-+ {st(5,ph5)} 0 {st(5,ph5)+50p} {vdd} {st(5,ph5)+1.5n} {vdd} {st(5,ph5)+1.55n} 0
-+ {st(6,ph6)} 0 {st(6,ph6)+50p} {vdd} {st(6,ph6)+1.5n} {vdd} {st(6,ph6)+1.55n} 0
-+ {st(7,ph7)} 0 {st(7,ph7)+50p} {vdd} {st(7,ph7)+1.5n} {vdd} {st(7,ph7)+1.55n} 0
-+ {st(8,ph8)} 0 {st(8,ph8)+50p} {vdd} {st(8,ph8)+1.5n} {vdd} {st(8,ph8)+1.55n} 0
-+ {st(9,ph9)} 0 {st(9,ph9)+50p} {vdd} {st(9,ph9)+1.5n} {vdd} {st(9,ph9)+1.55n} 0
-+ {st(10,ph10)} 0 {st(10,ph10)+50p} {vdd} {st(10,ph10)+1.5n} {vdd} {st(10,ph10)+1.55n} 0
-+ {st(11,ph11)} 0 {st(11,ph11)+50p} {vdd} {st(11,ph11)+1.5n} {vdd} {st(11,ph11)+1.55n} 0
-+ {st(12,ph12)} 0 {st(12,ph12)+50p} {vdd} {st(12,ph12)+1.5n} {vdd} {st(12,ph12)+1.55n} 0
-+ {st(13,ph13)} 0 {st(13,ph13)+50p} {vdd} {st(13,ph13)+1.5n} {vdd} {st(13,ph13)+1.55n} 0
-+ {st(14,ph14)} 0 {st(14,ph14)+50p} {vdd} {st(14,ph14)+1.5n} {vdd} {st(14,ph14)+1.55n} 0
-+ {st(15,ph15)} 0 {st(15,ph15)+50p} {vdd} {st(15,ph15)+1.5n} {vdd} {st(15,ph15)+1.55n} 0)
++ {st(0,o0)} 0 {st(0,o0)+50p} {vdd} {st(0,o0)+1.2n} {vdd} {st(0,o0)+1.25n} 0
++ {st(1,o1)} 0 {st(1,o1)+50p} {vdd} {st(1,o1)+1.2n} {vdd} {st(1,o1)+1.25n} 0
++ {st(2,o2)} 0 {st(2,o2)+50p} {vdd} {st(2,o2)+1.2n} {vdd} {st(2,o2)+1.25n} 0
++ {st(3,o3)} 0 {st(3,o3)+50p} {vdd} {st(3,o3)+1.2n} {vdd} {st(3,o3)+1.25n} 0
++ {st(4,o4)} 0 {st(4,o4)+50p} {vdd} {st(4,o4)+1.2n} {vdd} {st(4,o4)+1.25n} 0
++ {st(5,o5)} 0 {st(5,o5)+50p} {vdd} {st(5,o5)+1.2n} {vdd} {st(5,o5)+1.25n} 0
++ {st(6,o6)} 0 {st(6,o6)+50p} {vdd} {st(6,o6)+1.2n} {vdd} {st(6,o6)+1.25n} 0
++ {st(7,o7)} 0 {st(7,o7)+50p} {vdd} {st(7,o7)+1.2n} {vdd} {st(7,o7)+1.25n} 0
++ {st(8,o8)} 0 {st(8,o8)+50p} {vdd} {st(8,o8)+1.2n} {vdd} {st(8,o8)+1.25n} 0
++ {st(9,o9)} 0 {st(9,o9)+50p} {vdd} {st(9,o9)+1.2n} {vdd} {st(9,o9)+1.25n} 0
++ {st(10,o10)} 0 {st(10,o10)+50p} {vdd} {st(10,o10)+1.2n} {vdd} {st(10,o10)+1.25n} 0
++ {st(11,o11)} 0 {st(11,o11)+50p} {vdd} {st(11,o11)+1.2n} {vdd} {st(11,o11)+1.25n} 0
++ {st(12,o12)} 0 {st(12,o12)+50p} {vdd} {st(12,o12)+1.2n} {vdd} {st(12,o12)+1.25n} 0
++ {st(13,o13)} 0 {st(13,o13)+50p} {vdd} {st(13,o13)+1.2n} {vdd} {st(13,o13)+1.25n} 0
++ {st(14,o14)} 0 {st(14,o14)+50p} {vdd} {st(14,o14)+1.2n} {vdd} {st(14,o14)+1.25n} 0
++ {st(15,o15)} 0 {st(15,o15)+50p} {vdd} {st(15,o15)+1.2n} {vdd} {st(15,o15)+1.25n} 0)
 rstart start_source start 50
 vstop stop_source 0 pwl(0 0
-+ {st(0,ph0)+1.3n} 0 {st(0,ph0)+1.35n} {vdd} {st(0,ph0)+2.5n} {vdd} {st(0,ph0)+2.55n} 0
-+ {st(1,ph1)+1.3n} 0 {st(1,ph1)+1.35n} {vdd} {st(1,ph1)+2.5n} {vdd} {st(1,ph1)+2.55n} 0
-+ {st(2,ph2)+1.3n} 0 {st(2,ph2)+1.35n} {vdd} {st(2,ph2)+2.5n} {vdd} {st(2,ph2)+2.55n} 0
-+ {st(3,ph3)+1.3n} 0 {st(3,ph3)+1.35n} {vdd} {st(3,ph3)+2.5n} {vdd} {st(3,ph3)+2.55n} 0
-+ {st(4,ph4)+1.3n} 0 {st(4,ph4)+1.35n} {vdd} {st(4,ph4)+2.5n} {vdd} {st(4,ph4)+2.55n} 0
-+ {st(5,ph5)+1.3n} 0 {st(5,ph5)+1.35n} {vdd} {st(5,ph5)+2.5n} {vdd} {st(5,ph5)+2.55n} 0
-+ {st(6,ph6)+1.3n} 0 {st(6,ph6)+1.35n} {vdd} {st(6,ph6)+2.5n} {vdd} {st(6,ph6)+2.55n} 0
-+ {st(7,ph7)+1.3n} 0 {st(7,ph7)+1.35n} {vdd} {st(7,ph7)+2.5n} {vdd} {st(7,ph7)+2.55n} 0
-+ {st(8,ph8)+1.3n} 0 {st(8,ph8)+1.35n} {vdd} {st(8,ph8)+2.5n} {vdd} {st(8,ph8)+2.55n} 0
-+ {st(9,ph9)+1.3n} 0 {st(9,ph9)+1.35n} {vdd} {st(9,ph9)+2.5n} {vdd} {st(9,ph9)+2.55n} 0
-+ {st(10,ph10)+1.3n} 0 {st(10,ph10)+1.35n} {vdd} {st(10,ph10)+2.5n} {vdd} {st(10,ph10)+2.55n} 0
-+ {st(11,ph11)+1.3n} 0 {st(11,ph11)+1.35n} {vdd} {st(11,ph11)+2.5n} {vdd} {st(11,ph11)+2.55n} 0
-+ {st(12,ph12)+1.3n} 0 {st(12,ph12)+1.35n} {vdd} {st(12,ph12)+2.5n} {vdd} {st(12,ph12)+2.55n} 0
-+ {st(13,ph13)+1.3n} 0 {st(13,ph13)+1.35n} {vdd} {st(13,ph13)+2.5n} {vdd} {st(13,ph13)+2.55n} 0
-+ {st(14,ph14)+1.3n} 0 {st(14,ph14)+1.35n} {vdd} {st(14,ph14)+2.5n} {vdd} {st(14,ph14)+2.55n} 0
-+ {st(15,ph15)+1.3n} 0 {st(15,ph15)+1.35n} {vdd} {st(15,ph15)+2.5n} {vdd} {st(15,ph15)+2.55n} 0)
++ {st(0,o0)+1.3n} 0 {st(0,o0)+1.35n} {vdd} {st(0,o0)+2.5n} {vdd} {st(0,o0)+2.55n} 0
++ {st(1,o1)+1.3n} 0 {st(1,o1)+1.35n} {vdd} {st(1,o1)+2.5n} {vdd} {st(1,o1)+2.55n} 0
++ {st(2,o2)+1.3n} 0 {st(2,o2)+1.35n} {vdd} {st(2,o2)+2.5n} {vdd} {st(2,o2)+2.55n} 0
++ {st(3,o3)+1.3n} 0 {st(3,o3)+1.35n} {vdd} {st(3,o3)+2.5n} {vdd} {st(3,o3)+2.55n} 0
++ {st(4,o4)+1.3n} 0 {st(4,o4)+1.35n} {vdd} {st(4,o4)+2.5n} {vdd} {st(4,o4)+2.55n} 0
++ {st(5,o5)+1.3n} 0 {st(5,o5)+1.35n} {vdd} {st(5,o5)+2.5n} {vdd} {st(5,o5)+2.55n} 0
++ {st(6,o6)+1.3n} 0 {st(6,o6)+1.35n} {vdd} {st(6,o6)+2.5n} {vdd} {st(6,o6)+2.55n} 0
++ {st(7,o7)+1.3n} 0 {st(7,o7)+1.35n} {vdd} {st(7,o7)+2.5n} {vdd} {st(7,o7)+2.55n} 0
++ {st(8,o8)+1.3n} 0 {st(8,o8)+1.35n} {vdd} {st(8,o8)+2.5n} {vdd} {st(8,o8)+2.55n} 0
++ {st(9,o9)+1.3n} 0 {st(9,o9)+1.35n} {vdd} {st(9,o9)+2.5n} {vdd} {st(9,o9)+2.55n} 0
++ {st(10,o10)+1.3n} 0 {st(10,o10)+1.35n} {vdd} {st(10,o10)+2.5n} {vdd} {st(10,o10)+2.55n} 0
++ {st(11,o11)+1.3n} 0 {st(11,o11)+1.35n} {vdd} {st(11,o11)+2.5n} {vdd} {st(11,o11)+2.55n} 0
++ {st(12,o12)+1.3n} 0 {st(12,o12)+1.35n} {vdd} {st(12,o12)+2.5n} {vdd} {st(12,o12)+2.55n} 0
++ {st(13,o13)+1.3n} 0 {st(13,o13)+1.35n} {vdd} {st(13,o13)+2.5n} {vdd} {st(13,o13)+2.55n} 0
++ {st(14,o14)+1.3n} 0 {st(14,o14)+1.35n} {vdd} {st(14,o14)+2.5n} {vdd} {st(14,o14)+2.55n} 0
++ {st(15,o15)+1.3n} 0 {st(15,o15)+1.35n} {vdd} {st(15,o15)+2.5n} {vdd} {st(15,o15)+2.55n} 0)
 rstop stop_source stop 50
 
 * macro
@@ -116,16 +118,18 @@ abridge_probe [d_events9 d_events8 d_events7 d_events6 d_events5 d_events4 d_eve
 set num_threads=1
 save events9 events8 events7 events6 events5 events4 events3 events2 events1 events0
 + clk_ref clk_search start_trim start stop clk_count ev_start ev_stop code4 code3 code2 code1 code0 busy launch
-+ witness done error saturated tw xdut.tap1 xdut.tap39 xdut.xlaunch_start.gated
++ witness done error saturated tw xdut.tap0 xdut.tap1 xdut.tap2 xdut.tap3 xdut.tap4 xdut.tap5 xdut.tap6
++ xdut.tap7 xdut.tap8 xdut.tap39 xdut.sck0 xdut.xlaunch_start.gated
 + ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 ts10 ts11 ts12 ts13 ts14 ts15 ts16 ts17 ts18 ts19
 + ts20 ts21 ts22 ts23 ts24 ts25 ts26 ts27 ts28 ts29 ts30 ts31 ts32 ts33 ts34 ts35 ts36 ts37 ts38 ts39
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19
 + tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31 tp32 tp33 tp34 tp35 tp36 tp37 tp38 tp39
-tran 0.1n 376n 0 5p
+tran 0.1n 255n 0 5p
 
 * edges at full resolution, words on a 100 ps grid for the post script
 wrdata macro_edges.txt clk_ref clk_search start_trim start stop clk_count ev_start ev_stop busy launch witness
-+ done error saturated tw xdut.tap1 xdut.tap39 xdut.xlaunch_start.gated
++ done error saturated tw xdut.tap0 xdut.tap1 xdut.tap2 xdut.tap3 xdut.tap4 xdut.tap5 xdut.tap6 xdut.tap7 xdut.tap8
++ xdut.tap39 xdut.sck0 xdut.xlaunch_start.gated
 linearize
 wrdata macro_words.txt code4 code3 code2 code1 code0
 + events9 events8 events7 events6 events5 events4 events3 events2 events1 events0

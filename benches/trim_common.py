@@ -1,4 +1,4 @@
-"""Search at 27 C and 1.2 V on the corner's process, shared by the drift, dnl and inl benches."""
+"""Search at 27 C and 1.2 V on the corner's process, shared by the lsb, linearity and power benches."""
 
 import sys
 from pathlib import Path
@@ -20,20 +20,12 @@ def trimmed_code():
     return code, header, netlist, folder, vdd
 
 
-def thresholds(taps, leaves, offsets):
-    """Time of each tap's decision against the start edge: the line crossing less the sampling leaf's arrival and
-    less the flip-flop's sampling offset (the time after its leaf before which the tap must cross)."""
-    if not len(taps) == len(offsets) == 5 * len(leaves):
-        raise ValueError(f"{len(taps)} taps, {len(offsets)} offsets and {len(leaves)} leaves do not make a bank")
-    return [tap - leaves[index // 5] - offsets[index] for index, tap in enumerate(taps)]
-
-
-def sampling_offsets(header, netlist, folder, vdd):
+def sampling_offsets(header, netlist, folder, vdd, name):
     """Each flip-flop's sampling offset under this sample, in the direction its tap takes on a rising clock edge."""
-    values = sampling.offsets(header, netlist, folder, vdd, sampling.tap_polarities(search.TAPS))
+    values = sampling.offsets(header, netlist, folder / name, vdd, sampling.tap_polarities(search.TAPS))
     even = [value for index, value in enumerate(values) if index % 2 == 0]
     odd = [value for index, value in enumerate(values) if index % 2 == 1]
-    print(f"sampling_offset_falling_ps = {sum(even) / len(even) * 1e12:.2f}")
-    print(f"sampling_offset_rising_ps = {sum(odd) / len(odd) * 1e12:.2f}")
-    print(f"sampling_offset_spread_ps = {(max(values) - min(values)) * 1e12:.2f}")
+    print(f"{name}_offset_falling_ps = {sum(even) / len(even) * 1e12:.2f}")
+    print(f"{name}_offset_rising_ps = {sum(odd) / len(odd) * 1e12:.2f}")
+    print(f"{name}_offset_spread_ps = {(max(values) - min(values)) * 1e12:.2f}")
     return values

@@ -8,8 +8,10 @@ from achtic.extract import (
     dnl,
     inl,
     lsb_from_crossings,
+    offset_from_thresholds,
     offset_lsb,
     read_numbers,
+    thresholds,
     worst,
     worst_dnl,
     worst_inl,
@@ -179,3 +181,90 @@ def test_worst_dnl_in_both_orders():
     assert worst_dnl(thresholds_from_widths(widths)) == pytest.approx(-0.6, abs=1e-9)
     assert worst_dnl(thresholds_from_widths(widths[::-1])) == pytest.approx(-0.6, abs=1e-9)
     assert worst_dnl(thresholds_from_widths(2.0 - widths)) == pytest.approx(0.6, abs=1e-9)
+
+
+# thresholds and the offset between banks
+
+
+def test_threshold_moves_earlier_by_a_later_offset():
+    taps = [100e-12 * index for index in range(40)]
+    leaves = [10e-12] * 8
+    offsets = [0.0] * 40
+    offsets[3] = 5e-12
+    plain = thresholds(taps, leaves, [0.0] * 40)
+    moved = thresholds(taps, leaves, offsets)
+    assert moved[3] == pytest.approx(plain[3] - 5e-12)
+    assert moved[2] == plain[2] and moved[4] == plain[4]
+
+
+def test_threshold_takes_its_own_leaf():
+    taps = [100e-12 * index for index in range(40)]
+    leaves = [leaf * 1e-12 for leaf in range(8)]
+    found = thresholds(taps, leaves, [0.0] * 40)
+    assert found[4] == pytest.approx(400e-12)
+    assert found[5] == pytest.approx(500e-12 - 1e-12)
+    assert found[39] == pytest.approx(3900e-12 - 7e-12)
+
+
+def test_thresholds_need_one_offset_a_tap():
+    with pytest.raises(ValueError):
+        thresholds([0.0] * 40, [0.0] * 8, [0.0] * 39)
+
+
+def test_a_later_stop_side_gives_a_negative_offset():
+    start = 150e-12 + np.arange(40) * LSB
+    assert offset_from_thresholds(start, start + 0.25 * LSB) == pytest.approx(-0.25)
+    assert offset_from_thresholds(start, start - 0.5 * LSB) == pytest.approx(0.5)
+
+
+def test_offset_is_the_mean_over_one_period_in_start_lsb():
+    start = 150e-12 + np.arange(40) * 2 * LSB
+    stop = start.copy()
+    stop[:32] += np.where(np.arange(32) % 2, 1.0, 0.0) * LSB
+    stop[32:] += 10 * LSB
+    assert offset_from_thresholds(start, stop) == pytest.approx(-0.25)
+
+
+def test_offset_refuses_short_or_garbled_thresholds():
+    start = 150e-12 + np.arange(40) * LSB
+    with pytest.raises(ValueError):
+        offset_from_thresholds(start[:20], start[:20])
+    garbled = start.copy()
+    garbled[7] = np.nan
+    with pytest.raises(ValueError):
+        offset_from_thresholds(start, garbled)
+
+
+# pairs of conversions and the place of a sample in its tap
+
+
+def test_worst_pair_mean_in_both_orders():
+    from achtic.extract import worst_pair_mean
+    pairs = [(0, 2), (1, 3)]
+    assert worst_pair_mean([0.2, -1.0, 0.4, -0.6], pairs) == pytest.approx(-0.8)
+    assert worst_pair_mean([-1.0, 0.2, -0.6, 0.4], pairs) == pytest.approx(-0.8)
+    assert worst_pair_mean([1.0, 0.2, 0.6, 0.4], pairs) == pytest.approx(0.8)
+
+
+def test_pairs_cancel_a_swapped_sign_only_within_a_pair():
+    from achtic.extract import worst_pair_mean
+    assert worst_pair_mean([32.0, 0.0, -32.0, 0.0], [(0, 2), (1, 3)]) == pytest.approx(0.0)
+    assert worst_pair_mean([32.0, 0.0, 0.0, -32.0], [(0, 2), (1, 3)]) == pytest.approx(16.0)
+
+
+def test_pairs_must_index_each_conversion_once():
+    from achtic.extract import worst_pair_mean
+    with pytest.raises(ValueError):
+        worst_pair_mean([0.0] * 4, [(0, 2), (2, 3)])
+    with pytest.raises(ValueError):
+        worst_pair_mean([0.0] * 4, [(0, 4)])
+    with pytest.raises(ValueError):
+        worst_pair_mean([0.0] * 4, [])
+
+
+def test_place_in_tap():
+    from achtic.extract import place_in_tap
+    assert place_in_tap(131.25e-12, 100e-12, 162.5e-12) == pytest.approx(0.5)
+    assert place_in_tap(110e-12, 100e-12, 200e-12) == pytest.approx(0.1)
+    with pytest.raises(ValueError):
+        place_in_tap(110e-12, 200e-12, 100e-12)

@@ -1,15 +1,12 @@
 """Bisection of flip-flop sampling offsets against a stand-in for ngspice with known offsets."""
 
 import re
-import sys
 from pathlib import Path
 
 import pytest
 
 from achtic import sampling, search
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import trim_common  # noqa: E402
 
 VDD = 1.2
 LAG = 2.0e-12                       # tap node behind its source's ramp midpoint
@@ -64,19 +61,3 @@ def test_polarities_alternate_from_a_falling_tap_0():
 def test_bank_size_is_checked(count):
     with pytest.raises(ValueError):
         sampling.offsets(Path("h"), Path("n"), Path("."), VDD, [True] * count)
-
-
-def test_threshold_moves_earlier_by_a_later_offset():
-    taps = [100e-12 * index for index in range(40)]
-    leaves = [10e-12] * 8
-    offsets = [0.0] * 40
-    offsets[3] = 5e-12
-    plain = trim_common.thresholds(taps, leaves, [0.0] * 40)
-    moved = trim_common.thresholds(taps, leaves, offsets)
-    assert moved[3] == pytest.approx(plain[3] - 5e-12)
-    assert moved[2] == plain[2] and moved[4] == plain[4]
-
-
-def test_thresholds_need_one_offset_a_tap():
-    with pytest.raises(ValueError):
-        trim_common.thresholds([0.0] * 40, [0.0] * 8, [0.0] * 39)

@@ -1,30 +1,11 @@
-* power: the macro's blocks on one rail each, reference clock running, one conversion in a 100 ns period
-.include spice/delay_line.spice
-.include spice/tree.spice
-.include spice/bank.spice
-.include benches/word_load.spice
+* Macro on one supply a group (line, banks, clock path, bias) for the power bench, with the word loads.
+* The blocks and their connections follow spice/achtic.spice.
 
-* The typical trimmed code of the schematic
-.param code=8
-
-* Blocks as in the macro, each group on its own {vdd} source so its current can be read.
+* group supplies
 vline vdd_line 0 {vdd}
 vbanks vdd_banks 0 {vdd}
 vclock vdd_clock 0 {vdd}
 vbias vdd_bias 0 {vdd}
-
-vclk_ref clk_ref_source 0 pulse(0 {vdd} 0 50p 50p 0.95n 2n)
-rclk_ref clk_ref_source clk_ref 50
-iref vdd_bias iref 20u
-vcode0 code0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vcode4 code4 0 {vdd*floor(code/16)}
-vstart start_source 0 pwl(0 0 20.3n 0 20.35n {vdd} 21.8n {vdd} 21.85n 0)
-rstart start_source start 50
-vstop stop_source 0 pwl(0 0 21.6n 0 21.65n {vdd} 22.8n {vdd} 22.85n 0)
-rstop stop_source stop 50
 
 * clock path: logic input buffers, clk_in, launch cells, trees
 xbusy 0 busy_in vdd_clock 0 in_buf
@@ -72,25 +53,3 @@ xload_count count_load clk_count vdd_loads 0 sg13g2_inv_1
 xload_ev_start ev_start_load ev_start vdd_loads 0 sg13g2_inv_1
 xload_ev_stop ev_stop_load ev_stop vdd_loads 0 sg13g2_inv_1
 
-* Averages over one 100 ns conversion period, after 10 ns for the line to fill.
-.control
-set num_threads=1
-save vdd_line vline#branch vbanks#branch vclock#branch vbias#branch
-tran 0.1n 110n 0 5p
-meas tran line_avg avg i(vline) from=10n to=110n
-meas tran banks_avg avg i(vbanks) from=10n to=110n
-meas tran clock_avg avg i(vclock) from=10n to=110n
-meas tran bias_avg avg i(vbias) from=10n to=110n
-let supply = v(vdd_line)[0]
-let line_mw = -line_avg * supply * 1e3
-let banks_mw = -banks_avg * supply * 1e3
-let clock_mw = -clock_avg * supply * 1e3
-let bias_mw = -bias_avg * supply * 1e3
-let power_mw = line_mw + banks_mw + clock_mw + bias_mw
-echo line_mw = $&line_mw
-echo banks_mw = $&banks_mw
-echo clock_mw = $&clock_mw
-echo bias_mw = $&bias_mw
-echo power_mw = $&power_mw
-.endc
-.end
