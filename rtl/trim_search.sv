@@ -1,9 +1,10 @@
 `timescale 1ns/1ps
 
-// Successive-approximation trim of the line's bias code, MSB first. Each bit applies a trial code, waits three
-// search cycles for the bias, launches one sample of the line and counts the taps from the first rising transition
-// in taps 0 to 7 to the next one. The bit is kept when one clock period spans at most 32 taps. A missing first
-// transition or a witness that did not come back ends the search with error, and code returns to fuse.
+// Successive-approximation trim of the line's bias code, MSB first, four search cycles a bit. A bit applies its
+// trial code, lets the bias settle for three cycles, launches one sample of the line and decides at the next edge
+// straight from ts, which is also the first edge of the following bit. The bit is kept when one clock period spans
+// at most 32 taps from the first rising transition in taps 0 to 7. A missing first transition, or a witness that
+// the sample did not bring back, ends the search with error, and code returns to fuse.
 
 module trim_search (
   input  logic        clk_search,
@@ -28,14 +29,12 @@ module trim_search (
   typedef enum logic [1:0] {IDLE, SEARCH, SETTLE} state_t;
 
   state_t      state;
-  logic [2:0]  phase;
+  logic [1:0]  phase;
   logic [2:0]  bit_index;
   logic [4:0]  trial;
   logic [4:0]  kept;
   logic        own_code;
   logic        start_last;
-  logic [39:0] word;
-  logic        witness_seen;
   logic        busy_q, launch_q, done_q, error_q;
   logic        clock_fault;
 
@@ -43,11 +42,11 @@ module trim_search (
   logic [TAPS-1:0] filtered;
   logic [TAPS-2:0] rising;
 
-  assign filtered[0] = word[0];
-  assign filtered[TAPS-1] = word[TAPS-1];
+  assign filtered[0] = ts[0];
+  assign filtered[TAPS-1] = ts[TAPS-1];
 
   for (genvar i = 1; i < TAPS - 1; i++) begin : g_majority
-    assign filtered[i] = (word[i-1] & word[i]) | (word[i] & word[i+1]) | (word[i-1] & word[i+1]);
+    assign filtered[i] = (ts[i-1] & ts[i]) | (ts[i] & ts[i+1]) | (ts[i-1] & ts[i+1]);
   end
 
   assign rising = filtered[TAPS-2:0] & ~filtered[TAPS-1:1];
@@ -56,7 +55,8 @@ module trim_search (
   logic       first_found, second_found;
   logic [5:0] first_tap, second_tap;
   logic [5:0] span;
-  logic       word_bad, period_short;
+  logic       word_ok, period_short;
+  logic [4:0] kept_next;
 
   always_comb begin
     first_found = 1'b0;
@@ -76,9 +76,12 @@ module trim_search (
       end
 
     span = second_tap - first_tap;
-    word_bad = !first_found || (witness_seen != witness);
     period_short = second_found && (span <= 6'(PERIOD_TAPS));
+    kept_next = period_short ? trial : kept;
   end
+
+  // In simulation an unknown ts or tw makes word_ok unknown, and the sequencer then takes the error branch.
+  assign word_ok = first_found && (tw == witness);
 
   // Sequencer
   wire start_edge = start_trim & ~start_last;
@@ -92,8 +95,6 @@ module trim_search (
       kept <= '0;
       own_code <= 1'b0;
       start_last <= 1'b0;
-      word <= '0;
-      witness_seen <= 1'b0;
       busy_q <= 1'b0;
       launch_q <= 1'b0;
       witness <= 1'b0;
@@ -110,15 +111,16 @@ module trim_search (
         own_code <= 1'b0;
       end else case (state)
 
+        // The witness for each launch is the inverse of the tw in hand, so only a fresh sample can match it.
         IDLE:
           if (start_edge) begin
             state <= SEARCH;
-            phase <= 3'd1;
+            phase <= 2'd1;
             bit_index <= 3'd4;
             trial <= 5'b10000;
             kept <= '0;
             own_code <= 1'b1;
-            witness <= ~witness;
+            witness <= ~tw;
             busy_q <= 1'b1;
             done_q <= 1'b0;
             error_q <= 1'b0;
@@ -126,47 +128,35 @@ module trim_search (
           end
 
         SEARCH: begin
-          phase <= (phase == 3'd5) ? 3'd0 : phase + 3'd1;
+          phase <= phase + 2'd1;
 
-          case (phase)
-            3'd0: begin
-              trial <= kept | (5'b00001 << bit_index);
-              witness <= ~witness;
-            end
+          if (phase == 2'd3)
+            launch_q <= 1'b1;
 
-            3'd3: launch_q <= 1'b1;
-
-            3'd4: begin
-              word <= ts;
-              witness_seen <= tw;
-              launch_q <= 1'b0;
-            end
-
-            3'd5:
-              if (word_bad) begin
-                state <= IDLE;
-                error_q <= 1'b1;
-                busy_q <= 1'b0;
-                own_code <= 1'b0;
+          if (phase == 2'd0) begin
+            launch_q <= 1'b0;
+            if (word_ok) begin
+              kept <= kept_next;
+              if (bit_index == 3'd0) begin
+                state <= SETTLE;
+                trial <= kept_next;
               end else begin
-                if (period_short)
-                  kept <= trial;
-                if (bit_index == 3'd0)
-                  state <= SETTLE;
-                else
-                  bit_index <= bit_index - 3'd1;
+                bit_index <= bit_index - 3'd1;
+                trial <= kept_next | (5'b00001 << (bit_index - 3'd1));
+                witness <= ~tw;
               end
-
-            default: ;
-          endcase
+            end else begin
+              state <= IDLE;
+              error_q <= 1'b1;
+              busy_q <= 1'b0;
+              own_code <= 1'b0;
+            end
+          end
         end
 
-        // Final code goes out at cycle 30 and has four cycles to settle
         SETTLE: begin
-          phase <= phase + 3'd1;
-          if (phase == 3'd0)
-            trial <= kept;
-          if (phase == 3'd4) begin
+          phase <= phase + 2'd1;
+          if (phase == 2'd3) begin
             state <= IDLE;
             busy_q <= 1'b0;
             done_q <= 1'b1;

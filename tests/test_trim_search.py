@@ -36,14 +36,17 @@ def figure(output, name):
 
 def test_logic_bench(tmp_path):
     output = run_bench("tb_trim_search.sv", "tb_trim_search", tmp_path)
-    assert figure(output, "checks") > 1000
+    assert figure(output, "checks") > 10000
     assert figure(output, "failures") == 0, output
+    assert "FAIL" not in output, output
+    assert figure(output, "done_cycle") <= 40, output
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):
     output = run_bench("tb_trim_search_reset.sv", "tb_trim_search_reset", tmp_path)
     assert figure(output, "samples") > 0
     assert figure(output, "unknown_outputs") == 0, output
+    assert "FAIL" not in output, output
 
 
 def test_cosim_top_compiles(tmp_path):

@@ -106,11 +106,14 @@ module tb_trim_search;
   // Edge 0 is the rising edge of clk_search that first samples start_trim high. Outputs are recorded at the following
   // falling edge, so entry n holds the state after edge n.
   int edge_number = -100;
+  int done_edge = -1;
 
   always @(posedge clk_search) edge_number++;
 
+  always @(posedge done) done_edge = edge_number;
+
   logic [4:0] code_trace[-1:45];
-  logic       busy_trace[-1:45], launch_trace[-1:45], witness_trace[-1:45];
+  logic       busy_trace[-1:45], launch_trace[-1:45], witness_trace[-1:45], tw_trace[-1:45];
   logic       done_trace[-1:45], error_trace[-1:45], saturated_trace[-1:45];
 
   task automatic record(input int n);
@@ -118,6 +121,7 @@ module tb_trim_search;
     busy_trace[n] = busy;
     launch_trace[n] = launch;
     witness_trace[n] = witness;
+    tw_trace[n] = tw;
     done_trace[n] = done;
     error_trace[n] = error;
     saturated_trace[n] = saturated;
@@ -126,6 +130,7 @@ module tb_trim_search;
   task automatic record_search(input int last_edge);
     @(negedge clk_search);
     edge_number = -1;
+    done_edge = -1;
     start_trim = 1'b1;
     record(-1);
     for (int n = 0; n <= last_edge; n++) begin
@@ -136,46 +141,94 @@ module tb_trim_search;
   endtask
 
   // Schedule check
-  // A clean search toggles witness after edges 0, 6, ... 24, holds launch high after edges 3, 9, ... 27 only, and
-  // ends with done at edge 34. A search that fails on bit k ends at edge 6k + 5.
+  // A clean search sets witness at edges 0, 4, ... 16 to the inverse of the tw seen at that edge, holds launch high
+  // after edges 3, 7, ... 19 only, moves code only at edges 0, 4, ... 20 and ends with done at edge 23. A search that
+  // fails on bit k ends at edge 4k + 4.
   task automatic check_schedule(input int end_edge, input bit clean, input string name);
     for (int n = 0; n <= 40; n++) begin
-      bit launch_expected, busy_expected, toggled;
-      launch_expected = (n % 6 == 3) && (n < 30) && (n < end_edge);
+      bit launch_expected, busy_expected, witness_set, code_moves;
+      launch_expected = (n % 4 == 3) && (n < 20) && (n < end_edge);
       busy_expected = (n < end_edge);
-      toggled = witness_trace[n] != witness_trace[n-1];
-      check(launch_trace[n] == launch_expected,
+      witness_set = (n % 4 == 0) && (n < 20) && (n < end_edge);
+      code_moves = (n % 4 == 0) && (n <= 20) && (n < end_edge) || (!clean && n == end_edge);
+      check(launch_trace[n] === launch_expected,
             $sformatf("%s: launch %b after edge %0d", name, launch_trace[n], n));
-      check(busy_trace[n] == busy_expected, $sformatf("%s: busy %b after edge %0d", name, busy_trace[n], n));
-      check(toggled == ((n % 6 == 0) && n < 30 && n < end_edge),
-            $sformatf("%s: witness toggle %b after edge %0d", name, toggled, n));
-      check(done_trace[n] == (clean && n >= 34), $sformatf("%s: done %b after edge %0d", name, done_trace[n], n));
-      check(error_trace[n] == (!clean && n >= end_edge),
+      check(busy_trace[n] === busy_expected, $sformatf("%s: busy %b after edge %0d", name, busy_trace[n], n));
+      if (witness_set)
+        check(witness_trace[n] === ~tw_trace[n-1],
+              $sformatf("%s: witness %b after edge %0d, tw %b", name, witness_trace[n], n, tw_trace[n-1]));
+      else
+        check(witness_trace[n] === witness_trace[n-1],
+              $sformatf("%s: witness moved to %b after edge %0d", name, witness_trace[n], n));
+      if (!code_moves)
+        check(code_trace[n] === code_trace[n-1], $sformatf("%s: code moved after edge %0d", name, n));
+      check(done_trace[n] === (clean && n >= end_edge),
+            $sformatf("%s: done %b after edge %0d", name, done_trace[n], n));
+      check(error_trace[n] === (!clean && n >= end_edge),
             $sformatf("%s: error %b after edge %0d", name, error_trace[n], n));
       if (!clean && n >= end_edge)
-        check(code_trace[n] == fuse, $sformatf("%s: code %0d after error, fuse %0d", name, code_trace[n], fuse));
+        check(code_trace[n] === fuse, $sformatf("%s: code %0d after error, fuse %0d", name, code_trace[n], fuse));
     end
     check(!busy_trace[-1] && !launch_trace[-1], $sformatf("%s: busy or launch before the start", name));
+  endtask
+
+  task automatic finish_search();
+    @(negedge clk_search) start_trim = 1'b0;
+    repeat (2) @(negedge clk_search);
+  endtask
+
+  task automatic check_clean(input logic [4:0] expected, input string name);
+    check_schedule(23, 1'b1, name);
+    check(code_trace[23] === expected, $sformatf("%s: code %0d, expected %0d", name, code_trace[23], expected));
+    check(saturated_trace[23] === (expected == 0 || expected == 31),
+          $sformatf("%s: saturated %b with code %0d", name, saturated_trace[23], expected));
+    check(done_edge == 23, $sformatf("%s: done rose at edge %0d", name, done_edge));
+    check(launches_seen == 5, $sformatf("%s: %0d launches", name, launches_seen));
   endtask
 
   task automatic clean_search(input logic [4:0] expected, input string name);
     launches_seen = 0;
     record_search(40);
-    check_schedule(34, 1'b1, name);
-    check(code_trace[34] == expected, $sformatf("%s: code %0d, expected %0d", name, code_trace[34], expected));
-    check(saturated_trace[34] == (expected == 0 || expected == 31),
-          $sformatf("%s: saturated %b with code %0d", name, saturated_trace[34], expected));
-    check(launches_seen == 5, $sformatf("%s: %0d launches", name, launches_seen));
-    @(negedge clk_search) start_trim = 1'b0;
-    repeat (2) @(negedge clk_search);
+    check_clean(expected, name);
+    finish_search();
   endtask
 
   task automatic failing_search(input int end_edge, input string name);
     launches_seen = 0;
     record_search(40);
     check_schedule(end_edge, 1'b0, name);
-    @(negedge clk_search) start_trim = 1'b0;
-    repeat (2) @(negedge clk_search);
+    finish_search();
+  endtask
+
+  // Search clock stopped for a while after a given edge, low or high. Every output must hold while it stands, and the
+  // search must end as usual once it runs again.
+  task automatic stopped_clock_search(input int stop_after, input bit stop_high, input logic [4:0] expected,
+                                      input string name);
+    launches_seen = 0;
+    fork
+      record_search(40);
+      begin
+        logic [10:0] held;
+        int          edges_held;
+        wait (edge_number == stop_after);
+        if (stop_high) #1;
+        else @(negedge clk_search) #1;
+        clock_running = 1'b0;
+        held = {code, busy, launch, witness, done, error, saturated};
+        edges_held = edge_number;
+        check(clk_search === stop_high, $sformatf("%s: clock stopped at %b", name, clk_search));
+        repeat (30) begin
+          #10;
+          check({code, busy, launch, witness, done, error, saturated} === held,
+                $sformatf("%s: outputs moved while the clock stood", name));
+        end
+        check(edge_number == edges_held, $sformatf("%s: edges counted while the clock stood", name));
+        check(busy && !done && !error, $sformatf("%s: busy, done, error while the clock stood", name));
+        clock_running = 1'b1;
+      end
+    join
+    check_clean(expected, name);
+    finish_search();
   endtask
 
   task automatic reset_pulse();
@@ -199,6 +252,10 @@ module tb_trim_search;
     first_16 = 56; period0_16 = 448; slope_16 = 5;
     check(reference_code() == 14, "reference search gives 14");
     clean_search(5'd14, "known answer");
+
+    // Search time, counted in search cycles from edge 0, which is cycle 1
+    $display("done_cycle = %0d", done_edge + 1);
+    check(done_edge + 1 == 24, $sformatf("done at cycle %0d, expected 24", done_edge + 1));
 
     // Code held after start_trim drops
     repeat (10) @(negedge clk_search);
@@ -247,22 +304,38 @@ module tb_trim_search;
     // Clock stopped during the third bit
     period0_16 = 448; slope_16 = 5;
     launches_served = 2;
-    failing_search(17, "stale word");
+    failing_search(12, "stale word");
     launches_served = 1000;
 
     // No first transition in taps 0 to 7
     first_16 = 8 * 16 + 8;
-    failing_search(5, "no first transition");
+    failing_search(4, "no first transition");
     first_16 = 56;
 
     // A later search clears the error
     clean_search(5'd14, "search after error");
 
+    // tw held at its power-up value through the first launch, while ts still holds a valid word of the last search
+    for (int level = 0; level <= 1; level++) begin
+      reset_pulse();
+      tw = 1'(level);
+      launches_served = 0;
+      failing_search(4, $sformatf("tw held at %0d from power-up", level));
+      check(error && code == fuse, $sformatf("tw held at %0d: error and fuse after the search", level));
+      launches_served = 1000;
+    end
+    clean_search(5'd14, "search after a missing first sample");
+
+    // Search clock stopping during a bit: low while the bias settles, high while launch waits for its read
+    stopped_clock_search(5, 1'b0, 5'd14, "clock stopped low after edge 5");
+    stopped_clock_search(7, 1'b1, 5'd14, "clock stopped high after edge 7");
+    stopped_clock_search(21, 1'b0, 5'd14, "clock stopped low after edge 21");
+
     // Unknown search clock
     launches_seen = 0;
     @(negedge clk_search);
     start_trim = 1'b1;
-    repeat (8) @(negedge clk_search);
+    repeat (6) @(negedge clk_search);
     check(busy, "busy before the unknown clock");
     clock_running = 1'b0;
     #2 clk_search = 1'bx;

@@ -39,9 +39,9 @@ module tb_trim_search_reset;
     rst_n = 1'b1;
     sample_outputs(20);
 
-    // Reset in the middle of a search
+    // Reset in the middle of a search, with launch high after edge 3
     start_trim = 1'b1;
-    repeat (10) @(negedge clk_search);
+    repeat (4) @(negedge clk_search);
     #1 rst_n = 1'b0;
     sample_outputs(2);
     rst_n = 1'b1;
