@@ -23,6 +23,11 @@ EVENT_TIMES = (2.0, 6.0, 7.0)    # timed edge, pins, stop in ns
 TIMED_EDGE = 2
 LEAVES = 8
 
+# Against a 1 ps run of the event deck, a 7 ps cap at reltol 1e-3 moved DNL and INL by under 0.002 LSB and the mean
+# tap delay by 0.18 ps, for three quarters of the CPU of a 5 ps cap at reltol 1e-4 (make steps).
+STEP_PS = 7
+RELTOL = 1e-3
+
 
 class SimulationError(RuntimeError):
     pass
@@ -91,9 +96,10 @@ xload_ev_stop ev_stop_load ev_stop vdd 0 sg13g2_inv_1
 .control
 set num_threads=1
 save {saves}
-tran 5p {stop_ns}n 0 5p
+option reltol={RELTOL:g}
+tran {STEP_PS}p {stop_ns}n 0 {STEP_PS}p
 {chr(10).join(measures)}
-rusage cputime
+rusage time
 .endc
 .end
 """

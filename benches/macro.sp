@@ -16,9 +16,9 @@ vclk_search clk_search_source 0 pulse(0 {vdd} 1n 50p 50p 3.95n 8n)
 rclk_search clk_search_source clk_search 50
 
 * reset, trim request, fuses at 00000
-vreset reset_source 0 pwl(0 0 5n 0 5.05n {vdd})
+vreset reset_source 0 pwl(0 0 1.5n 0 1.55n {vdd})
 rreset reset_source rst_n 50
-vtrim trim_source 0 pwl(0 0 10n 0 10.05n {vdd} 50n {vdd} 50.05n 0)
+vtrim trim_source 0 pwl(0 0 2n 0 2.05n {vdd} 50n {vdd} 50.05n 0)
 rtrim trim_source start_trim 50
 
 * reference current into the pin
@@ -28,7 +28,7 @@ iref vdd iref 20u
 * 2 ns clock is place p (0 to 7) times 250 ps, and slots k and k + 2 of a pair differ by half a nominal LSB, so
 * each pair spans one LSB. The offsets never fall from one slot to the next, so each pin stays low at least
 * 1.75 ns and every word is read before its bank's next event.
-.param t0=205n
+.param t0=196n
 .param o0=0p o1=0p o2=31.25p o3=31.25p o4=250p o5=250p o6=281.25p o7=281.25p
 .param o8=500p o9=500p o10=531.25p o11=531.25p o12=750p o13=750p o14=781.25p o15=781.25p
 .func st(k, o) {t0 + k*3n + o}
@@ -124,7 +124,9 @@ save events9 events8 events7 events6 events5 events4 events3 events2 events1 eve
 + ts20 ts21 ts22 ts23 ts24 ts25 ts26 ts27 ts28 ts29 ts30 ts31 ts32 ts33 ts34 ts35 ts36 ts37 ts38 ts39
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19
 + tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31 tp32 tp33 tp34 tp35 tp36 tp37 tp38 tp39
-tran 0.1n 255n 0 5p
+option reltol=1e-3
+tran 0.1n 246n 0 5p
+rusage time
 
 * edges at full resolution, words on a 100 ps grid for the post script
 wrdata macro_edges.txt clk_ref clk_search start_trim start stop clk_count ev_start ev_stop busy launch witness

@@ -36,7 +36,9 @@ rstop stop_source stop 50
 .control
 set num_threads=1
 save {' '.join(f'v{group}#branch' for group in GROUPS)}
-tran 5p {CONVERSION_NS[1]}n 0 5p
+option reltol={search.RELTOL:g}
+tran {search.STEP_PS}p {CONVERSION_NS[1]}n 0 {search.STEP_PS}p
+rusage time
 {chr(10).join(measures)}
 .endc
 .end

@@ -3,13 +3,14 @@
 
 Each setting runs achtic.search.event_deck (one clock edge timed at every tap, then start and stop fired together)
 and is compared with a 1 ps run at reltol 1e-4: the largest error of a tap crossing, of a tap threshold (crossing
-less its leaf) and of the mean tap delay, and the CPU seconds from ngspice's own count.
+less its leaf), of the mean tap delay and of DNL and INL over one period (end-point fit), and the CPU seconds that
+ngspice took.
 
     python3 benches/step_table.py OUTDIR [CODE]
 """
 
 import os
-import re
+import resource
 import sys
 from pathlib import Path
 
@@ -19,6 +20,7 @@ from achtic import extract, search  # noqa: E402
 
 MODELS = ["cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib res_typ", "cornerCAP.lib cap_typ",
           "cornerHBT.lib hbt_typ", "cornerDIO.lib dio_tt"]
+PERIOD_TAPS = 32
 SETTINGS = [(1, 1e-4), (5, 1e-4), (7, 1e-4), (10, 1e-4), (5, 1e-3), (7, 1e-3), (10, 1e-3)]
 
 
@@ -62,25 +64,31 @@ def main():
     results = {}
     for step, reltol in SETTINGS:
         text = search.event_deck(header(folder, reltol), netlist, code, 1.2)
-        text = text.replace("tran 5p ", f"tran {step}p ").replace(" 0 5p\n", f" 0 {step}p\n")
+        text = text.replace(f"option reltol={search.RELTOL:g}\n", f"option reltol={reltol:g}\n")
+        text = text.replace(f"tran {search.STEP_PS}p ", f"tran {step}p ")
+        text = text.replace(f" 0 {search.STEP_PS}p\n", f" 0 {step}p\n")
         name = f"steps_{step}p_{reltol:g}"
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         values = search.run(text, folder, name)
-        log = (folder / f"{name}.log").read_text()
-        cpu = re.search(r"(?i)cpu time.*?=\s*([0-9.]+)", log)
-        if not cpu:
-            raise SystemExit(f"{name}: no CPU time in the log")
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         taps = [values[f"line_{index}"] for index in range(search.TAPS)]
         leaves = [values[f"sck_{leaf}"] for leaf in range(search.LEAVES)]
-        results[(step, reltol)] = (float(cpu[1]), taps, extract.thresholds(taps, leaves, [0.0] * search.TAPS))
+        results[(step, reltol)] = (cpu, taps, extract.thresholds(taps, leaves, [0.0] * search.TAPS))
     _, reference_taps, reference_thresholds = results[SETTINGS[0]]
     reference_lsb = extract.lsb_from_crossings(reference_taps)
-    print("| step cap | reltol | CPU s | tap crossing error ps | threshold error ps | LSB error ps |")
-    print("|---|---|---|---|---|---|")
+    reference_dnl = extract.dnl(reference_thresholds[:PERIOD_TAPS + 1])
+    reference_inl = extract.inl(reference_thresholds[:PERIOD_TAPS + 1])
+    print("| step cap | reltol | CPU s | tap crossing error ps | threshold error ps | LSB error ps | DNL error LSB "
+          "| INL error LSB |")
+    print("|---|---|---|---|---|---|---|---|")
     for (step, reltol), (cpu, taps, thresholds) in results.items():
         crossing = max(abs(a - b) for a, b in zip(taps, reference_taps)) * 1e12
         threshold = max(abs(a - b) for a, b in zip(thresholds, reference_thresholds)) * 1e12
         lsb = abs(extract.lsb_from_crossings(taps) - reference_lsb) * 1e12
-        print(f"| {step} ps | {reltol:g} | {cpu:.1f} | {crossing:.2f} | {threshold:.2f} | {lsb:.3f} |")
+        dnl = max(abs(a - b) for a, b in zip(extract.dnl(thresholds[:PERIOD_TAPS + 1]), reference_dnl))
+        inl = max(abs(a - b) for a, b in zip(extract.inl(thresholds[:PERIOD_TAPS + 1]), reference_inl))
+        print(f"| {step} ps | {reltol:g} | {cpu:.1f} | {crossing:.2f} | {threshold:.2f} | {lsb:.3f} | {dnl:.4f} "
+              f"| {inl:.4f} |")
 
 
 if __name__ == "__main__":
