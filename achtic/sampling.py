@@ -2,9 +2,10 @@
 
 A flip-flop's sampling offset is the time, after its own leaf's clock crosses half supply, before which a tap's
 transition must cross half supply to be taken as the new value. A line threshold (tap crossing less leaf arrival)
-moves by minus this offset. The decks hold eight tree_leaf cells, each driving five flip-flops and one dummy as in
-a bank, under the sample's own header. Each flip-flop's tap is a 1 kohm source with an 80 ps edge in the
-direction that its tap takes on a rising clock edge: falling at even taps, rising at odd taps.
+moves by minus this offset. The decks hold eight tree_leaf cells, each driving the clock phases of five flip-flops
+and one dummy as in a bank, under the sample's own header. Each flip-flop's tap is a 1 kohm source with an 80 ps
+edge in the direction that its tap takes on a rising clock edge: falling at even taps, rising at odd taps. Every
+flip-flop's q is its tap inverted, and odd flip-flops drive the restoring inverter as in the bank.
 
 Every deck repeats the same netlist with only source times changed, so a fixed seed gives every iteration the same
 mismatch. The flip-flops here are drawn from the same statistics as the bank's, not the bank's own instances.
@@ -20,7 +21,7 @@ CLOCK_NS = (0.5, 2.5)          # two rising edges: the first clears the word to 
 READ_NS = 3.3
 STOP_NS = 3.4
 EDGE_PS = 80.0
-BRACKET_PS = (-64.0, 64.0)
+BRACKET_PS = (-120.0, 8.0)     # the tap inverter puts every offset 30 to 70 ps before the leaf
 ITERATIONS = 7                 # 128 ps / 2**7 = 1 ps
 
 
@@ -34,35 +35,44 @@ def deck(header, netlist, vdd, crossings_ns, polarities):
              f"{CLOCK_NS[0] + 1.05}n 0 {CLOCK_NS[1]}n 0 {CLOCK_NS[1] + 0.05}n {{vdd}})",
              "rclk clk_source clk 50"]
     for leaf in range(LEAVES):
-        lines.append(f"xleaf{leaf} clk ck{leaf} vdd 0 tree_leaf")
-        lines.append(f"xdummy{leaf} 0 ck{leaf} qdummy{leaf} vdd 0 tg_dff")
+        lines.append(f"xleaf{leaf} clk {_phases(leaf)} vdd 0 tree_leaf")
+        lines.append(f"xdummy{leaf} 0 {_phases(leaf)} qdummy{leaf} vdd 0 tg_dff")
     measures = [f"meas tran leaf_{leaf} when v(ck{leaf})={vdd / 2:.6g} rise=2" for leaf in range(LEAVES)]
     for index, (middle, rising) in enumerate(zip(crossings_ns, polarities)):
         old, new = (0, 1) if rising else (1, 0)
         lines.append(f"vd{index} d{index}_source 0 pwl(0 {{{old}*vdd}} {middle - edge / 2:.5f}n {{{old}*vdd}} "
                      f"{middle + edge / 2:.5f}n {{{new}*vdd}})")
         lines.append(f"rd{index} d{index}_source d{index} 1k")
-        lines.append(f"xff{index} d{index} ck{index // FLIP_FLOPS_PER_LEAF} q{index} vdd 0 tg_dff")
-        lines.append(f"xload{index} qload{index} q{index} vdd 0 sg13g2_inv_1")
+        lines.append(f"xff{index} d{index} {_phases(index // FLIP_FLOPS_PER_LEAF)} q{index} vdd 0 tg_dff")
+        if index % 2:
+            lines.append(f"xrestore{index} word{index} q{index} vdd 0 sg13g2_inv_1")
+            lines.append(f"xload{index} qload{index} word{index} vdd 0 sg13g2_inv_1")
+        else:
+            lines.append(f"xload{index} qload{index} q{index} vdd 0 sg13g2_inv_1")
         measures.append(f"meas tran q_{index} find v(q{index}) at={READ_NS}n")
         measures.append(f"meas tran tap_{index} when v(d{index})={vdd / 2:.6g} cross=1")
     lines += ["", ".control", "set num_threads=1", f"tran 5p {STOP_NS}n 0 5p", *measures, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def _phases(leaf):
+    return f"ck{leaf} ckb{leaf} ckd{leaf}"
+
+
 def _taken(values, index, rising, vdd):
-    """True when flip-flop index holds its tap's new level, False for the old one, None between the rails."""
+    """True when flip-flop index holds its tap's new level, False for the old one, None between the rails.
+    The flip-flop's q is its tap inverted."""
     level = values[f"q_{index}"]
     if abs(level - vdd / 2) < vdd / 4:
         return None
-    return (level > vdd / 2) == bool(rising)
+    return (level < vdd / 2) == bool(rising)
 
 
 def offsets(header, netlist, folder, vdd, polarities, log=None):
     """Sampling offset in seconds of each flip-flop (len(polarities) of them, at most 40), by parallel bisection.
 
     A first deck with every tap 300 ps before the clock finds each leaf's arrival; the bisection then places each
-    tap node's crossing against its leaf, within a bracket of +-64 ps that the next two decks check. A flip-flop
+    tap node's crossing against its leaf, within a bracket of -120 to +8 ps that the next two decks check. A flip-flop
     whose offset lies outside the bracket is an error."""
     count = len(polarities)
     if not 0 < count <= LEAVES * FLIP_FLOPS_PER_LEAF:

@@ -98,10 +98,10 @@ def sweep_deck(header, netlist, vdd, starve):
     for i in range(len(nodes) - 1):
         lines.append(f"xcell{i} {nodes[i]} {nodes[i + 1]} vbp vbn vdd 0 delay_cell")
 
-    # start and stop bank inputs on every tap, clocks held low
+    # start and stop bank inputs on every tap, clocks held low (clk and ckd low, ckb high)
     for i in range(STAGES):
         for bank in ["start", "stop"]:
-            lines.append(f"xff_{bank}{i} tap{i} 0 q_{bank}{i} vdd 0 tg_dff")
+            lines.append(f"xff_{bank}{i} tap{i} 0 vdd 0 q_{bank}{i} vdd 0 tg_dff")
     lines += lumped_load(starve, LINE_CELLS - len(nodes) + 1)
 
     half = vdd / 2

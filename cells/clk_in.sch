@@ -65,8 +65,10 @@ T {third level} 1000 -40 0 0 0.2 0.2 {}
 C {tree_leaf.sym} 1000 200 0 0 {name=XLOW_DUMMY}
 C {lab_pin.sym} 920 210 0 0 {name=l_XLOW_DUMMY_1 lab=low}
 C {lab_pin.sym} 1080 230 0 0 {name=l_XLOW_DUMMY_2 lab=low_dummy}
-C {lab_pin.sym} 920 250 0 0 {name=l_XLOW_DUMMY_3 lab=vdd}
-C {lab_pin.sym} 920 270 0 0 {name=l_XLOW_DUMMY_4 lab=vss}
+C {lab_pin.sym} 1080 250 0 0 {name=l_XLOW_DUMMY_3 lab=low_dummy_b}
+C {lab_pin.sym} 1080 270 0 0 {name=l_XLOW_DUMMY_4 lab=low_dummy_d}
+C {lab_pin.sym} 920 290 0 0 {name=l_XLOW_DUMMY_5 lab=vdd}
+C {lab_pin.sym} 920 310 0 0 {name=l_XLOW_DUMMY_6 lab=vss}
 T {the other leaf of the pair} 1000 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 400 0 0 {name=CWL model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1000 370 0 0 {name=l_CWL_a lab=low}
@@ -75,38 +77,15 @@ T {wire estimate} 1000 360 0 0 0.2 0.2 {}
 C {tree_leaf.sym} 1250 0 0 0 {name=XLEAF}
 C {lab_pin.sym} 1170 10 0 0 {name=l_XLEAF_1 lab=low}
 C {lab_pin.sym} 1330 30 0 0 {name=l_XLEAF_2 lab=out}
-C {lab_pin.sym} 1170 50 0 0 {name=l_XLEAF_3 lab=vdd}
-C {lab_pin.sym} 1170 70 0 0 {name=l_XLEAF_4 lab=vss}
-T {leaf; the line input loads it like two flip-flop clocks} 1250 -40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1330 50 0 0 {name=l_XLEAF_3 lab=leaf_ckb}
+C {lab_pin.sym} 1330 70 0 0 {name=l_XLEAF_4 lab=leaf_ckd}
+C {lab_pin.sym} 1170 90 0 0 {name=l_XLEAF_5 lab=vdd}
+C {lab_pin.sym} 1170 110 0 0 {name=l_XLEAF_6 lab=vss}
+T {leaf; the line input takes the place of its flip-flop clocks, 4 ps later than a bank leaf at tt} 1250 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1250 400 0 0 {name=CWO model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1250 370 0 0 {name=l_CWO_a lab=out}
 C {lab_pin.sym} 1250 430 0 0 {name=l_CWO_b lab=vss}
 T {wire estimate} 1250 360 0 0 0.2 0.2 {}
-C {tg_dff.sym} 1500 0 0 0 {name=XFF0}
-C {lab_pin.sym} 1420 10 0 0 {name=l_XFF0_1 lab=vss}
-C {lab_pin.sym} 1420 30 0 0 {name=l_XFF0_2 lab=out}
-C {lab_pin.sym} 1580 50 0 0 {name=l_XFF0_3 lab=ff_dummy0}
-C {lab_pin.sym} 1420 70 0 0 {name=l_XFF0_4 lab=vdd}
-C {lab_pin.sym} 1420 90 0 0 {name=l_XFF0_5 lab=vss}
-T {dummy flip-flop clocks, four} 1500 -40 0 0 0.2 0.2 {}
-C {tg_dff.sym} 1500 200 0 0 {name=XFF1}
-C {lab_pin.sym} 1420 210 0 0 {name=l_XFF1_1 lab=vss}
-C {lab_pin.sym} 1420 230 0 0 {name=l_XFF1_2 lab=out}
-C {lab_pin.sym} 1580 250 0 0 {name=l_XFF1_3 lab=ff_dummy1}
-C {lab_pin.sym} 1420 270 0 0 {name=l_XFF1_4 lab=vdd}
-C {lab_pin.sym} 1420 290 0 0 {name=l_XFF1_5 lab=vss}
-C {tg_dff.sym} 1500 400 0 0 {name=XFF2}
-C {lab_pin.sym} 1420 410 0 0 {name=l_XFF2_1 lab=vss}
-C {lab_pin.sym} 1420 430 0 0 {name=l_XFF2_2 lab=out}
-C {lab_pin.sym} 1580 450 0 0 {name=l_XFF2_3 lab=ff_dummy2}
-C {lab_pin.sym} 1420 470 0 0 {name=l_XFF2_4 lab=vdd}
-C {lab_pin.sym} 1420 490 0 0 {name=l_XFF2_5 lab=vss}
-C {tg_dff.sym} 1500 600 0 0 {name=XFF3}
-C {lab_pin.sym} 1420 610 0 0 {name=l_XFF3_1 lab=vss}
-C {lab_pin.sym} 1420 630 0 0 {name=l_XFF3_2 lab=out}
-C {lab_pin.sym} 1580 650 0 0 {name=l_XFF3_3 lab=ff_dummy3}
-C {lab_pin.sym} 1420 670 0 0 {name=l_XFF3_4 lab=vdd}
-C {lab_pin.sym} 1420 690 0 0 {name=l_XFF3_5 lab=vss}
 C {in_buf.sym} 1750 0 0 0 {name=XEV_DUMMY}
 C {lab_pin.sym} 1670 10 0 0 {name=l_XEV_DUMMY_1 lab=out}
 C {lab_pin.sym} 1830 30 0 0 {name=l_XEV_DUMMY_2 lab=ev_dummy}

@@ -26,13 +26,14 @@ def fake_run(known_offsets):
             crossing = (start + end) / 2 * 1e-9 + LAG
             values[f"tap_{index}"] = crossing
             taken = crossing < LEAF[index // 5] + known_offsets[index]
-            values[f"q_{index}"] = (new if taken else old) * VDD
+            # every flip-flop's q is its tap inverted
+            values[f"q_{index}"] = (1 - (new if taken else old)) * VDD
         return values
     return run
 
 
 def test_bisection_finds_known_offsets(monkeypatch):
-    known = [(-17.3 if index % 2 else -8.6) * 1e-12 + index * 0.37e-12 for index in range(40)]
+    known = [(-57.3 if index % 2 else -48.6) * 1e-12 + index * 0.37e-12 for index in range(40)]
     monkeypatch.setattr(sampling.search, "run", fake_run(known))
     found = sampling.offsets(Path("h"), Path("n"), Path("."), VDD, sampling.tap_polarities(40))
     assert len(found) == 40
@@ -44,7 +45,7 @@ def test_offset_outside_the_bracket_fails(monkeypatch):
     known = [0.0] * 40
     known[7] = 80e-12
     monkeypatch.setattr(sampling.search, "run", fake_run(known))
-    with pytest.raises(search.SimulationError, match="flip-flop 7 took a tap 64 ps late"):
+    with pytest.raises(search.SimulationError, match="flip-flop 7 took a tap 8 ps late"):
         sampling.offsets(Path("h"), Path("n"), Path("."), VDD, sampling.tap_polarities(40))
 
 
@@ -80,3 +81,21 @@ def test_threshold_moves_earlier_by_a_later_offset():
 def test_thresholds_need_one_offset_a_tap():
     with pytest.raises(ValueError):
         trim_common.thresholds([0.0] * 40, [0.0] * 8, [0.0] * 39)
+
+
+def test_a_flip_flop_that_needs_the_tap_too_early_fails(monkeypatch):
+    known = [-50e-12] * 40
+    known[12] = -130e-12
+    monkeypatch.setattr(sampling.search, "run", fake_run(known))
+    with pytest.raises(search.SimulationError, match="flip-flop 12 missed a tap 120 ps early"):
+        sampling.offsets(Path("h"), Path("n"), Path("."), VDD, sampling.tap_polarities(40))
+
+
+def test_deck_builds_leaves_and_flip_flops_as_the_bank_does():
+    text = sampling.deck(Path("h"), Path("n"), VDD, [2.0] * 10, sampling.tap_polarities(10))
+    assert "xleaf3 clk ck3 ckb3 ckd3 vdd 0 tree_leaf" in text
+    assert "xdummy3 0 ck3 ckb3 ckd3 qdummy3 vdd 0 tg_dff" in text
+    assert "xff7 d7 ck1 ckb1 ckd1 q7 vdd 0 tg_dff" in text
+    # odd taps are restored by an inverter, even taps drive the word load directly
+    assert "xrestore7 word7 q7 vdd 0 sg13g2_inv_1" in text
+    assert "xrestore6 " not in text and "xload6 qload6 q6 vdd 0 sg13g2_inv_1" in text
