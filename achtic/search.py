@@ -42,7 +42,7 @@ def header_at(text, temp=None, vdd=None):
 
 
 def kit_cells():
-    """The kit's standard-cell netlist: the banks restore even taps and the benches load each word bit with its
+    """The kit's standard-cell netlist: the banks restore odd taps and the benches load each word bit with its
     inverter, and a command bench's netlist holds only the project's own cells."""
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -33,12 +33,13 @@ the command benches' search in Python).
 Where the design departs from the plan, and why:
 
 - Each stage of the line is one starved inverter, not an inverter pair as the specification describes: a first
-  sizing of a pair could not reach 62.5 ps at ss_1v08_m40. Taps alternate in polarity and the banks restore even
-  taps. This stays open in `signoff/pending` (`inverter_pair_stage`).
+  sizing of a pair could not reach 62.5 ps at ss_1v08_m40. Taps alternate in polarity and the banks restore
+  them. This stays open in `signoff/pending` (`inverter_pair_stage`).
 - The sampling flip-flop is `tg_dff`, a transmission-gate master-slave flip-flop, in place of the plan's
   `tspc_dff`: the TSPC cell decided rising and falling taps about 100 ps apart and stalled on taps that moved near
-  the clock edge. The ports are the same (d, clk, q, vdd, vss). Design failures, "The TSPC flip-flops barely
-  sampled", has the runs.
+  the clock edge. Design failures, "The TSPC flip-flops barely sampled", has the runs. Its clock phases (clk, ckb,
+  ckd) come from the tree leaf that it shares with four others, and a small inverter between the tap and the master
+  switch keeps the tap load the same in both clock phases, so q is the tap inverted and the banks restore odd taps.
 - The macro has two more outputs than the plan's port table, `ev_start` and `ev_stop`: a buffered leaf edge of each
   tree, the event that the chip's counter captures, so that the counter and the word see the same instant.
 
