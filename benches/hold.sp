@@ -68,6 +68,11 @@ foreach bit ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 ts10 ts11 ts12 ts13 ts14 ts1
     let first_flip = flip_time
   end
 end
+* A word without both levels cannot show a flip, so it fails: an unpowered bank once passed with all zeros.
+if ones < 1 or ones > 39
+  echo hold: the word holds no transition, $&ones ones
+  quit 1
+end
 let valid_ns = (first_flip - event) * 1e9
 echo word_ones = $&ones
 echo valid_ns = $&valid_ns
