@@ -32,6 +32,18 @@ vstart start_source 0 pwl(0 0 10.3n 0 10.35n {{vdd}} 11.8n {{vdd}} 11.85n 0)
 rstart start_source start 50
 vstop stop_source 0 pwl(0 0 11.6n 0 11.65n {{vdd}} 12.8n {{vdd}} 12.85n 0)
 rstop stop_source stop 50
+vbusy busy 0 0
+vlaunch launch 0 0
+vwitness witness 0 0
+
+* loads outside the macro, on the bench's own supply
+vloads vdd_loads 0 {{vdd}}
+xload_ts {search._bits("ts")} vdd_loads 0 word_load
+xload_tp {search._bits("tp")} vdd_loads 0 word_load
+xload_tw tw_load tw vdd_loads 0 sg13g2_inv_1
+xload_count count_load clk_count vdd_loads 0 sg13g2_inv_1
+xload_ev_start ev_start_load ev_start vdd_loads 0 sg13g2_inv_1
+xload_ev_stop ev_stop_load ev_stop vdd_loads 0 sg13g2_inv_1
 
 .control
 set num_threads=1
