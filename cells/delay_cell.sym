@@ -11,6 +11,9 @@ B 4 -60 -10 60 140 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=in dir=in}
 L 4 -80 20 -60 20 {}
 T {in} -55 14 0 0 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=mid dir=out}
+L 4 80 20 60 20 {}
+T {mid} 55 14 0 1 0.15 0.15 {}
 B 5 77.5 37.5 82.5 42.5 {name=out dir=out}
 L 4 80 40 60 40 {}
 T {out} 55 34 0 1 0.15 0.15 {}
