@@ -13,8 +13,8 @@ C {ipin.sym} -600 -200 0 0 {name=p_vbn lab=vbn}
 C {opin.sym} -600 -180 0 0 {name=p_out lab=out}
 C {iopin.sym} -600 -160 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -600 -140 0 0 {name=p_vss lab=vss}
-T {In trim mode (sel high) one clk_ref pulse per launch runs through six starved stages and two faster ones,} -600 -400 0 0 0.2 0.2 {}
-T {7.5 stages in all, so the start bank samples the line with the edge half a tap past tap 4.} -600 -380 0 0 0.2 0.2 {}
+T {In trim mode (sel high) one clk_ref pulse per launch runs through five starved stages and the fractional stage,} -600 -400 0 0 0.2 0.2 {}
+T {six inversions, so the start bank samples the line with the edge about half a tap past tap 3.} -600 -380 0 0 0.2 0.2 {}
 T {In normal mode the pin edge goes through the buffer and the mux alone.} -600 -360 0 0 0.2 0.2 {}
 C {in_buf.sym} -300 0 0 0 {name=XPIN}
 C {lab_pin.sym} -380 10 0 0 {name=l_XPIN_1 lab=pin}
@@ -39,69 +39,45 @@ C {lab_pin.sym} -80 310 0 0 {name=l_XGATE_6 lab=vss}
 T {same gate as the copy in clk_in} 0 160 0 0 0.2 0.2 {}
 C {delay_cell.sym} 250 200 0 0 {name=XS1}
 C {lab_pin.sym} 170 220 0 0 {name=l_XS1_1 lab=gated}
-C {lab_pin.sym} 330 240 0 0 {name=l_XS1_2 lab=s1}
-C {lab_pin.sym} 170 260 0 0 {name=l_XS1_3 lab=vbp}
-C {lab_pin.sym} 170 280 0 0 {name=l_XS1_4 lab=vbn}
-C {lab_pin.sym} 330 300 0 0 {name=l_XS1_5 lab=vdd}
-C {lab_pin.sym} 330 320 0 0 {name=l_XS1_6 lab=vss}
+C {lab_pin.sym} 330 220 0 0 {name=l_XS1_2 lab=s1}
+C {lab_pin.sym} 330 240 0 0 {name=l_XS1_3 lab=s2}
+C {lab_pin.sym} 170 260 0 0 {name=l_XS1_4 lab=vbp}
+C {lab_pin.sym} 170 280 0 0 {name=l_XS1_5 lab=vbn}
+C {lab_pin.sym} 330 300 0 0 {name=l_XS1_6 lab=vdd}
+C {lab_pin.sym} 330 320 0 0 {name=l_XS1_7 lab=vss}
 C {delay_cell.sym} 450 200 0 0 {name=XS2}
-C {lab_pin.sym} 370 220 0 0 {name=l_XS2_1 lab=s1}
-C {lab_pin.sym} 530 240 0 0 {name=l_XS2_2 lab=s2}
-C {lab_pin.sym} 370 260 0 0 {name=l_XS2_3 lab=vbp}
-C {lab_pin.sym} 370 280 0 0 {name=l_XS2_4 lab=vbn}
-C {lab_pin.sym} 530 300 0 0 {name=l_XS2_5 lab=vdd}
-C {lab_pin.sym} 530 320 0 0 {name=l_XS2_6 lab=vss}
-C {delay_cell.sym} 650 200 0 0 {name=XS3}
-C {lab_pin.sym} 570 220 0 0 {name=l_XS3_1 lab=s2}
-C {lab_pin.sym} 730 240 0 0 {name=l_XS3_2 lab=s3}
-C {lab_pin.sym} 570 260 0 0 {name=l_XS3_3 lab=vbp}
-C {lab_pin.sym} 570 280 0 0 {name=l_XS3_4 lab=vbn}
-C {lab_pin.sym} 730 300 0 0 {name=l_XS3_5 lab=vdd}
-C {lab_pin.sym} 730 320 0 0 {name=l_XS3_6 lab=vss}
-C {delay_half.sym} 850 200 0 0 {name=XHALF1}
-C {lab_pin.sym} 770 220 0 0 {name=l_XHALF1_1 lab=s3}
-C {lab_pin.sym} 930 240 0 0 {name=l_XHALF1_2 lab=s4}
-C {lab_pin.sym} 770 260 0 0 {name=l_XHALF1_3 lab=vbp}
-C {lab_pin.sym} 770 280 0 0 {name=l_XHALF1_4 lab=vbn}
-C {lab_pin.sym} 930 300 0 0 {name=l_XHALF1_5 lab=vdd}
-C {lab_pin.sym} 930 320 0 0 {name=l_XHALF1_6 lab=vss}
-C {delay_cell.sym} 1050 200 0 0 {name=XS4}
-C {lab_pin.sym} 970 220 0 0 {name=l_XS4_1 lab=s4}
-C {lab_pin.sym} 1130 240 0 0 {name=l_XS4_2 lab=s5}
-C {lab_pin.sym} 970 260 0 0 {name=l_XS4_3 lab=vbp}
-C {lab_pin.sym} 970 280 0 0 {name=l_XS4_4 lab=vbn}
-C {lab_pin.sym} 1130 300 0 0 {name=l_XS4_5 lab=vdd}
-C {lab_pin.sym} 1130 320 0 0 {name=l_XS4_6 lab=vss}
-C {delay_half.sym} 1250 200 0 0 {name=XHALF2}
-C {lab_pin.sym} 1170 220 0 0 {name=l_XHALF2_1 lab=s5}
-C {lab_pin.sym} 1330 240 0 0 {name=l_XHALF2_2 lab=s6}
-C {lab_pin.sym} 1170 260 0 0 {name=l_XHALF2_3 lab=vbp}
-C {lab_pin.sym} 1170 280 0 0 {name=l_XHALF2_4 lab=vbn}
-C {lab_pin.sym} 1330 300 0 0 {name=l_XHALF2_5 lab=vdd}
-C {lab_pin.sym} 1330 320 0 0 {name=l_XHALF2_6 lab=vss}
-T {one fast stage of each polarity, so rising and falling edges lose the same} 850 160 0 0 0.2 0.2 {}
-C {delay_cell.sym} 1450 200 0 0 {name=XS5}
-C {lab_pin.sym} 1370 220 0 0 {name=l_XS5_1 lab=s6}
-C {lab_pin.sym} 1530 240 0 0 {name=l_XS5_2 lab=s7}
-C {lab_pin.sym} 1370 260 0 0 {name=l_XS5_3 lab=vbp}
-C {lab_pin.sym} 1370 280 0 0 {name=l_XS5_4 lab=vbn}
-C {lab_pin.sym} 1530 300 0 0 {name=l_XS5_5 lab=vdd}
-C {lab_pin.sym} 1530 320 0 0 {name=l_XS5_6 lab=vss}
-C {delay_cell.sym} 1650 200 0 0 {name=XS6}
-C {lab_pin.sym} 1570 220 0 0 {name=l_XS6_1 lab=s7}
-C {lab_pin.sym} 1730 240 0 0 {name=l_XS6_2 lab=s8}
-C {lab_pin.sym} 1570 260 0 0 {name=l_XS6_3 lab=vbp}
-C {lab_pin.sym} 1570 280 0 0 {name=l_XS6_4 lab=vbn}
-C {lab_pin.sym} 1730 300 0 0 {name=l_XS6_5 lab=vdd}
-C {lab_pin.sym} 1730 320 0 0 {name=l_XS6_6 lab=vss}
+C {lab_pin.sym} 370 220 0 0 {name=l_XS2_1 lab=s2}
+C {lab_pin.sym} 530 220 0 0 {name=l_XS2_2 lab=s3}
+C {lab_pin.sym} 530 240 0 0 {name=l_XS2_3 lab=s4}
+C {lab_pin.sym} 370 260 0 0 {name=l_XS2_4 lab=vbp}
+C {lab_pin.sym} 370 280 0 0 {name=l_XS2_5 lab=vbn}
+C {lab_pin.sym} 530 300 0 0 {name=l_XS2_6 lab=vdd}
+C {lab_pin.sym} 530 320 0 0 {name=l_XS2_7 lab=vss}
+C {delay_half.sym} 650 200 0 0 {name=XHALF}
+C {lab_pin.sym} 570 220 0 0 {name=l_XHALF_1 lab=s4}
+C {lab_pin.sym} 730 240 0 0 {name=l_XHALF_2 lab=s5}
+C {lab_pin.sym} 570 260 0 0 {name=l_XHALF_3 lab=vbp}
+C {lab_pin.sym} 570 280 0 0 {name=l_XHALF_4 lab=vbn}
+C {lab_pin.sym} 730 300 0 0 {name=l_XHALF_5 lab=vdd}
+C {lab_pin.sym} 730 320 0 0 {name=l_XHALF_6 lab=vss}
+T {fractional stage, sized from the trim-mode word's first transition} 650 160 0 0 0.2 0.2 {}
+C {delay_cell.sym} 850 200 0 0 {name=XS3}
+C {lab_pin.sym} 770 220 0 0 {name=l_XS3_1 lab=s5}
+C {lab_pin.sym} 930 220 0 0 {name=l_XS3_2 lab=s6}
+C {lab_pin.sym} 930 240 0 0 {name=l_XS3_3 lab=s7}
+C {lab_pin.sym} 770 260 0 0 {name=l_XS3_4 lab=vbp}
+C {lab_pin.sym} 770 280 0 0 {name=l_XS3_5 lab=vbn}
+C {lab_pin.sym} 930 300 0 0 {name=l_XS3_6 lab=vdd}
+C {lab_pin.sym} 930 320 0 0 {name=l_XS3_7 lab=vss}
+T {fifth stage: the mid tap, so the second inverter loads it as in the line; s7 is left open} 850 160 0 0 0.2 0.2 {}
 C {mux2.sym} 1900 100 0 0 {name=XMUX}
-C {lab_pin.sym} 1820 110 0 0 {name=l_XMUX_1 lab=s8}
+C {lab_pin.sym} 1820 110 0 0 {name=l_XMUX_1 lab=s6}
 C {lab_pin.sym} 1820 130 0 0 {name=l_XMUX_2 lab=pin_buffered}
 C {lab_pin.sym} 1820 150 0 0 {name=l_XMUX_3 lab=sel}
 C {lab_pin.sym} 1980 170 0 0 {name=l_XMUX_4 lab=out}
 C {lab_pin.sym} 1820 190 0 0 {name=l_XMUX_5 lab=vdd}
 C {lab_pin.sym} 1820 210 0 0 {name=l_XMUX_6 lab=vss}
-T {dummy flip-flop inputs, two a stage: each starved stage sees the load of a line tap} 250 380 0 0 0.2 0.2 {}
+T {dummy flip-flop inputs: each starved stage sees about the load of a line tap} 250 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 500 0 0 {name=MPL1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 530 0 0 {name=l_MPL1_d lab=nc1}
 C {lab_pin.sym} 230 500 0 0 {name=l_MPL1_g lab=s1}
@@ -152,23 +128,3 @@ C {lab_pin.sym} 1070 570 0 0 {name=l_MNL5_d lab=nc5}
 C {lab_pin.sym} 1030 600 0 0 {name=l_MNL5_g lab=s5}
 C {lab_pin.sym} 1070 630 0 0 {name=l_MNL5_s lab=vss}
 C {lab_pin.sym} 1070 600 0 0 {name=l_MNL5_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 500 0 0 {name=MPL6 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1270 530 0 0 {name=l_MPL6_d lab=nc6}
-C {lab_pin.sym} 1230 500 0 0 {name=l_MPL6_g lab=s6}
-C {lab_pin.sym} 1270 470 0 0 {name=l_MPL6_s lab=vdd}
-C {lab_pin.sym} 1270 500 0 0 {name=l_MPL6_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 600 0 0 {name=MNL6 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1270 570 0 0 {name=l_MNL6_d lab=nc6}
-C {lab_pin.sym} 1230 600 0 0 {name=l_MNL6_g lab=s6}
-C {lab_pin.sym} 1270 630 0 0 {name=l_MNL6_s lab=vss}
-C {lab_pin.sym} 1270 600 0 0 {name=l_MNL6_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1450 500 0 0 {name=MPL7 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1470 530 0 0 {name=l_MPL7_d lab=nc7}
-C {lab_pin.sym} 1430 500 0 0 {name=l_MPL7_g lab=s7}
-C {lab_pin.sym} 1470 470 0 0 {name=l_MPL7_s lab=vdd}
-C {lab_pin.sym} 1470 500 0 0 {name=l_MPL7_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1450 600 0 0 {name=MNL7 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1470 570 0 0 {name=l_MNL7_d lab=nc7}
-C {lab_pin.sym} 1430 600 0 0 {name=l_MNL7_g lab=s7}
-C {lab_pin.sym} 1470 630 0 0 {name=l_MNL7_s lab=vss}
-C {lab_pin.sym} 1470 600 0 0 {name=l_MNL7_b lab=vss}
