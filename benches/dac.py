@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim DAC bench: tap delay at all 32 codes, and bias settling after code steps."""
+"""Trim DAC bench: floor and tap delay at all 32 codes on a loaded line segment, and bias settling after code steps."""
 import os
 import re
 import resource
@@ -9,11 +9,15 @@ from pathlib import Path
 
 LSB_PS = 62.5
 CODES = 32
-STAGES = 5
-# 44 line cells, six launch stages and the half stage, which counts twice
-LINE_CELLS = 52
+PAIRS = 3
+MEASURED = 4
+# starve load in delay_cell equivalents: 22 line cells, and in each of the two launch paths three cells and the
+# fractional stage, whose doubled starve devices weigh as much as one cell's two inverters
+LOAD_CELLS = 22 + 2 * (3 + 1)
 SETTLE_STEP_NS = 1.0
 SETTLE_STOP_NS = 41.0
+CLOCK_PERIOD_NS = 2.0
+RUN_NS = 5.0
 
 
 def fail(message):
@@ -39,6 +43,8 @@ def starve_devices(netlist):
     match = re.search(r"^\.subckt\s+delay_cell\s.*?^\.ends", text, re.M | re.S | re.I)
     if not match:
         fail("delay_cell is not in the netlist")
+    if match.group(0).split("\n")[0].split()[2:9] != ["in", "mid", "out", "vbp", "vbn", "vdd", "vss"]:
+        fail("delay_cell ports are not in mid out vbp vbn vdd vss")
     for cell in ["bias_dac", "tg_dff"]:
         if not re.search(rf"^\.subckt\s+{cell}\s", text, re.M | re.I):
             fail(f"{cell} is not in the netlist")
@@ -78,59 +84,91 @@ def deck_head(title, header, netlist, vdd):
         f".include {netlist}",
         ".option method=gear reltol=1e-4",
         f"vdd vdd 0 {vdd}",
-        "iref 0 iref 20u",
-        "xdac iref code0 code1 code2 code3 code4 vbp vbn vdd 0 bias_dac",
     ]
+
+
+def dac_instance():
+    return ["iref 0 iref 20u", "xdac iref code0 code1 code2 code3 code4 vbp vbn vdd 0 bias_dac"]
 
 
 def bits(code, vdd):
     return [vdd if code >> i & 1 else 0.0 for i in range(5)]
 
 
+def taps():
+    return [f"tap{i}" for i in range(2 * PAIRS)]
+
+
+def segment(vdd, bias_p, bias_n):
+    """Input dummy pair, PAIRS pair cells with both banks' flip-flop inputs on every tap, end dummy pair."""
+    lines = [f"vclk clk_source 0 pulse(0 {vdd} 0.2n 50p 50p {CLOCK_PERIOD_NS / 2 - 0.05}n {CLOCK_PERIOD_NS}n)",
+             "rclk clk_source clk 50",
+             f"xdummy_in clk dummy_mid s0in {bias_p} {bias_n} vdd 0 delay_cell"]
+    names = ["s0in"] + taps()
+    for k in range(PAIRS):
+        lines.append(f"xpair{k} {names[2 * k]} {names[2 * k + 1]} {names[2 * k + 2]} {bias_p} {bias_n} vdd 0 delay_cell")
+    lines.append(f"xdummy_end {names[-1]} end_mid end_out {bias_p} {bias_n} vdd 0 delay_cell")
+
+    # start and stop bank inputs on every tap, clocks held low so the master switches track
+    for tap in taps():
+        for bank in ["start", "stop"]:
+            lines.append(f"xff_{bank}_{tap} {tap} 0 q_{bank}_{tap} vdd 0 tg_dff")
+    return lines
+
+
+def edge_measures(vdd, label):
+    """Crossings of taps 0..MEASURED on the second rising and the second falling clock edge.
+    Even taps carry the inverted clock."""
+    half = vdd / 2
+    lines = []
+    for i in range(MEASURED + 1):
+        on_rise = "fall" if i % 2 == 0 else "rise"
+        on_fall = "rise" if i % 2 == 0 else "fall"
+        lines.append(f"meas tran r{label}_{i} when v(tap{i})={half} {on_rise}=2")
+        lines.append(f"meas tran f{label}_{i} when v(tap{i})={half} {on_fall}=2")
+    values = " ".join(f"$&r{label}_{i}" for i in range(MEASURED + 1))
+    values += " " + " ".join(f"$&f{label}_{i}" for i in range(MEASURED + 1))
+    lines.append(f"echo edges {label} {values}")
+    return lines
+
+
 def sweep_deck(header, netlist, vdd, starve):
     lines = deck_head("trim dac code sweep on a loaded line segment", header, netlist, vdd)
+    lines += dac_instance()
     lines += [f"vcode{i} code{i}_source 0 0" for i in range(5)]
     lines += [f"rcode{i} code{i}_source code{i} 50" for i in range(5)]
-
-    # clock and segment
-    lines += [f"vclk clk_source 0 pulse(0 {vdd} 0.2n 50p 50p 0.95n 2n)", "rclk clk_source clk 50"]
-    nodes = ["clk", "dummy_in1", "s0in"] + [f"tap{i}" for i in range(STAGES)] + ["dummy_end1", "dummy_end2"]
-    for i in range(len(nodes) - 1):
-        lines.append(f"xcell{i} {nodes[i]} {nodes[i + 1]} vbp vbn vdd 0 delay_cell")
-
-    # start and stop bank inputs on every tap, clocks held low
-    for i in range(STAGES):
-        for bank in ["start", "stop"]:
-            lines.append(f"xff_{bank}{i} tap{i} 0 q_{bank}{i} vdd 0 tg_dff")
-    lines += lumped_load(starve, LINE_CELLS - len(nodes) + 1)
-
-    half = vdd / 2
-    last = f"tap{STAGES - 1}"
-    lines += [".control", "set num_threads=1", "save tap0 " + last]
-    order = [0] + list(range(1, CODES))
-    for n, code in enumerate(order):
+    lines += segment(vdd, "vbp", "vbn")
+    lines += lumped_load(starve, LOAD_CELLS - PAIRS - 2)
+    lines += [".control", "set num_threads=1", "save " + " ".join(taps()[:MEASURED + 1])]
+    for code in range(CODES):
         for i, level in enumerate(bits(code, vdd)):
             lines.append(f"alter vcode{i} dc={level}")
-        # code 0 is the slowest line, so its edge time bounds the window of every other code
-        lines.append("tran 5p 12n 0 5p" if n == 0 else "tran 5p $window 0 5p")
-        lines.append(f"meas tran first{code} when v(tap0)={half} rise=2")
-        lines.append(f"meas tran last{code} when v({last})={half} rise=2")
-        if n == 0:
-            lines.append(f"let stop = last{code} + 0.4e-9")
-            lines.append('set window = "$&stop"')
-        lines.append(f"echo tapdelay {code} $&first{code} $&last{code}")
+        lines.append(f"tran 5p {RUN_NS}n 0 5p")
+        lines += edge_measures(vdd, code)
         lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def floor_deck(header, netlist, vdd):
+    """Starve gates at the rails: the fastest the cell can be."""
+    lines = deck_head("line floor with the starve devices fully on", header, netlist, vdd)
+    lines += segment(vdd, "0", "vdd")
+    lines += [".control", "set num_threads=1", "save " + " ".join(taps()[:MEASURED + 1]),
+              f"tran 5p {RUN_NS}n 0 5p"]
+    lines += edge_measures(vdd, 99)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def settle_deck(header, netlist, vdd, starve, start, end, data):
     lines = deck_head(f"trim dac settling from code {start} to {end}", header, netlist, vdd)
+    lines += dac_instance()
     for i, (a, b) in enumerate(zip(bits(start, vdd), bits(end, vdd))):
         t0, t1 = SETTLE_STEP_NS, SETTLE_STEP_NS + 0.05
         lines.append(f"vcode{i} code{i}_source 0 pwl(0 {a} {t0}n {a} {t1}n {b})")
         lines.append(f"rcode{i} code{i}_source code{i} 50")
-    lines += lumped_load(starve, LINE_CELLS)
+    lines += lumped_load(starve, LOAD_CELLS)
     lines += [".control", "set num_threads=1", "save vbp vbn", f"tran 20p {SETTLE_STOP_NS}n 0 50p",
               f"wrdata {data} v(vbp) v(vbn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -138,13 +176,14 @@ def settle_deck(header, netlist, vdd, starve, start, end, data):
 
 def op_deck(header, netlist, vdd, starve, codes):
     lines = deck_head("trim dac bias voltages", header, netlist, vdd)
+    lines += dac_instance()
     lines += [f"vcode{i} code{i} 0 0" for i in range(5)]
-    lines += lumped_load(starve, LINE_CELLS)
+    lines += lumped_load(starve, LOAD_CELLS)
     lines += [".control", "set num_threads=1"]
     for code in codes:
         for i, level in enumerate(bits(code, vdd)):
             lines.append(f"alter vcode{i} dc={level}")
-        lines += ["op", f"echo bias {code} $&v(vbp) $&v(vbn)", "destroy all"]
+        lines += ["op", "let supply = i(vdd)", f"echo bias {code} $&v(vbp) $&v(vbn) $&supply", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -156,7 +195,9 @@ def ngspice(folder, name, text):
     (folder / f"{name}.log").write_text(log)
     if run.returncode != 0:
         fail(f"ngspice exited with {run.returncode} on {name}.sp")
-    for pattern in [r"^Error", r"simulation\(s\) aborted", r"timestep too small", r"no such vector"]:
+    patterns = [r"^Error", r"simulation\(s\) aborted", r"timestep too small", r"no such vector", r"failed",
+                r"out of interval"]
+    for pattern in patterns:
         if re.search(pattern, log, re.M | re.I):
             fail(f"ngspice reported '{pattern}' in {name}.log")
     return log
@@ -175,6 +216,23 @@ def rows(log, tag, count):
         if len(table[int(fields[1])]) != count:
             fail(f"short line: {line}")
     return table
+
+
+def stage_delays(crossings):
+    """Mean, rising-output and falling-output stage delay in ps from the tap crossings of one run."""
+    count = MEASURED + 1
+    on_rise, on_fall = crossings[:count], crossings[count:]
+    for times in (on_rise, on_fall):
+        if any(later <= earlier for earlier, later in zip(times, times[1:])):
+            fail(f"tap crossings out of order: {times}")
+    rising, falling = [], []
+    for i in range(1, count):
+        # on a rising clock edge odd taps rise
+        step_rise, step_fall = on_rise[i] - on_rise[i - 1], on_fall[i] - on_fall[i - 1]
+        (rising if i % 2 else falling).append(step_rise)
+        (falling if i % 2 else rising).append(step_fall)
+    mean = ((on_rise[-1] - on_rise[0]) + (on_fall[-1] - on_fall[0])) / (2 * MEASURED)
+    return mean * 1e12, sum(rising) / len(rising) * 1e12, sum(falling) / len(falling) * 1e12
 
 
 def settle_time(data, final, tolerance):
@@ -205,24 +263,36 @@ def main():
 
     # bias voltages at DC
     log = ngspice(folder, "bias", op_deck(header, netlist, vdd, starve, [0, 15, 16, 31]))
-    bias = rows(log, "bias", 2)
+    bias = rows(log, "bias", 3)
     if set(bias) != {0, 15, 16, 31}:
         fail("missing operating points")
     for code in [0, 16, 31]:
         print(f"vbp_code{code}_v = {bias[code][0]:.4f}")
         print(f"vbn_code{code}_v = {bias[code][1]:.4f}")
+    print(f"bias_power_code16_uw = {-bias[16][2] * vdd * 1e6:.2f}")
+
+    # floor
+    log = ngspice(folder, "floor", floor_deck(header, netlist, vdd))
+    edges = rows(log, "edges", 2 * (MEASURED + 1))
+    if set(edges) != {99}:
+        fail("floor measures missing")
+    floor, floor_rise, floor_fall = stage_delays(edges[99])
+    print(f"floor_ps = {floor:.3f}")
+    print(f"floor_rise_ps = {floor_rise:.3f}")
+    print(f"floor_fall_ps = {floor_fall:.3f}")
 
     # tap delay against code
     log = ngspice(folder, "sweep", sweep_deck(header, netlist, vdd, starve))
-    edges = rows(log, "tapdelay", 2)
+    edges = rows(log, "edges", 2 * (MEASURED + 1))
     if set(edges) != set(range(CODES)):
         fail(f"tap delay missing at codes {sorted(set(range(CODES)) - set(edges))}")
-    delay = {code: (last - first) / (STAGES - 1) * 1e12 for code, (first, last) in edges.items()}
-    if any(value <= 0 for value in delay.values()):
-        fail("non-positive tap delay")
+    delays = {code: stage_delays(values) for code, values in edges.items()}
+    delay = {code: values[0] for code, values in delays.items()}
     steps = [delay[code] - delay[code + 1] for code in range(CODES - 1)]
-    print(f"lsb_code0_ps = {delay[0]:.3f}")
-    print(f"lsb_code31_ps = {delay[CODES - 1]:.3f}")
+    for code in [0, CODES - 1]:
+        print(f"lsb_code{code}_ps = {delay[code]:.3f}")
+        print(f"rise_code{code}_ps = {delays[code][1]:.3f}")
+        print(f"fall_code{code}_ps = {delays[code][2]:.3f}")
     print(f"step_max_pct = {max(abs(s) for s in steps) / LSB_PS * 100:.3f}")
     print(f"step_min_pct = {min(steps) / LSB_PS * 100:.3f}")
 
