@@ -14,18 +14,18 @@ C {opin.sym} -600 -60 0 0 {name=p7 lab=vbp sim_pinnumber=7}
 C {opin.sym} -600 -20 0 0 {name=p8 lab=vbn sim_pinnumber=8}
 C {iopin.sym} -600 20 0 0 {name=p9 lab=vdd sim_pinnumber=9}
 C {iopin.sym} -600 60 0 0 {name=p10 lab=vss sim_pinnumber=10}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MCI l=0.3u w=5.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MCI l=0.3u w=2.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 -70 0 0 {name=l2 sig_type=std_logic lab=nin}
 C {lab_pin.sym} -20 -100 0 0 {name=l3 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {cascode, same width, short L} 140 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI l=1.4u w=5.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI l=1.4u w=2.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 sig_type=std_logic lab=nin}
 C {lab_pin.sym} 20 30 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {8 units carry iref, so one unit is iref/8 (2.5 uA)} 140 -10 0 0 0.2 0.2 {}
+T {4 units carry what the supply term leaves of iref} 140 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MNQ l=1.4u w=2.0999999999999996u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l9 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1020 330 0 0 {name=l10 sig_type=std_logic lab=vss}
@@ -51,24 +51,24 @@ C {lab_pin.sym} -20 300 0 0 {name=l23 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 20 300 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {weak diode sets vcas one overdrive above the unit Vgs} 140 290 0 0 0.2 0.2 {}
 T {Each bit steers its current to vbp or to vdd. No branch ever stops, so nothing kicks vcas or the mirror gate.} 2000 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -200 0 0 {name=MSB l=0.13u w=10.0u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -200 0 0 {name=MSB l=0.13u w=16.0u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 0 {name=l25 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2020 -170 0 0 {name=l26 sig_type=std_logic lab=sB}
 C {lab_pin.sym} 1980 -200 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 -200 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {switch, always on, matches the bits} 2140 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=MCB l=0.3u w=14.0u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=MCB l=0.3u w=22.4u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -130 0 0 {name=l29 sig_type=std_logic lab=sB}
 C {lab_pin.sym} 2020 -70 0 0 {name=l30 sig_type=std_logic lab=nB}
 C {lab_pin.sym} 1980 -100 0 0 {name=l31 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 2020 -100 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {cascode, same width, short L} 2140 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MNB l=1.4u w=14.0u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MNB l=1.4u w=22.4u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l33 sig_type=std_logic lab=nB}
 C {lab_pin.sym} 2020 30 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 0 0 0 {name=l35 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 2020 0 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {base branch, 20 units: code 31 gives 2.55 times the current of code 0, the process spread of the stage} 2140 -10 0 0 0.2 0.2 {}
+T {base branch, 32 units: one code moves the current by at most 1/32 (dac_step)} 2140 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -200 0 0 {name=MS0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -230 0 0 {name=l37 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 3020 -170 0 0 {name=l38 sig_type=std_logic lab=s0}
@@ -294,21 +294,39 @@ C {lab_pin.sym} 6520 370 0 0 {name=l193 sig_type=std_logic lab=en4}
 C {lab_pin.sym} 6520 430 0 0 {name=l194 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6480 400 0 0 {name=l195 sig_type=std_logic lab=cb4}
 C {lab_pin.sym} 6520 400 0 0 {name=l196 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8500 -200 0 0 {name=MPD l=0.15u w=1.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8500 -200 0 0 {name=MPD l=0.13u w=3.1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8520 -230 0 0 {name=l197 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 8520 -170 0 0 {name=l198 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 8480 -200 0 0 {name=l199 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 8520 -200 0 0 {name=l200 sig_type=std_logic lab=vdd}
-T {vbp diode, one eighth of a starve PMOS, to keep the diode current low} 8640 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8500 -500 0 0 {name=MPC l=0.15u w=1.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {vbp diode: its gm settles the starve gates within 20 ns} 8640 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8500 -500 0 0 {name=MPC l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8520 -530 0 0 {name=l201 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 8520 -470 0 0 {name=l202 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 8480 -500 0 0 {name=l203 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 8520 -500 0 0 {name=l204 sig_type=std_logic lab=vdd}
-T {copy into the vbn diode} 8640 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8500 100 0 0 {name=MND l=0.15u w=1.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy into the vbn diode, three quarters of the vbp current: vbn drives half the gate area} 8640 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8500 100 0 0 {name=MND l=0.13u w=1.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8520 70 0 0 {name=l205 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 8520 130 0 0 {name=l206 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 8480 100 0 0 {name=l207 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 8520 100 0 0 {name=l208 sig_type=std_logic lab=vss}
-T {vbn diode, one eighth of a starve NMOS} 8640 90 0 0 0.2 0.2 {}
+T {vbn diode: same current density as the starve NMOS} 8640 90 0 0 0.2 0.2 {}
+T {Supply term: a current that grows with vdd is taken from the mirror input, so the starving current falls as vdd rises} 0 700 0 0 0.2 0.2 {}
+T {and rises as vdd falls, against the floor's own supply slope. The mirror input keeps about 8.5 uA of iref at 1.2 V.} 0 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 850 0 0 {name=RS w=0.5e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=4 m=1}
+C {lab_pin.sym} 0 820 0 0 {name=l_RS_p sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 880 0 0 {name=l_RS_m sig_type=std_logic lab=vsup}
+T {rppd for its flat temperature coefficient; sets the slope of the supply term} 60 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MRD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l_MRD_d sig_type=std_logic lab=vsup}
+C {lab_pin.sym} -20 1000 0 0 {name=l_MRD_g sig_type=std_logic lab=vsup}
+C {lab_pin.sym} 20 1030 0 0 {name=l_MRD_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1000 0 0 {name=l_MRD_b sig_type=std_logic lab=vss}
+T {diode, long for matching; its Vgs also moves the current with process, toward the trim's centre} 60 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=MRS l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 970 0 0 {name=l_MRS_d sig_type=std_logic lab=iref}
+C {lab_pin.sym} 480 1000 0 0 {name=l_MRS_g sig_type=std_logic lab=vsup}
+C {lab_pin.sym} 520 1030 0 0 {name=l_MRS_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 1000 0 0 {name=l_MRS_b sig_type=std_logic lab=vss}
+T {takes the supply term from the iref node, so every branch scales alike} 560 990 0 0 0.2 0.2 {}
