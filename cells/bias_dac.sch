@@ -300,13 +300,13 @@ C {lab_pin.sym} 8520 -170 0 0 {name=l198 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 8480 -200 0 0 {name=l199 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 8520 -200 0 0 {name=l200 sig_type=std_logic lab=vdd}
 T {vbp diode: its gm settles the starve gates within 20 ns} 8640 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8500 -500 0 0 {name=MPC l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8500 -500 0 0 {name=MPC l=0.13u w=3.1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8520 -530 0 0 {name=l201 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 8520 -470 0 0 {name=l202 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 8480 -500 0 0 {name=l203 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 8520 -500 0 0 {name=l204 sig_type=std_logic lab=vdd}
-T {copy into the vbn diode, three quarters of the vbp current: vbn drives half the gate area} 8640 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8500 100 0 0 {name=MND l=0.13u w=1.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy into the vbn diode, the whole vbp current: vbn settles last without it} 8640 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8500 100 0 0 {name=MND l=0.13u w=1.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8520 70 0 0 {name=l205 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 8520 130 0 0 {name=l206 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 8480 100 0 0 {name=l207 sig_type=std_logic lab=vbn}
@@ -314,17 +314,17 @@ C {lab_pin.sym} 8520 100 0 0 {name=l208 sig_type=std_logic lab=vss}
 T {vbn diode: same current density as the starve NMOS} 8640 90 0 0 0.2 0.2 {}
 T {Supply term: a current that grows with vdd is taken from the mirror input, so the starving current falls as vdd rises} 0 700 0 0 0.2 0.2 {}
 T {and rises as vdd falls, against the floor's own supply slope. The mirror input keeps about 8.5 uA of iref at 1.2 V.} 0 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 850 0 0 {name=RS w=0.5e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=4 m=1}
+C {sg13g2_pr/rppd.sym} 0 850 0 0 {name=RS w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=4 m=1}
 C {lab_pin.sym} 0 820 0 0 {name=l_RS_p sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 880 0 0 {name=l_RS_m sig_type=std_logic lab=vsup}
 T {rppd for its flat temperature coefficient; sets the slope of the supply term} 60 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MRD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MRD l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l_MRD_d sig_type=std_logic lab=vsup}
 C {lab_pin.sym} -20 1000 0 0 {name=l_MRD_g sig_type=std_logic lab=vsup}
 C {lab_pin.sym} 20 1030 0 0 {name=l_MRD_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1000 0 0 {name=l_MRD_b sig_type=std_logic lab=vss}
-T {diode, long for matching; its Vgs also moves the current with process, toward the trim's centre} 60 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=MRS l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode, wide so that its Vgs falls with temperature: the starving current rises when cold, where ff at 1.32 V is slowest} 60 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=MRS l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 970 0 0 {name=l_MRS_d sig_type=std_logic lab=iref}
 C {lab_pin.sym} 480 1000 0 0 {name=l_MRS_g sig_type=std_logic lab=vsup}
 C {lab_pin.sym} 520 1030 0 0 {name=l_MRS_s sig_type=std_logic lab=vss}
