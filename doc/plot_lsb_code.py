@@ -13,18 +13,18 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 # the dac bench's own reader and constants
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from dac import CODES, LSB_PS, STAGES, rows  # noqa: E402
+from dac import CODES, LSB_PS, MEASURED, rows, stage_delays  # noqa: E402
 
 CORNERS = ["ss_1v08_m40", "tt_1v20_27", "ff_1v32_125"]
 LIMITS_PS = (0.95 * LSB_PS, 1.05 * LSB_PS)
 
 
 def tap_delays(log):
-    """Mean tap delay in ps at each code, from the sweep deck's 'tapdelay CODE FIRST LAST' lines."""
-    edges = rows(log.read_text(), "tapdelay", 2)
+    """Mean tap delay in ps at each code, from the sweep deck's 'edges CODE ...' lines."""
+    edges = rows(log.read_text(), "edges", 2 * (MEASURED + 1))
     if sorted(edges) != list(range(CODES)):
         raise SystemExit(f"{log}: not all {CODES} codes")
-    return {code: (last - first) / (STAGES - 1) * 1e12 for code, (first, last) in sorted(edges.items())}
+    return {code: stage_delays(values)[0] for code, values in sorted(edges.items())}
 
 
 def main():
