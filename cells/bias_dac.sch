@@ -317,7 +317,7 @@ T {and rises as vdd falls, against the floor's own supply slope. The mirror inpu
 C {sg13g2_pr/rppd.sym} 0 850 0 0 {name=RS w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=4 m=1}
 C {lab_pin.sym} 0 820 0 0 {name=l_RS_p sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 880 0 0 {name=l_RS_m sig_type=std_logic lab=vsup}
-T {rppd for its flat temperature coefficient; sets the slope of the supply term} 60 840 0 0 0.2 0.2 {}
+T {rppd, flat over temperature: sets the supply-term slope} 60 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MRD l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l_MRD_d sig_type=std_logic lab=vsup}
 C {lab_pin.sym} -20 1000 0 0 {name=l_MRD_g sig_type=std_logic lab=vsup}

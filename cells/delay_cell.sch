@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -120 0 0 {name=l_MPS1_d lab=vp1}
 C {lab_pin.sym} -20 -150 0 0 {name=l_MPS1_g lab=vbp}
 C {lab_pin.sym} 20 -180 0 0 {name=l_MPS1_s lab=vdd}
 C {lab_pin.sym} 20 -150 0 0 {name=l_MPS1_b lab=vdd}
-T {starve, twice the switch for the ss floor} 60 -180 0 0 0.2 0.2 {}
+T {starve, four times the switch: ss floor and bias headroom} 60 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -50 0 0 {name=MPI1 l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -20 0 0 {name=l_MPI1_d lab=mid}
 C {lab_pin.sym} -20 -50 0 0 {name=l_MPI1_g lab=in}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 20 210 0 0 {name=l_MNS1_s lab=vss}
 C {lab_pin.sym} -20 180 0 0 {name=l_MNS1_g lab=vbn}
 C {lab_pin.sym} 20 150 0 0 {name=l_MNS1_d lab=vn1}
 C {lab_pin.sym} 20 180 0 0 {name=l_MNS1_b lab=vss}
-T {starve, twice the switch for the ss floor} 60 150 0 0 0.2 0.2 {}
+T {starve, four times the switch: ss floor and bias headroom} 60 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=MPS2 l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -120 0 0 {name=l_MPS2_d lab=vp2}
 C {lab_pin.sym} 580 -150 0 0 {name=l_MPS2_g lab=vbp}
