@@ -14,18 +14,18 @@ C {opin.sym} -600 -60 0 0 {name=p7 lab=vbp sim_pinnumber=7}
 C {opin.sym} -600 -20 0 0 {name=p8 lab=vbn sim_pinnumber=8}
 C {iopin.sym} -600 20 0 0 {name=p9 lab=vdd sim_pinnumber=9}
 C {iopin.sym} -600 60 0 0 {name=p10 lab=vss sim_pinnumber=10}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MCI l=0.3u w=2.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MCI l=0.3u w=3.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 -70 0 0 {name=l2 sig_type=std_logic lab=nin}
 C {lab_pin.sym} -20 -100 0 0 {name=l3 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {cascode, same width, short L} 140 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI l=1.4u w=2.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI l=1.4u w=3.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 sig_type=std_logic lab=nin}
 C {lab_pin.sym} 20 30 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {4 units carry what the supply term leaves of iref} 140 -10 0 0 0.2 0.2 {}
+T {5 units carry what the supply term leaves of iref: 32/5 rather than 32/4 once the tap load fell to 1.8 fF, so code 0 stays above 64 ps on ff} 140 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MNQ l=1.4u w=2.0999999999999996u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l9 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1020 330 0 0 {name=l10 sig_type=std_logic lab=vss}
