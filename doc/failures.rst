@@ -136,6 +136,9 @@ at typical alone. The range is about +-13 % around the middle code while the pro
 +-35 %. The starving ratio and the DAC's base branch must be reworked for the corners; until then the rows that
 need 62.5 ps at ss and ff cannot be met, and the gap stands in the pending list under ``dac_range``.
 
+Fixed with the pair cell (next note but one): the floor was measured first on the final cell, and the switches, the
+starve devices and the DAC's base were sized from it.
+
 The slow corner's word was read while it still moved
 ----------------------------------------------------
 
@@ -204,3 +207,83 @@ The line alone takes twice its budget of 0.46 mW: one starved inverter a stage w
 restoring inverters on the even taps is a heavier load than the plan's. The deck also runs at code 8, below the searched
 code 12, which would run the line faster and draw more. The line's load and its crowbar current are the work left;
 the row stands in the pending list with this figure.
+
+The step cap and reltol, measured against a 1 ps run
+----------------------------------------------------
+
+The 5 ps cap of the note above was chosen on one deck. ``make steps`` (``benches/step_table.py``) runs the line
+deck of the linearity bench (the whole macro, tt_1v20_27, code 10, the line and tree crossings of one clock edge)
+at a 1 ps cap and reltol 1e-4 (351 CPU s, one thread, machine loaded), then at each setting below, and prints the
+largest difference of any crossing, of DNL and INL from those crossings, and of the mean tap delay. First-cut line
+(one inverter a stage, the tg_dff without its tap inverter), in one session run:
+
+=====================  =======  =================  ==============  ==============  ==============
+cap, reltol            CPU s    crossings (ps)     DNL (LSB)       INL (LSB)       LSB (ps)
+=====================  =======  =================  ==============  ==============  ==============
+5 ps, 1e-4                  94  4.9                <= 0.0007       <= 0.0019       0.09
+7 ps, 1e-4                  75  9.4                <= 0.0007       <= 0.0019       0.18
+10 ps, 1e-4                 71  17.6               <= 0.004        <= 0.004        0.33
+5 ps, 1e-3                  89  4.9                <= 0.0007       <= 0.0019       0.09
+7 ps, 1e-3                  70  9.4                <= 0.0007       <= 0.0019       0.18
+10 ps, 1e-3                 66  17.6               <= 0.004        <= 0.004        0.33
+=====================  =======  =================  ==============  ==============  ==============
+
+An absolute crossing moves with the cap, but every crossing of one run moves together, so the figures that the rows
+take from differences (tap thresholds less leaf arrivals, DNL, INL, the LSB, an interval) stay within 0.2 ps at
+7 ps. Every command deck and the macro deck run at a 7 ps cap with reltol 1e-3: a fifth of the 1 ps run's CPU, the
+thresholds well inside the linearity bench's 2.5 ps and the macro's intervals inside its 10 ps.
+
+TSPC behind tap buffers: the third attempt
+------------------------------------------
+
+The banks' sampler was tried a third time as a true single-phase-clock flip-flop, each tap first passing a pair of
+small inverters sized for equal rising and falling delay, so that every TSPC input sees the same polarity. In a
+16-stage line deck with both banks: rising less falling decision -3.5, -7.4 and -3.5 ps at tt, ss and ff (inside
+10 ps), but the aperture (the tap time at which the flip-flop decides) fell at -140, -242 and -92 ps against the
+clock edge, a 150 ps spread across the corners where the tg_dff spreads 35 ps, and the clock leaf kicked the tap by
+3 to 5 ps depending on the data. It also adds four devices a tap. The banks keep the tg_dff, and ``tspc_bank``
+stays in the pending list with the three attempts (this one, the first bank's 100 ps split, and the two
+sense-amplifier samplers) as its analysis.
+
+The sampler's feedback fought the tap inverter
+----------------------------------------------
+
+With a small inverter between the tap and the master switch, a master feedback clocked apart from the switch held
+the master node against the new tap inverter while the switch was still on, so the sampling point moved with the
+data. The feedback now takes the same two phases as the switch, ``ckb`` on its N half and ``ckd`` on its P half,
+so it turns on only as the switch turns off, and rising and falling taps are decided alike (within 4 ps in the
+bank's own deck at tt).
+
+A bank ran unpowered
+--------------------
+
+A bank deck gave words of all zeros with no ngspice error. The bank's supply port was the 107th token of its
+instance line and ngspice took the node named ``vdd`` there as the brace parameter ``{vdd}``, leaving the flip-flops
+unpowered. The banks and trees now take ``vdd vss`` as their first ports.
+
+The sampling bracket moved with the tap inverter
+------------------------------------------------
+
+The linearity bench bisects each flip-flop's sampling offset inside a bracket. With the tap inverter every offset
+moved to 30 to 70 ps before the leaf, out of the first cut's bracket, and the bisections stopped at its edge. The
+bracket is now -120 to +8 ps, and the two decks at its ends check that every flip-flop takes the new value at one
+end and keeps the old one at the other, so an offset outside it stops the bench with an error.
+
+The clock leaf was late after the dummy flip-flops left
+-------------------------------------------------------
+
+Once each leaf's clock inverters served its five flip-flops, the leaf in ``clk_in`` that drives the line no longer
+carried flip-flop clocks, and the line's clock came 4.4 ps later than a bank leaf at tt. That time is common to
+the start and the stop words, so it moves neither an interval nor the offset; it moves where the first transition
+falls in its tap, which the macro bench prints at each corner (first_transition_place). It is left as it is and
+noted on the clk_in schematic.
+
+The line was too fast once the tap load fell
+--------------------------------------------
+
+The pair cell and its DAC were sized against the first tg_dff, whose tap load was 4.3 fF. With the tap inverter
+the load fell to 1.8 fF, and the dac bench at 27 C and 1.2 V gave 60.8 ps at code 0 on tt and 59.7 ps on ff, both
+below 62.5 ps, so the search there could only saturate at code 0. The DAC's mirror input went from 4 to 5 units
+(the base and bits keep 32 and 1 to 16 units), which lowers every starving current by a fifth: code 0 at 68.2 ps
+(tt) and 67.7 ps (ff), code 31 at 54.9 ps on ss (session runs ``signoff sim signoff/achtic.toml dac --corner
+CORNER --at vdd=1.2 --at temp=27``).
