@@ -85,7 +85,8 @@ set num_threads=1
 option reltol=1e-3
 save clk_ref clk_search start_trim code4 code3 code2 code1 code0 busy launch witness done error saturated tw
 + xdut.xlaunch_start.gated events9 events8 events7 events6 events5 events4 events3 events2 events1 events0
-tran 0.1n 44n 0 5p
+* 7 ps cap at reltol 1e-3, as the macro deck (make steps)
+tran 0.1n 44n 0 7p
 rusage > clock_stop_rusage.txt
 wrdata clock_stop.txt clk_ref clk_search start_trim code4 code3 code2 code1 code0 busy launch witness done error
 + saturated tw xdut.xlaunch_start.gated events9 events8 events7 events6 events5 events4 events3 events2 events1

@@ -124,8 +124,10 @@ save events9 events8 events7 events6 events5 events4 events3 events2 events1 eve
 + ts20 ts21 ts22 ts23 ts24 ts25 ts26 ts27 ts28 ts29 ts30 ts31 ts32 ts33 ts34 ts35 ts36 ts37 ts38 ts39
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19
 + tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31 tp32 tp33 tp34 tp35 tp36 tp37 tp38 tp39
+* 7 ps cap at reltol 1e-3: differences of crossings within 0.2 ps of a 1 ps run (make steps), for four fifths
+* of the CPU of a 5 ps cap
 option reltol=1e-3
-tran 0.1n 246n 0 5p
+tran 0.1n 246n 0 7p
 rusage time
 
 * edges at full resolution, words on a 100 ps grid for the post script
