@@ -17,9 +17,11 @@ from achtic import search
 
 FLIP_FLOPS_PER_LEAF = 5
 LEAVES = 8
-CLOCK_NS = (0.5, 2.5)          # two rising edges: the first clears the word to the old level, the second samples
-READ_NS = 3.3
-STOP_NS = 3.4
+CLOCK_NS = (0.3, 1.3)          # two rising edges: the first clears the word to the old level, the second samples
+CLOCK_HIGH_NS = 0.5            # the master is open again 0.45 ns before the earliest tap of a bisection
+READ_NS = 2.1                  # 0.8 ns after the sampling edge: q settles within 0.3 ns on the slow process
+STOP_NS = 2.2
+STEP_PS = 7                    # differences of crossings within 0.2 ps of a 1 ps run (make steps)
 EDGE_PS = 80.0
 BRACKET_PS = (-120.0, 8.0)     # the tap inverter puts every offset 30 to 70 ps before the leaf
 ITERATIONS = 7                 # 128 ps / 2**7 = 1 ps
@@ -31,8 +33,9 @@ def deck(header, netlist, vdd, crossings_ns, polarities):
     lines = [f"* sampling offsets of {len(crossings_ns)} flip-flops", f".include {header}", f".include {netlist}",
              f".include {search.kit_cells()}", "",
              "vsupply vdd 0 {vdd}",
-             f"vclk clk_source 0 pwl(0 0 {CLOCK_NS[0]}n 0 {CLOCK_NS[0] + 0.05}n {{vdd}} {CLOCK_NS[0] + 1}n {{vdd}} "
-             f"{CLOCK_NS[0] + 1.05}n 0 {CLOCK_NS[1]}n 0 {CLOCK_NS[1] + 0.05}n {{vdd}})",
+             f"vclk clk_source 0 pwl(0 0 {CLOCK_NS[0]}n 0 {CLOCK_NS[0] + 0.05:g}n {{vdd}} "
+             f"{CLOCK_NS[0] + CLOCK_HIGH_NS:g}n {{vdd}} {CLOCK_NS[0] + CLOCK_HIGH_NS + 0.05:g}n 0 "
+             f"{CLOCK_NS[1]}n 0 {CLOCK_NS[1] + 0.05:g}n {{vdd}})",
              "rclk clk_source clk 50"]
     for leaf in range(LEAVES):
         lines.append(f"xleaf{leaf} clk {_phases(leaf)} vdd 0 tree_leaf")
@@ -51,7 +54,7 @@ def deck(header, netlist, vdd, crossings_ns, polarities):
             lines.append(f"xload{index} qload{index} q{index} vdd 0 sg13g2_inv_1")
         measures.append(f"meas tran q_{index} find v(q{index}) at={READ_NS}n")
         measures.append(f"meas tran tap_{index} when v(d{index})={vdd / 2:.6g} cross=1")
-    lines += ["", ".control", "set num_threads=1", f"tran 5p {STOP_NS}n 0 5p", *measures, ".endc", ".end"]
+    lines += ["", ".control", "set num_threads=1", f"option reltol={search.RELTOL:g}", f"tran {STEP_PS}p {STOP_NS}n 0 {STEP_PS}p", *measures, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -171,19 +171,54 @@ def word_of(values, vdd):
     return "".join("1" if values[f"word_{index}"] > vdd / 2 else "0" for index in range(TAPS))
 
 
+# Counts per code, from the dac bench's tap delays at 27 C and 1.2 V: the count 2 ns / LSB grows by about 0.28 taps a
+# code on the slow process, 0.36 at typical and 0.43 on the fast one. The search starts where 0.36 points.
+FIRST_CODE = 16
+TAPS_PER_CODE = 0.36
+
+
+def predicted_code(count):
+    """The code whose count the first deck's count points to; no second transition reads as a full line."""
+    taps = TAPS if count is None else count
+    return min(max(round(FIRST_CODE - (taps - PERIOD_TAPS) / TAPS_PER_CODE), 0), 2 ** CODE_BITS - 1)
+
+
 def search(header, netlist, folder, vdd, log=print):
-    """MSB first: a trial bit is kept when one clock period spans at most 32 taps."""
-    kept = 0
-    for bit in reversed(range(CODE_BITS)):
-        trial = kept | (1 << bit)
-        values = run(core_deck(header, netlist, trial, vdd), folder, f"search_{trial:02d}")
-        word = word_of(values, vdd)
-        count = decode.trim_count(word)
-        keep = count is not None and count <= PERIOD_TAPS
-        log(f"search code {trial:2d} word {word} count {count} {'kept' if keep else 'dropped'}")
-        if keep:
-            kept = trial
-    return kept
+    """The largest code whose clock period spans at most 32 taps, or 0 when none does, which is the code that the
+    logic's MSB-first search finds, since the count grows with the code.
+
+    A first deck at code 16 points to a code, and the search walks from there one code at a time until it holds a
+    code that keeps the criterion and the next code, which breaks it: three decks where the prediction is right,
+    against five for a deck a bit."""
+    counts = {}
+
+    def count_at(code):
+        if code not in counts:
+            values = run(core_deck(header, netlist, code, vdd), folder, f"search_{code:02d}")
+            word = word_of(values, vdd)
+            counts[code] = decode.trim_count(word)
+            keep = counts[code] is not None and counts[code] <= PERIOD_TAPS
+            log(f"search code {code:2d} word {word} count {counts[code]} {'kept' if keep else 'dropped'}")
+        return counts[code]
+
+    return walk(count_at, predicted_code(count_at(FIRST_CODE)))
+
+
+def walk(count_at, code):
+    """From code, one code at a time, to the largest code whose count is at most 32 (0 when none is)."""
+    top = 2 ** CODE_BITS - 1
+
+    def kept(trial):
+        count = count_at(trial)
+        return count is not None and count <= PERIOD_TAPS
+
+    if kept(code):
+        while code < top and kept(code + 1):
+            code += 1
+        return code
+    while code > 0 and not kept(code - 1):
+        code -= 1
+    return max(code - 1, 0)
 
 
 def meets_criterion(counts, code):

@@ -1,5 +1,6 @@
 """Search at 27 C and 1.2 V on the corner's process, shared by the lsb, linearity and power benches."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -9,6 +10,7 @@ from achtic import sampling, search  # noqa: E402
 
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
+STOP_SEED_STEP = 100000   # above any sample's own seed, so no stop draw repeats a start draw
 
 
 def trimmed_code():
@@ -21,7 +23,18 @@ def trimmed_code():
 
 
 def sampling_offsets(header, netlist, folder, vdd, name):
-    """Each flip-flop's sampling offset under this sample, in the direction its tap takes on a rising clock edge."""
+    """Each flip-flop's sampling offset under this sample, in the direction its tap takes on a rising clock edge.
+
+    The start and the stop bank each take their own draw: the stop bank's decks run under the sample's seed plus
+    STOP_SEED_STEP, since one deck under one seed would give both banks the same flip-flops."""
+    if name == "stop":
+        text = header.read_text()
+        text, found = re.subn(r"(?im)(^\.option\b.*\bseed\s*=\s*)(\d+)",
+                              lambda match: f"{match[1]}{int(match[2]) + STOP_SEED_STEP}", text)
+        if found != 1:
+            raise search.SimulationError(f"{header}: no single seed option for the stop bank's own draw")
+        header = folder / "header_stop.spice"
+        header.write_text(text)
     values = sampling.offsets(header, netlist, folder / name, vdd, sampling.tap_polarities(search.TAPS))
     even = [value for index, value in enumerate(values) if index % 2 == 0]
     odd = [value for index, value in enumerate(values) if index % 2 == 1]

@@ -10,7 +10,7 @@ from achtic import sampling, search
 
 VDD = 1.2
 LAG = 2.0e-12                       # tap node behind its source's ramp midpoint
-LEAF = [2.6e-9 + leaf * 1.0e-12 for leaf in range(8)]
+LEAF = [sampling.CLOCK_NS[1] * 1e-9 + 0.1e-9 + leaf * 1.0e-12 for leaf in range(8)]   # 100 ps after the clock edge
 
 
 def fake_run(known_offsets):
