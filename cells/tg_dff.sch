@@ -17,18 +17,18 @@ T {The master switch's N half takes ckb and its P half ckd. The master feedback 
 T {two phases, so it turns on only as the switch turns off, and rising and falling taps are} -300 -300 0 0 0.2 0.2 {}
 T {decided alike. The tap drives only the gates of MI1 and MI2, so its load does not depend} -300 -280 0 0 0.2 0.2 {}
 T {on the clock phase.} -300 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MI1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MI1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 0 {name=l_MI1_t lab=vdd}
 C {lab_pin.sym} -20 -150 0 0 {name=l_MI1_g lab=d}
 C {lab_pin.sym} 20 -120 0 0 {name=l_MI1_u lab=dn}
 C {lab_pin.sym} 20 -150 0 0 {name=l_MI1_b lab=vdd}
-T {tap inverter, small: the tap sees 1.8 fF in either clock phase; at half this width the weaker rising pull through the master switch split rising and falling taps by 15 ps at tt} 40 -200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -20 0 0 {name=MI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tap inverter, minimum N: the tap sees two small gates in either clock phase; the master toggles with the tap while idle, so it is small for power} 40 -200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -20 0 0 {name=MI2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -50 0 0 {name=l_MI2_t lab=dn}
 C {lab_pin.sym} -20 -20 0 0 {name=l_MI2_g lab=d}
 C {lab_pin.sym} 20 10 0 0 {name=l_MI2_u lab=vss}
 C {lab_pin.sym} 20 -20 0 0 {name=l_MI2_b lab=vss}
-T {half the PMOS: rising and falling taps decide within 4 ps} 40 -70 0 0 0.15 0.15 {}
+T {PMOS 2.7 times N: dn rises through the master switch more slowly than it falls, and 0.4 um decides rising and falling taps within 1.6 ps (tt), 0.9 ps (ss) and 6 ps (ff); 0.35 um and 0.45 um split them by 14 and 10 ps on ss} 40 -70 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 110 0 0 {name=MS1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 80 0 0 {name=l_MS1_t lab=dn}
 C {lab_pin.sym} -20 110 0 0 {name=l_MS1_g lab=ckb}
