@@ -102,6 +102,129 @@ Findings of the plan's review
      - power bench at typical, by group.
      - power bench, sign-off run: 1.539 mW (line 0.914, banks 0.137, clock 0.217, bias 0.271 mW), unmet. Pending.
 
+Findings of the review of the first cut
+---------------------------------------
+
+"Design review of the architecture" adds R11 to R26 after a review of the first working cut. Figures marked "CI run"
+come from ``.ci/run`` on a clean clone (README, Results); "session run" names a ``signoff sim`` command given in the
+row or in Design failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 26 22 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - R11
+     - The trim range covered the typical process only.
+     - high
+     - Pair cell with starve devices four times the switches, DAC base of 32 units and a mirror input sized from
+       the floor measured on the final cell.
+     - dac bench at its corners and at 27 C, 1.2 V on ss and ff; rows reach_slow_end, reach_fast_end, dac_step;
+       lsb bench (lsb_trimmed) on every process.
+     - @R11
+   * - R12
+     - The specification names inverter-pair cells and TSPC flip-flops; the first cut had neither.
+     - high
+     - delay_cell is a pair of starved inverters with both outputs tapped (20 cells, a dummy pair at each end). The
+       banks keep tg_dff after a third TSPC attempt behind polarity-restoring tap buffers.
+     - Netlist of delay_cell and delay_line; dac bench prints rise and fall stage delays; Design failures, "TSPC
+       behind tap buffers: the third attempt".
+     - Pair cell built. TSPC: the third attempt decided rising and falling taps within 7.4 ps but its aperture spread
+       150 ps across the corners; ``tspc_bank`` stays pending with the three attempts as its analysis.
+   * - R13
+     - The macro bench could not run in CI.
+     - high
+     - Four search cycles a bit, sixteen conversions in 3 ns slots (246 ns in all), lsb_trimmed from the lsb bench,
+       one linearity bench, power from idle power and one conversion, shared leaf clock inverters, 7 ps step cap.
+     - Every bench's CPU a run in the README from the CI run.
+     - @R13
+   * - R14
+     - Power a third over, and bias current cut without regard to settling.
+     - medium
+     - Bias diodes sized for settling first (4-unit mirror, diodes 1.25 times wider); the power bench searches its
+       code and prints each group.
+     - dac bench settling at every corner (row dac_settle); power bench.
+     - @R14
+   * - R15
+     - The offset deck had no figure at ff.
+     - medium
+     - The offset comes from the linearity bench, which trims first.
+     - linearity bench at every corner and sample (rows offset, offset_mismatch).
+     - @R15
+   * - R16
+     - The sampler's tap load followed its clock phase.
+     - medium
+     - A small inverter between tap and master switch in tg_dff.
+     - tap_load bench (row tap_load); macro bench conversions at eight places.
+     - tap_load: -0.12 % at tt_1v20_27, -0.05 % at ff_1v32_125 (session run with the final tg_dff); @R16
+   * - R17
+     - The witness check was blind at the first bit.
+     - low
+     - Before each launch the logic sets witness to the inverse of the tw it reads.
+     - Logic bench case with tw held at its power-up value through the first launch (``tests/rtl``, pytest).
+     - The case passes in pytest: error rises and the code returns to fuse.
+   * - R18
+     - The half stage was not half a stage.
+     - low
+     - The macro bench prints the first transition's place within its tap at each corner.
+     - macro bench at every corner (first_transition_place).
+     - @R18
+   * - R19
+     - The gated-edge check contradicted the one-shot.
+     - low
+     - Exactly one gated clk_ref pulse per launch, and the word steady at least 4 ns before the read.
+     - macro bench: gated_pulses_min and _max, word_steady_min_ns.
+     - @R19
+   * - R20
+     - Supply drift on ss looked out of reach.
+     - high
+     - A starving current that rises as the supply falls (bias_dac's supply term), with the pair cell.
+     - lsb bench at its 15 points (row lsb_drift).
+     - @R20
+   * - R21
+     - Function at the extreme corners would judge the LSB twice.
+     - medium
+     - function judges a conversion in the run's own LSB; function_typ keeps the nominal decode at typical.
+     - macro bench prints interval_error_lsb and interval_error_own_lsb at every corner.
+     - @R21
+   * - R22
+     - Power and drift pull against each other.
+     - high
+     - Three recorded attempts (Design failures, "Power against drift and reach: three attempts").
+     - power bench and lsb bench on the final cell.
+     - @R22
+   * - R23
+     - The floors had been measured on another cell.
+     - high
+     - Floors and codes 0 and 31 measured on the final cell before the DAC was sized.
+     - dac bench at 27 C, 1.2 V on every process (floor_ps, lsb_code0_ps, lsb_code31_ps).
+     - @R23
+   * - R24
+     - The CPU budget was short of the runs it listed.
+     - medium
+     - Every run budgeted at its real length; the macro's minutes set from its first timed run.
+     - README table of every run's CPU from the CI run.
+     - @R24
+   * - R25
+     - A trim that cannot converge still passed.
+     - medium
+     - trim_cycles is printed only for a converged search (done with saturated and error low, the code meeting the
+       32-tap criterion).
+     - macro bench at every corner (converged, trim_cycles).
+     - @R25
+   * - R26
+     - A fixed starving current could not hold the drift row.
+     - high
+     - bias_dac takes a current that grows with vdd from its mirror input (rppd resistor and NMOS diode), so the
+       starving current rises as vdd falls.
+     - lsb bench at its 15 points with the compensated bias; power bench.
+     - @R26
+
 Cases of the second review
 --------------------------
 

@@ -29,6 +29,10 @@ inverter and every tap alternates in polarity; the banks restore the polarity of
 a departure from the specification's text, not a fix: it stays in the pending list under ``inverter_pair_stage``
 until a pair cell reaches the LSB at every corner or the specification changes.
 
+Fixed: ``delay_cell`` is now the specification's pair of starved inverters with both outputs tapped, so the line is
+20 pair cells (40 stages of one inverter) with a dummy pair at each end; see "The line became 20 pair cells, sized
+from the floor".
+
 Each netlist carried its children's subcircuits
 -----------------------------------------------
 
@@ -136,8 +140,8 @@ at typical alone. The range is about +-13 % around the middle code while the pro
 +-35 %. The starving ratio and the DAC's base branch must be reworked for the corners; until then the rows that
 need 62.5 ps at ss and ff cannot be met, and the gap stands in the pending list under ``dac_range``.
 
-Fixed with the pair cell (next note but one): the floor was measured first on the final cell, and the switches, the
-starve devices and the DAC's base were sized from it.
+Fixed with the pair cell ("The line became 20 pair cells, sized from the floor"): the floor was measured first on
+the final cell, and the switches, the starve devices and the DAC's base were sized from it.
 
 The slow corner's word was read while it still moved
 ----------------------------------------------------
@@ -161,6 +165,8 @@ them span less than one period, and a word such as ``000000000000000000111111111
 transition, so the post stops. The deck needs the corner's own trimmed code, which a plain deck cannot search; the
 row stays pending until the offset bench takes the code from a search.
 
+Fixed: the offset comes from the linearity bench, which trims each run with its own search first.
+
 The flip-flops load the line less while they sample
 ---------------------------------------------------
 
@@ -171,6 +177,10 @@ banks hold a word. The trim measures the line with the banks idle, and so does a
 apart, but a stop that follows its start within a period sees a line partly lightened by the start bank. The error
 that this gives on an interval has not been measured; it stands in the pending list as ``bank_load_modulation``. A
 sampler whose input load does not depend on its clock (an input buffer before the master switch) is the likely fix.
+
+Fixed: each tg_dff takes its tap through a small inverter, so the tap drives only two gates in either clock phase.
+The tap_load bench times a fixed driver into one sampler with its clock held low and held high: -0.12 % at
+tt_1v20_27 and -0.05 % at ff_1v32_125 (row tap_load, at most 2 %; session run of the final tg_dff).
 
 Every bench is over its CPU budget
 ----------------------------------
@@ -287,3 +297,115 @@ below 62.5 ps, so the search there could only saturate at code 0. The DAC's mirr
 (the base and bits keep 32 and 1 to 16 units), which lowers every starving current by a fifth: code 0 at 68.2 ps
 (tt) and 67.7 ps (ff), code 31 at 54.9 ps on ss (session runs ``signoff sim signoff/achtic.toml dac --corner
 CORNER --at vdd=1.2 --at temp=27``).
+
+The line became 20 pair cells, sized from the floor
+---------------------------------------------------
+
+The first cut tapped one starved inverter a stage. ``delay_cell`` now holds the specification's pair: two starved
+inverters in series, both outputs tapped, so 20 pair cells make the 40 stages and a dummy pair sits at each end. Each
+rising and falling stage delay then lies in one matched cell. The switches are 5 um (PMOS) and 2.5 um (NMOS) and the
+starve devices 20 um and 10 um, four times the switches: with starve devices as wide as the switches the floor alone
+reached the 61.5 ps criterion on the slow process. The floor (starve gates fully on) and codes 0 and 31 were measured
+on the final cell with the dac bench at 27 C and 1.2 V (session runs ``signoff sim signoff/achtic.toml dac --corner
+CORNER``, schematic, sampler of the final tg_dff):
+
+=======  =========  =========  ==========
+process  floor      code 0     code 31
+=======  =========  =========  ==========
+ss       40.1 ps    68.4 ps    52.1 ps
+ff       27.0 ps    64.5 ps    44.3 ps
+=======  =========  =========  ==========
+
+Code 31 on ss lies below the search's 61.5 ps and code 0 on ff above 64 ps, so the search can reach 62.5 ps at 27 C
+and 1.2 V on every process (rows reach_slow_end and reach_fast_end). A plain pair of inverters takes about 50 ps at
+typical, so one LSB a pair, as the specification's words could also be read, would miss lsb_trimmed on ss; the
+schematic says so.
+
+The bias settled too slowly at ff, 125 C, 1.32 V
+------------------------------------------------
+
+After the mirror input went from 4 to 5 units ("The line was too fast once the tap load fell"), the dac bench at
+ff_1v32_125 settled the 0 to 16 step to a quarter code in 20.503 ns, over the 20 ns of row dac_settle (session run
+``signoff sim signoff/achtic.toml dac --corner ss_1v08_m40,ff_1v32_125``). Every bias current had fallen by a
+fifth, and at 1.32 V the supply term takes more of iref, so the diodes' gm was lowest there. The mirror input is back
+at 4 units, and the vbp diode, its copy and the vbn diode are 1.25 times wider: the same current density gives the
+same starving current, and the diodes' gm is 1.25 times higher. The same step then settles in 16.862 ns at
+ff_1v32_125 and 12.174 ns at tt_1v20_27, and the bias draws 296 uW at code 16 at tt instead of 243 uW (session run
+``signoff sim signoff/achtic.toml dac --corner ff_1v32_125,tt_1v20_27``).
+
+The stop bank's sampling offsets were the start bank's
+-------------------------------------------------------
+
+The linearity bench measures each bank's sampling offsets on a deck of 40 flip-flops under the sample's header. The
+stop bank's decks repeated the start bank's netlist under the same seed, so both banks got the same draw: in sample 1
+at tt_1v20_27 the start and stop offsets agreed to the last digit (-46.35 ps falling, -45.95 ps rising, 13.00 ps
+spread), and offset and offset_mismatch saw no flip-flop mismatch between the banks. The stop bank's decks now run
+under the sample's seed plus 100000, a draw of their own.
+
+Power against drift and reach: three attempts
+---------------------------------------------
+
+Row power asks for at most 1.2 mW at typical, at the searched code, with conversions at 10 MHz. The power bench
+searches the code first and prints each group (session runs ``signoff sim signoff/achtic.toml power --corner
+tt_1v20_27``, schematic):
+
+=====================================================  ====  ======  =====  =====  =====  =======
+attempt                                                code  line    banks  clock  bias   total
+=====================================================  ====  ======  =====  =====  =====  =======
+1. first cut: one starved inverter a stage, fixed         8  0.914   0.137  0.217  0.271  1.539
+   starving current
+2. pair cell, starving current that rises as vdd          6  0.853   0.436  0.263  0.251  1.802
+   falls, tap inverter in each sampler
+3. as 2, with the sampler's tap inverter at 0.4/0.15      3  0.811   0.335  0.262  0.294  1.701
+   um and its decision inverter at 0.3/0.15 um, and
+   the bias of "The bias settled too slowly at ff,
+   125 C, 1.32 V"
+=====================================================  ====  ======  =====  =====  =====  =======
+
+(mW). Attempt 1 missed lsb_drift at tt (72.739 ps at -40 C, 1.08 V against 71.875 ps). Attempt 2 holds it at tt
+(61.212 to 66.988 ps, session run of the lsb bench), but the tap inverter that keeps the tap load independent of
+the clock phase lets every master latch follow its tap at 500 MHz while the banks are idle, which tripled the
+banks' power; with that sampler the line also missed lsb_drift on ss (72.455 ps at -40 C, 1.08 V, session run of
+the linearity bench at ss_1v08_m40). Attempt 3 shrinks the two inverters that toggle there, which also lightens
+each tap and speeds the line: the search lands at code 3 at typical, code 0 on ff at 27 C and 1.2 V is 65.411 ps
+(row reach_fast_end, at least 64 ps), lsb_drift holds on ss (71.246 ps at -40 C, 1.08 V, session run ``signoff sim
+signoff/achtic.toml lsb --corner ss_1v08_m40 --at temp=-40 --at vdd=1.08``), and the bias settles within
+16.862 ns. Both inverters at half width gave 1.682 mW but split rising and falling taps (next note). The design
+keeps attempt 3.
+
+Why 1.2 mW is out of reach with this line: at 500 MHz every node of the line, the clock path and a sampling master
+swings once a period whatever the code, since starving sets the delay and not the charge. The line alone takes
+0.8 mW (25 fF a stage at 1.2 V, the starve devices' junctions on the virtual rails and the two gates of each tap),
+the clock path 0.23 mW idle, and the bias 0.25 to 0.29 mW, which row dac_settle holds up: a tenth of the current
+on the same starve-gate load settles in over 100 ns ("Design review of the architecture", finding R14). Those three alone are 1.28 mW before any sampler. A line with
+narrower switches misses lsb_drift (the sweep of the same review's finding R26 needed 0.98 to 1.10 mW of line at tt to
+hold it), and a sampler whose master is shut while idle would need a clock that idles high, which the trees'
+single rising edge does not give. Row power stays in the pending list with its best figure, 1.701 mW for the kept
+design (1.682 mW for the sampler that split its taps).
+
+Halving the sampler's tap inverter split rising and falling taps
+----------------------------------------------------------------
+
+With the tap inverter at 0.3/0.15 um and the decision inverter at 0.3/0.15 um (power attempt 3 at first), the
+linearity bench's sample 1 at tt_1v20_27 gave a DNL of 0.552 LSB against 0.252 LSB with the full-width sampler:
+falling taps were taken 63.5 ps before the leaf and rising taps 49.1 ps before it, and on ss_1v08_m40 99.9 ps and
+68.9 ps. A falling tap makes dn rise, and a rising level passes the master switch mostly through its PMOS half, so
+the weaker PMOS of the tap inverter slowed that side only. Scratch decks of the bench's sampling deck (ten
+flip-flops on two leaves, no mismatch, same bisection) gave the falling less rising offset for the tap inverter's
+PMOS at 0.6 um with the decision inverter halved: 9.2 ps (tt), 17.7 ps (ss); 0.45 um: 8.2 ps (tt), 10.1 ps (ss);
+0.35 um: -5.8 ps (tt), -14.0 ps (ss); 0.4 um: 1.6 ps (tt), -0.9 ps (ss), 6.0 ps (ff), against 0.2, 3.7 and 3.2 ps
+for the full-width sampler. The tap inverter is 0.4/0.15 um.
+
+The slow corner cannot converge
+-------------------------------
+
+At ss_1v08_m40 the line at code 31 is slower than the search's criterion of 2 ns / 32.5 = 61.5 ps, so every trial
+bit is kept and the search ends saturated at code 31, and trim_cycles gives no figure there (the row asks for a
+converged search). Three designs were tried, each measured with the dac bench at ss_1v08_m40: the first cut at code
+31 gave 84.1 ps; the pair cell with a 5-unit mirror input 65.791 ps; the kept pair cell with its supply term and the
+lighter sampler about 62.3 ps, and the macro bench there (session run of the macro bench, sampler of the first
+half-width try) trimmed to code 31 with 32 taps a period, 62.866 ps, saturated. The floor at that corner is about
+51.5 ps, and the trim window is already narrow: code 0 on ff at 27 C and 1.2 V is 65.4 ps against its 64 ps, so
+more starving current at code 31 would push code 0 on ff below its end, and a wider DAC range would push dac_step
+toward its 3 %. The row stays in the pending list at ss_1v08_m40; the conversion there still meets function in the
+run's own LSB (-0.365 LSB in that session run), and lsb_trimmed and lsb_drift on ss hold.
