@@ -3,9 +3,10 @@ Design review
 
 The project's own table of the faults found in the plan (the plan's design review, findings R1 to R10) and of the
 cases of the second review of the plan (S1 to S5). Each row names the test or run that covers it and what that run
-gave. "Session run" is a run made while designing, with its command in the README's results; "sign-off" is the
-whole ``signoff run signoff/achtic.toml``; figures are from the schematic. A row whose run has not been made says
-so and stands in ``signoff/pending``.
+gave. "CI run" is ``.ci/run`` on a clean clone, whose sign-off is the whole ``signoff run signoff/achtic.toml``
+(README, Results); "session run" is a ``signoff sim`` run made while designing, named in the row or in Design
+failures; figures are from the schematic. A row whose run has not been made says so and stands in
+``signoff/pending``.
 
 Findings of the plan's review
 -----------------------------
@@ -29,8 +30,7 @@ Findings of the plan's review
      - Trim-mode core run at code 10 (session run); macro bench's trim word at every corner; decoder tests
        ``test_falling_edge_is_not_taken_for_rising``, ``test_inverted_word_moves_edge_by_half_period``,
        ``test_reversed_edge_in_the_trim_window_fails``.
-     - Core run, tt_1v20_27: ``1111100000000000000001111111111111111000``, transitions at taps 4/5 and 36/37,
-       32 taps apart. Decoder tests pass. Macro bench at the corners: not finished (time-out, pending).
+     - Decoder tests pass. Macro bench, CI run: @R1
    * - R2
      - The word's reference edge and the chip's counter were not aligned: 19 % of start phases decoded a period off.
      - high
@@ -39,68 +39,62 @@ Findings of the plan's review
      - Macro bench, eight phases across the period with N - M from clk_count; decoder tests
        ``test_capture_choice_at_the_boundaries``, ``test_coarse_count_recovers_the_edge_on_a_trimmed_line``,
        ``test_event_just_after_a_clock_edge``.
-     - Decoder tests pass. Macro bench: no run has finished (time-out at 16 minutes in the sign-off run), so the
-       conversions across the period are pending.
+     - Decoder tests pass. Macro bench, CI run: @R2
    * - R3
      - The bias could not settle in three search cycles.
      - high
      - Starve devices near 0.8 um2 at minimum length; bias diodes for a time constant under 5 ns.
      - dac bench: vbp, vbn and the tap delay after code steps 0 to 16 and 16 to 15 at every corner; row
        trim_cycles.
-     - dac bench, sign-off run: settled to a quarter code in 14.1 ns (ss), 15.0 ns (tt) and 16.6 ns (ff), inside
-       the 24 ns that the search waits. trim_cycles: the macro run times out, pending.
+     - dac bench, CI run (row dac_settle, at most 20 ns): @R3
    * - R4
      - The searched code was lost on leaving trim mode.
      - high
      - A search that ends without error keeps its code until reset or a new search; the mux select is busy.
      - Logic bench (``tests/rtl/tb_trim_search.sv`` through ``test_logic_bench``): code held after done, fuse after
        reset; macro bench prints the code at each conversion.
-     - Logic bench passes. Macro bench: no run has finished (time-out, pending).
+     - Logic bench passes. Macro bench, CI run: @R4
    * - R5
      - adc_bridge's unknown band gave two clock events per edge.
      - high
      - in_low = in_high = vdd/2 on every bridge; all delays and levels set; an unknown clk_search stops the search.
      - Macro bench prints launch widths, gated pulses per launch and logic events per clk_search edge;
        ``benches/cosim_check.sp``; logic bench case "error on unknown clock".
-     - Logic bench passes. Macro bench: no run has finished (time-out, pending).
+     - Logic bench passes. Macro bench, CI run: @R5
    * - R6
      - A stale word after a lost clock was taken as fresh.
      - medium
      - A witness bit, inverted before each launch and sampled on a start-tree leaf (tw), with a mirrored dummy.
-     - Logic bench case "stale word" (clock stopped during the third bit); a macro bench case with clk_ref stopped.
-     - Logic bench passes. The macro bench case is not built (pending).
+     - Logic bench case "stale word" (clock stopped during the third bit); the stopped-clock deck
+       (``benches/clock_stop.sp``, rows clock_stop and clock_stop_code): clk_ref stops before the first launch.
+     - Logic bench passes. Stopped-clock deck, CI run: @R6
    * - R7
      - The trim range shrank with partial starving and saturated at ss.
      - medium
      - Starving near 70 %, base branch near 40, saturated flag at codes 0 and 31.
      - dac bench: LSB at codes 0 and 31 at every corner.
-     - Fails at the corners: the range at codes 0 and 31 is 72.1 to 56.1 ps at tt, 99.0 to 84.1 ps at ss and 59.2
-       to 43.4 ps at ff (sign-off run of 2026-12-25). 62.5 ps lies inside at tt only. Pending (``dac_range``).
+     - Fixed with the pair cell and the DAC sized from its floor (R11, R23). dac bench, CI run: @R7
    * - R8
      - Supply drift left no margin at full starving.
      - medium
      - About 70 % starving, so the inverter's own drive cancels half of the supply term.
      - drift bench at its 12 points, with the searched code and code plus one; row lsb_drift.
-     - drift bench, sign-off run: 53.871 to 72.739 ps at tt (code 12), unmet at -40 C and 1.08 V; 57.695 to
-       69.114 ps at ff (code 1); ss (code 31) 54.380 to 83.655 ps in the CI run after the read-time fix. Pending.
+     - lsb bench, CI run (row lsb_drift, 53.125 to 71.875 ps): @R8
    * - R9
      - The macro bench's CPU time.
      - medium
      - Measure the step that keeps the figures close to a finer run; each bench's minutes above its measured time.
      - Step comparison on the trim-mode core deck (whole macro, code 10, tt): caps of 2, 5, 10 and 20 ps;
        CPU time of each bench in the README.
-     - A 5 ps cap keeps every tap delay within 0.14 ps of a 2 ps run (thresholds within 2.4 ps); 10 ps moves tap
-       delays by up to 0.6 ps and thresholds by 7 ps, 20 ps with reltol 1e-3 by 48 ps. The benches keep 5 ps. At
-       that step the whole macro costs about 14 to 20 CPU seconds a simulated nanosecond, so a macro run (376 ns)
-       takes about two hours against a budget of 16 minutes: failure noted, pending.
-       In the sign-off run of 2026-12-25 every other bench is also over its budget a run (README), and the
-       whole spec check took 102 minutes.
+     - ``make steps`` against a 1 ps run: a 7 ps cap at reltol 1e-3 keeps differences of crossings within 0.2 ps
+       for a fifth of the 1 ps run's CPU (Design failures, "The step cap and reltol, measured against a 1 ps
+       run"); every deck runs at 7 ps. CI run: @R9
    * - R10
      - The power budget left out whole terms.
      - low
      - Every term in the budget; the power bench prints each group.
      - power bench at typical, by group.
-     - power bench, sign-off run: 1.539 mW (line 0.914, banks 0.137, clock 0.217, bias 0.271 mW), unmet. Pending.
+     - power bench, CI run: @R10
 
 Findings of the review of the first cut
 ---------------------------------------
@@ -161,7 +155,7 @@ row or in Design failures.
      - medium
      - A small inverter between tap and master switch in tg_dff.
      - tap_load bench (row tap_load); macro bench conversions at eight places.
-     - tap_load: -0.12 % at tt_1v20_27, -0.05 % at ff_1v32_125 (session run with the final tg_dff); @R16
+     - tap_load, CI run: -0.14 % at tt_1v20_27, -0.06 % at ff_1v32_125. @R16
    * - R17
      - The witness check was blind at the first bit.
      - low
@@ -249,23 +243,24 @@ Cases of the second review
      - The macro bench converts in pairs that span one LSB at eight places in the period and reports the pair
        average of largest magnitude.
      - ``test_worst_keeps_sign_of_largest_magnitude``, ``test_worst_dnl_in_both_orders``; macro bench.
-     - Fixed in the bench; its figure awaits a finished macro run.
+     - Fixed in the bench. Macro bench, CI run: @S2
    * - S3
      - The search read the start word while the flip-flops sampled again.
      - The launch cell passes one clk_ref pulse per launch (one-shot), so the word is steady before the read.
      - Macro bench prints gated pulses per launch.
-     - Fixed in the circuit. The timing-constraint part waits for the logic's flow (pending).
+     - Fixed in the circuit; macro bench, CI run: @S3 The timing-constraint part waits for the logic's flow
+       (``search_sdc`` in the pending list).
    * - S4
      - The counter saw the pin edge while the word was sampled a tree delay later.
      - Ports ev_start and ev_stop bring out a buffered leaf edge of each tree; the counter's event and the bench's
        captures use them.
      - Macro bench computes its captures from ev_start and ev_stop.
-     - Fixed in the circuit and the bench.
+     - Fixed in the circuit and the bench; the function rows of the CI run take their captures from these ports.
    * - S5
      - The DNL bench left out the flip-flops' sampling offsets.
      - ``achtic.sampling`` measures the sampling offset of each of 40 flip-flops under the sample (eight leaves of
        five, bisection to 1 ps), and the dnl and inl benches subtract it from each tap's threshold.
-     - ``tests/test_sampling.py`` (known offsets through a stand-in simulator); dnl and inl benches.
+     - ``tests/test_sampling.py`` (known offsets through a stand-in simulator); linearity bench.
      - Fixed. The offsets come from flip-flops of the same statistics as the bank's, not the bank's own
-       instances. At typical without mismatch, a falling tap must cross 8.5 ps and a rising tap 17 ps before its
-       leaf's edge to be taken (session run, scratch deck of the same form).
+       instances; each bank takes its own draw (Design failures, "The stop bank's sampling offsets were the start
+       bank's"). Linearity bench, CI run: @S5

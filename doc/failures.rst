@@ -179,8 +179,8 @@ that this gives on an interval has not been measured; it stands in the pending l
 sampler whose input load does not depend on its clock (an input buffer before the master switch) is the likely fix.
 
 Fixed: each tg_dff takes its tap through a small inverter, so the tap drives only two gates in either clock phase.
-The tap_load bench times a fixed driver into one sampler with its clock held low and held high: -0.12 % at
-tt_1v20_27 and -0.05 % at ff_1v32_125 (row tap_load, at most 2 %; session run of the final tg_dff).
+The tap_load bench times a fixed driver into one sampler with its clock held low and held high: -0.14 % at
+tt_1v20_27 and -0.06 % at ff_1v32_125 (row tap_load, at most 2 %; CI run).
 
 Every bench is over its CPU budget
 ----------------------------------
@@ -409,3 +409,16 @@ half-width try) trimmed to code 31 with 32 taps a period, 62.866 ps, saturated. 
 more starving current at code 31 would push code 0 on ff below its end, and a wider DAC range would push dac_step
 toward its 3 %. The row stays in the pending list at ss_1v08_m40; the conversion there still meets function in the
 run's own LSB (-0.365 LSB in that session run), and lsb_trimmed and lsb_drift on ss hold.
+
+Function at the slow corner
+---------------------------
+
+In the macro bench at ss_1v08_m40 the search saturates at code 31 with 63.7 ps a stage and 32 taps a period. Its
+sixteen 1.3 ns conversions decode to -0.013, -0.404 and -1.013 LSB in the run's own LSB, and the pair of largest
+magnitude (start at tap 12, stop at tap 0 in both conversions, half an LSB apart) averages -1.013 LSB, 0.013 LSB
+past row function (CI run). At tt and ff the same row gives -0.358 and 0.250 LSB. Both conversions of that pair
+fall on the same taps, so the pair does not average the quantization, and the line's own unevenness at the slow
+corner (INL 0.485 LSB at ss_1v08_m40 in the session run of the linearity bench) adds to it. With the sampler of
+power attempt 3's first try (tap inverter 0.3/0.15 um) the same corner gave 62.9 ps a stage and -0.365 LSB
+(session run of the macro bench). This is the first recorded attempt; the row stays in the pending list. A
+search that converges at that corner (Design failures, "The slow corner cannot converge") is the lever left.

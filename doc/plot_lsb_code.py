@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from dac import CODES, LSB_PS, MEASURED, rows, stage_delays  # noqa: E402
 
 CORNERS = ["ss_1v08_m40", "tt_1v20_27", "ff_1v32_125"]
+TRIM_PROCESSES = ["ss_1v08_m40", "ff_1v32_125"]   # the dac bench also runs these at 27 C and 1.2 V (rows reach_*)
 LIMITS_PS = (0.95 * LSB_PS, 1.05 * LSB_PS)
 
 
@@ -30,12 +31,15 @@ def tap_delays(log):
 def main():
     run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/achtic")
     figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=100)
-    for corner in CORNERS:
-        log = run / "spec" / "dac" / corner / "sweep.log"
+    colours = {"ss": "tab:blue", "tt": "tab:orange", "ff": "tab:green"}
+    curves = [(corner, corner, "-") for corner in CORNERS]
+    curves += [(f"{corner}_temp_27_vdd_1.2", f"{corner[:2]}, 27 C, 1.2 V", "--") for corner in TRIM_PROCESSES]
+    for folder, label, style in curves:
+        log = run / "spec" / "dac" / folder / "sweep.log"
         if not log.is_file():
             raise SystemExit(f"missing {log}: run the dac bench first")
         delays = tap_delays(log)
-        axes.plot(list(delays), list(delays.values()), marker=".", label=corner)
+        axes.plot(list(delays), list(delays.values()), style, marker=".", color=colours[folder[:2]], label=label)
     axes.axhline(LSB_PS, color="black", linewidth=0.8)
     axes.axhspan(*LIMITS_PS, color="grey", alpha=0.2, label="62.5 ps within 5 %")
     axes.set_xlabel("trim code")
