@@ -75,8 +75,9 @@ def offsets(header, netlist, folder, vdd, polarities, log=None):
     """Sampling offset in seconds of each flip-flop (len(polarities) of them, at most 40), by parallel bisection.
 
     A first deck with every tap 300 ps before the clock finds each leaf's arrival; the bisection then places each
-    tap node's crossing against its leaf, within a bracket of -120 to +8 ps that the next two decks check. A flip-flop
-    whose offset lies outside the bracket is an error."""
+    tap node's crossing against its leaf within a bracket of -120 to +8 ps. A flip-flop whose offset lies outside the
+    bracket takes every trial alike, so its bisection ends on the bracket's end, which is an error: the bisection
+    checks the bracket without decks of its own."""
     count = len(polarities)
     if not 0 < count <= LEAVES * FLIP_FLOPS_PER_LEAF:
         raise ValueError(f"between 1 and {LEAVES * FLIP_FLOPS_PER_LEAF} flip-flops, not {count}")
@@ -90,13 +91,8 @@ def offsets(header, netlist, folder, vdd, polarities, log=None):
     leaf_of = [leaves[index // FLIP_FLOPS_PER_LEAF] for index in range(count)]
     low = [BRACKET_PS[0]] * count     # the flip-flop takes the new value with the tap node crossing here
     high = [BRACKET_PS[1]] * count    # and keeps the old value here
-    for step in range(ITERATIONS + 2):
-        if step == 0:
-            trial = list(low)
-        elif step == 1:
-            trial = list(high)
-        else:
-            trial = [(a + b) / 2 for a, b in zip(low, high)]
+    for step in range(ITERATIONS):
+        trial = [(a + b) / 2 for a, b in zip(low, high)]
         sources = [(leaf_of[index] + trial[index] * 1e-12 - lags[index]) * 1e9 for index in range(count)]
         values = search.run(deck(header, netlist, vdd, sources, polarities), folder, f"sampling_{step}")
         # the taps' kick on the flip-flops' clock inputs moves a leaf by a few tenths of a picosecond; more means
@@ -105,20 +101,21 @@ def offsets(header, netlist, folder, vdd, polarities, log=None):
             raise search.SimulationError("leaf arrivals moved between decks: the decks do not repeat one sample")
         for index, rising in enumerate(polarities):
             taken = _taken(values, index, rising, vdd)
-            if step == 0 and taken is not True:
-                raise search.SimulationError(f"flip-flop {index} missed a tap {-BRACKET_PS[0]:.0f} ps early")
-            if step == 1 and taken is not False:
-                raise search.SimulationError(f"flip-flop {index} took a tap {BRACKET_PS[1]:.0f} ps late")
-            if step >= 2:
-                if taken is None:
-                    # an output still between the rails at the read lies at the decision itself
-                    low[index] = high[index] = trial[index]
-                elif taken:
-                    low[index] = trial[index]
-                else:
-                    high[index] = trial[index]
-        if log and step >= 2:
-            log(f"sampling bisection {step - 1}: widest bracket {max(b - a for a, b in zip(low, high)):.2f} ps")
+            if taken is None:
+                # an output still between the rails at the read lies at the decision itself
+                low[index] = high[index] = trial[index]
+            elif taken:
+                low[index] = trial[index]
+            else:
+                high[index] = trial[index]
+        if log:
+            log(f"sampling bisection {step + 1}: widest bracket {max(b - a for a, b in zip(low, high)):.2f} ps")
+    resolution = (BRACKET_PS[1] - BRACKET_PS[0]) / 2 ** ITERATIONS
+    for index in range(count):
+        if high[index] <= BRACKET_PS[0] + resolution:
+            raise search.SimulationError(f"flip-flop {index} missed a tap {-BRACKET_PS[0]:.0f} ps early")
+        if low[index] >= BRACKET_PS[1] - resolution:
+            raise search.SimulationError(f"flip-flop {index} took a tap {BRACKET_PS[1]:.0f} ps late")
     return [(a + b) / 2 * 1e-12 for a, b in zip(low, high)]
 
 

@@ -1,5 +1,6 @@
 """Trim search and line measurements for the command benches, on DC-settled transients of the whole macro."""
 
+import math
 import os
 import re
 import subprocess
@@ -172,24 +173,31 @@ def word_of(values, vdd):
 
 
 # Counts per code, from the dac bench's tap delays at 27 C and 1.2 V: the count 2 ns / LSB grows by about 0.28 taps a
-# code on the slow process, 0.36 at typical and 0.43 on the fast one. The search starts where 0.36 points.
-FIRST_CODE = 16
+# code on the slow process, 0.36 at typical and 0.43 on the fast one. The searched codes lie at 2 to 8 on the three
+# processes (lsb bench), so the first deck runs at code 5, where every process counts 31 to 33 taps and the
+# prediction lands within a code or two. At code 16 the typical and fast lines put no second transition in the
+# line, which reads as a full line and sent the walk up from code 0: six decks at typical.
+FIRST_CODE = 5
 TAPS_PER_CODE = 0.36
 
 
 def predicted_code(count):
-    """The code whose count the first deck's count points to; no second transition reads as a full line."""
+    """The code whose count the first deck's count points to; no second transition reads as a full line.
+
+    A whole count c means a period of c to c + 1 taps, c + 0.5 at its middle, and the searched code is the last one
+    before the period reaches 33 taps: FIRST_CODE less (c + 0.5 - 33) / TAPS_PER_CODE, rounded down."""
     taps = TAPS if count is None else count
-    return min(max(round(FIRST_CODE - (taps - PERIOD_TAPS) / TAPS_PER_CODE), 0), 2 ** CODE_BITS - 1)
+    code = math.floor(FIRST_CODE - (taps + 0.5 - (PERIOD_TAPS + 1)) / TAPS_PER_CODE)
+    return min(max(code, 0), 2 ** CODE_BITS - 1)
 
 
 def search(header, netlist, folder, vdd, log=print):
     """The largest code whose clock period spans at most 32 taps, or 0 when none does, which is the code that the
     logic's MSB-first search finds, since the count grows with the code.
 
-    A first deck at code 16 points to a code, and the search walks from there one code at a time until it holds a
-    code that keeps the criterion and the next code, which breaks it: three decks where the prediction is right,
-    against five for a deck a bit."""
+    A first deck at FIRST_CODE points to a code, and the search walks from there one code at a time until it holds a
+    code that keeps the criterion and the next code, which breaks it: two or three decks where the prediction is
+    right, against five for a deck a bit."""
     counts = {}
 
     def count_at(code):

@@ -80,3 +80,16 @@ def test_deck_builds_leaves_and_flip_flops_as_the_bank_does():
     # odd taps are restored by an inverter, even taps drive the word load directly
     assert "xrestore7 word7 q7 vdd 0 sg13g2_inv_1" in text
     assert "xrestore6 " not in text and "xload6 qload6 q6 vdd 0 sg13g2_inv_1" in text
+
+
+def test_bisection_takes_a_probe_and_one_deck_an_iteration(monkeypatch):
+    known = [-50e-12 + index * 0.5e-12 for index in range(40)]
+    decks = []
+    answer = fake_run(known)
+
+    def counting_run(deck_text, folder, name):
+        decks.append(name)
+        return answer(deck_text, folder, name)
+    monkeypatch.setattr(sampling.search, "run", counting_run)
+    sampling.offsets(Path("h"), Path("n"), Path("."), VDD, sampling.tap_polarities(40))
+    assert decks == ["sampling_probe"] + [f"sampling_{step}" for step in range(sampling.ITERATIONS)]

@@ -39,34 +39,47 @@ def counts_from(start, per_code):
 
 
 def test_walk_finds_the_code_of_the_msb_first_search():
-    from achtic.search import predicted_code, walk
+    from achtic.search import FIRST_CODE, predicted_code, walk
     cases = [counts_from(start / 4, per_code / 100) for start in range(100, 150, 3) for per_code in (22, 28, 36, 43, 55)]
     cases += [lambda code: 30, lambda code: 33, lambda code: None]
     for count_at in cases:
         want = msb_first(count_at)
         for first in range(32):
             assert walk(count_at, first) == want
-        assert walk(count_at, predicted_code(count_at(16))) == want
+        assert walk(count_at, predicted_code(count_at(FIRST_CODE))) == want
 
 
-def test_walk_is_three_decks_when_the_prediction_holds():
-    from achtic.search import predicted_code, walk
+def decks_of_search(count):
+    from achtic.search import FIRST_CODE, predicted_code, walk
     asked = []
-    count = counts_from(30.0, 0.36)
 
     def count_at(code):
         if code not in asked:
             asked.append(code)
         return count(code)
-    code = walk(count_at, predicted_code(count_at(16)))
+    code = walk(count_at, predicted_code(count_at(FIRST_CODE)))
     assert count(code) <= 32 < count(code + 1)
-    assert len(asked) == 3
+    return len(asked)
+
+
+def test_walk_is_at_most_three_decks_on_the_three_processes():
+    # counts 2 ns / LSB from the dac bench's codes 0 and 31 at 27 C, 1.2 V, with the first transition 3 taps in:
+    # typical 65.6 to 47.5 ps, fast 65.4 to 44.9 ps, and slow about 0.28 taps a code reaching code 8
+    typical = counts_from(2000 / 65.6 + 1, (2000 / 47.5 - 2000 / 65.6) / 31)
+    fast = counts_from(2000 / 65.4 + 1, (2000 / 44.9 - 2000 / 65.4) / 31)
+    slow = counts_from(30.4, 0.28)
+    assert decks_of_search(typical) <= 3
+    assert decks_of_search(fast) <= 3
+    assert decks_of_search(slow) <= 3
 
 
 def test_prediction_moves_down_for_a_fast_line_and_up_for_a_slow_one():
-    from achtic.search import predicted_code
-    assert predicted_code(32) == 16
-    assert predicted_code(35) == 8
-    assert predicted_code(30) == 22
+    from achtic.search import FIRST_CODE, predicted_code
+    # a count of 32 at FIRST_CODE means 32.5 taps: 0.5 / 0.36 codes below the 33rd tap, so one code up
+    assert FIRST_CODE == 5
+    assert predicted_code(32) == 6
+    assert predicted_code(33) == 3
+    assert predicted_code(31) == 9
+    assert predicted_code(34) == 0
     assert predicted_code(None) == 0
     assert predicted_code(20) == 31
