@@ -85,8 +85,9 @@ Reading a word
 --------------
 
 A rising clock edge shows as a 1 at tap i and a 0 at tap i + 1, tap 0 being nearest the clock input. For example
-the start word @WORD@ (tap 0 first, the last trial of the search in the macro bench at
-typical, CI run) holds rising edges at taps @TAPS@, and the decoder takes the most recent one. A single-tap bubble is removed by a majority of three. A word with no
+the start word ``1111000000000000000011111111111111110000`` (tap 0 first, the last trial of the search in the macro bench at
+typical, code 3, CI run) holds rising edges at taps 3 and 35, 32 taps apart, and the decoder takes the most recent
+one, tap 3. A single-tap bubble is removed by a majority of three. A word with no
 rising edge, with edges out of place, with the wrong length or with characters other than 0 and 1 raises an
 error naming the word (``achtic.decode``).
 
@@ -97,20 +98,24 @@ taps 24 to 39, and the rising-edge capture, the count before its own edge, for t
 Trim
 ----
 
-The search keeps a trial bit when one period spans at most 32 taps. The launch path puts the first rising
-transition about half a stage into its tap (between taps 4 and 5 in the example above), so a count of at most 32
-means that 2 ns / LSB < 32.5, and the next faster code has a count of at least 33. The kept code therefore gives
+The search keeps a trial bit when one period spans at most 32 taps. The launch path is sized to put the first
+rising transition about half a stage into its tap, so a count of at most 32 means that 2 ns / LSB < 32.5, and the
+next faster code has a count of at least 33. In the macro bench (CI run) the start leaf's edge comes 1.12 to 1.19 of
+a tap after the transition crosses its tap at tt and ff, and 2.21 to 2.25 at ss_1v08_m40, while a flip-flop takes a
+tap about 48 ps before its leaf's edge at typical (0.8 of a tap, linearity bench). The kept code therefore gives
 
     2 ns / 32.5 < LSB <= 2 ns / 32.5 + one DAC step
 
 which is 61.5 to 62.9 ps for the largest step below, or -1.5 % to +0.7 % of 62.5 ps. This is the residual error of
 the production trim at 27 C and 1.2 V, before mismatch of the launch path's half stage. The search takes four search
 cycles a bit: at one edge the word is read, the bit decided and the next trial code applied, and the bias settles
-for three cycles before the next launch. Done rises at cycle @DONE@ (macro bench, CI run).
+for three cycles before the next launch. Done rises at cycle 25 (macro bench, CI run).
 
 The command benches (lsb, linearity, power) apply the same criterion on transistors at 27 C and 1.2 V, one
-DC-settled transient a trial code; they start at code 16 and walk from the code that its count points to, which
-finds the code of the logic's MSB-first search since the count grows with the code. @SEARCH@
+DC-settled transient a trial code; they start at code 5 and walk from the code that its count points to, which
+finds the code of the logic's MSB-first search since the count grows with the code. In the CI run they find
+code 3 at typical (62.157 ps a tap), code 8 on the slow process (62.151 ps) and code 2 on the fast process
+(62.511 ps), all inside the bound above (lsb bench).
 
 .. image:: lsb_vs_code.png
    :alt: mean tap delay against trim code at the three sign-off corners
@@ -124,7 +129,66 @@ search at that corner ends saturated (Design failures, "The slow corner cannot c
 Figures
 -------
 
-@FIGURES@
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 30 24
+
+   * - figure
+     - limit
+     - value
+     - run
+   * - trimmed LSB at 27 C, 1.2 V
+     - 62.5 ps within 5 %
+     - 62.157 ps (tt, code 3), 62.151 ps (ss, code 8), 62.511 ps (ff, code 2)
+     - lsb bench, CI run
+   * - LSB across supply and temperature, 27 C code
+     - 53.125 to 71.875 ps
+     - 62.079 to 66.513 ps (tt), 59.095 to 71.246 ps (ss), 58.145 to 70.310 ps (ff)
+     - lsb bench, CI run
+   * - search time, trim to settled code
+     - 40 cycles
+     - 25 (tt, ff); at ss_1v08_m40 the search ends saturated at code 31 at cycle 25 and does not converge
+     - macro bench, CI run
+   * - interval error, 1.3 ns, 62.5 ps decode
+     - 1 LSB
+     - -0.300 LSB (tt)
+     - macro bench, CI run
+   * - interval error, 1.3 ns, the run's own LSB
+     - 1 LSB
+     - -0.358 LSB (tt), 0.250 LSB (ff), -1.013 LSB (ss, unmet)
+     - macro bench, CI run
+   * - largest DAC step, all 32 codes
+     - 3 % of LSB
+     - 2.506 % (ff_1v32_125), 1.824 % (tt_1v20_27), 1.550 % (ss_1v08_m40); 2.002 % (ff) and 1.752 % (ss) at 27 C, 1.2 V
+     - dac bench, CI run
+   * - bias settling, 16-code step, to a quarter code
+     - 20 ns (the search waits 24 ns)
+     - 12.174 ns (tt), 10.481 ns (ss), 16.862 ns (ff)
+     - dac bench, CI run
+   * - DNL after trim, 20 mismatch samples at typical
+     - 0.5 LSB
+     - 0.3838 LSB at worst (sample 13), 0.1757 to 0.3838 LSB over the 20 samples
+     - linearity bench, CI run
+   * - INL after trim, end-point fit
+     - 1 LSB
+     - 0.0446 LSB (tt), 0.0572 LSB (ss), 0.0339 LSB (ff); 0.5183 LSB at worst over the 20 samples at tt
+     - linearity bench, CI run
+   * - start-to-stop offset, zero interval
+     - 1 LSB
+     - 0 LSB at each corner without mismatch
+     - linearity bench, CI run
+   * - offset over 20 mismatch samples
+     - 1 LSB
+     - -0.1612 to 0.2204 LSB
+     - linearity bench, CI run
+   * - word valid after sampling, ff, 125 C
+     - 8 ns
+     - 10 ns: no bit flips in the deck's 10 ns window (ff_1v32_125)
+     - hold bench, CI run
+   * - power, 10 MHz conversions, typical, searched code
+     - 1.2 mW
+     - 1.701 mW at code 3 (line 0.811, banks 0.335, clock 0.262, bias 0.294 mW); unmet, pending
+     - power bench, CI run
 
 Not yet measured
 ----------------

@@ -90,6 +90,9 @@ not the same times. Against a 2 ps cap, a 5 ps cap keeps every tap delay within 
 20 ps cap with ``reltol=1e-3`` moves the crossings by 48 ps. A cap of 50 ps with ``trtol=1`` stays within 0.8 ps of
 the 5 ps run but costs 40 % more. ``reltol=1e-3`` alone changes nothing at a 5 ps cap. Every bench keeps the 5 ps cap.
 
+Since then every deck runs at a 7 ps cap with reltol 1e-3, chosen from a table against a 1 ps run ("The step cap
+and reltol, measured against a 1 ps run").
+
 The macro bench is ten times over its CPU budget
 ------------------------------------------------
 
@@ -122,6 +125,10 @@ The 5 ps cap binds (a mean step of 4.8 ps), each point takes about 3.4 Newton it
 does not close a factor of ten, and a wider cap costs more through rejected steps. The fix left open is a shorter
 bench: fewer simulated nanoseconds at the 5 ps cap (for instance a bench that starts the conversions from the code
 that the search returns, and a search with fewer idle clock periods), or a smaller bank for the trim-mode part.
+
+Fixed as the plan's revision asks: four search cycles a bit (done at cycle 25), sixteen conversions in 3 ns slots
+(246 ns in all), each leaf's clock inverters shared by its five flip-flops, and the 7 ps cap. A macro run then takes
+38.0 to 42.0 CPU minutes with 8 runs at once (CI run), within the plan's 60, and every corner's run finishes.
 
 Command benches could not find the standard-cell inverter
 ---------------------------------------------------------
@@ -180,7 +187,7 @@ sampler whose input load does not depend on its clock (an input buffer before th
 
 Fixed: each tg_dff takes its tap through a small inverter, so the tap drives only two gates in either clock phase.
 The tap_load bench times a fixed driver into one sampler with its clock held low and held high: -0.14 % at
-tt_1v20_27 and -0.06 % at ff_1v32_125 (row tap_load, at most 2 %; CI run).
+tt_1v20_27, -0.20 % at ss_1v08_m40 and -0.06 % at ff_1v32_125 (row tap_load, at most 2 %; CI run).
 
 Every bench is over its CPU budget
 ----------------------------------
@@ -209,6 +216,25 @@ and a sampling-offset bisection. The fix left open is fewer and shorter decks (a
 per corner, a line deck that stops when edge 2 leaves tap 39) and the shorter macro bench of the note above. Until
 then CI runs longer than its limit, listed as ``ci_time``.
 
+Since then: the macro fits (note above); dnl, inl and the offset rows come from one linearity bench with one
+search a run; the command benches' search walks from a predicted code; and the sampling decks are 2.2 ns long at the 7 ps cap, against 3.4 ns at 5 ps, with
+offsets within 0.5 ps of the longer deck (sample 1 at typical: -45.90 and -45.65 ps against -46.35 and -45.95 ps;
+DNL 0.2525 against 0.2510 LSB; session runs).
+
+The walk from code 16 took six decks at typical: at code 16 the typical and fast lines put no second rising
+transition inside the 40 taps (word ``1111000000000000000000111111111111111111``), which reads as a full line, so
+the walk went up from code 0 to code 4. The first deck now runs at code 5, where every process counts 31 to 33
+taps, and a count of c is taken as c + 0.5 taps when it points to a code; at typical the search tries codes 5, 3
+and 4. The sampling bisection also dropped its two decks at the bracket's ends: an offset outside the bracket takes
+every trial alike and ends on the bracket's end, which is the same error, so a bank takes a probe and seven decks in
+place of nine. The linearity bench at tt_1v20_27 without mismatch (session runs ``signoff sim signoff/achtic.toml
+linearity --corner tt_1v20_27 --samples 0``, alone on the machine) went from 10 min 47 s to 7 min 16 s with the
+same figures (code 3, 62.157 ps, DNL 0.0169 LSB, INL 0.0446 LSB, offset 0). A search deck costs 40 to 45 s alone,
+the line deck 69 s and a sampling deck about 13 s. Two levers did not pay: a sampling deck of both banks (80
+flip-flops on 16 leaves) took 28.7 s against 12.5 s for one bank, and the search deck cannot end earlier, since the
+one-shot passes the clock edge at 4 ns and the word fills between 3.3 and 4.4 ns (scratch deck at code 8 on ss,
+27 C, 1.2 V). In the CI run that followed (README, CPU time of the benches) an lsb run took 3.6 to 4.8 minutes with 8 runs at once, within its 5, a linearity run 7.4 to 10.8 minutes against its 8 (19 of 23 over) and the power run 5.8 against 5; the whole .ci/run took 59 min 46 s. Linearity and power stay over their budget in the pending list (``bench_cpu_budget``).
+
 Power is a third over at typical
 --------------------------------
 
@@ -216,7 +242,8 @@ The power bench gives 1.539 mW at typical (line 0.914, banks 0.137, clock 0.217,
 The line alone takes twice its budget of 0.46 mW: one starved inverter a stage with a tg_dff input on every tap and the
 restoring inverters on the even taps is a heavier load than the plan's. The deck also runs at code 8, below the searched
 code 12, which would run the line faster and draw more. The line's load and its crowbar current are the work left;
-the row stands in the pending list with this figure.
+the row stands in the pending list with this figure. The later attempts are in "Power against drift and reach: three
+attempts".
 
 The step cap and reltol, measured against a 1 ps run
 ----------------------------------------------------
@@ -402,23 +429,53 @@ The slow corner cannot converge
 At ss_1v08_m40 the line at code 31 is slower than the search's criterion of 2 ns / 32.5 = 61.5 ps, so every trial
 bit is kept and the search ends saturated at code 31, and trim_cycles gives no figure there (the row asks for a
 converged search). Three designs were tried, each measured with the dac bench at ss_1v08_m40: the first cut at code
-31 gave 84.1 ps; the pair cell with a 5-unit mirror input 65.791 ps; the kept pair cell with its supply term and the
-lighter sampler about 62.3 ps, and the macro bench there (session run of the macro bench, sampler of the first
-half-width try) trimmed to code 31 with 32 taps a period, 62.866 ps, saturated. The floor at that corner is about
-51.5 ps, and the trim window is already narrow: code 0 on ff at 27 C and 1.2 V is 65.4 ps against its 64 ps, so
+31 gave 84.1 ps; the pair cell with a 5-unit mirror input 65.791 ps; the kept pair cell with its supply term and
+final sampler 63.102 ps (CI run), and the macro bench there trims to code 31 with 32 taps a period, 63.712 ps a
+stage, saturated (CI run). The floor at that corner is 52.123 ps
+(CI run), and the trim window is already narrow: code 0 on ff at 27 C and 1.2 V is 65.411 ps against its 64 ps, so
 more starving current at code 31 would push code 0 on ff below its end, and a wider DAC range would push dac_step
-toward its 3 %. The row stays in the pending list at ss_1v08_m40; the conversion there still meets function in the
-run's own LSB (-0.365 LSB in that session run), and lsb_trimmed and lsb_drift on ss hold.
+toward its 3 %: a DAC with 1.4 times wider bit units converges there at code 24 but gives a 3.362 % step at
+ff_1v32_125 (attempt 3 of the next note). The row stays in the pending list at ss_1v08_m40, and so does function there (next note); lsb_trimmed and
+lsb_drift on ss hold.
 
-Function at the slow corner
----------------------------
+Function at the slow corner: three attempts
+-------------------------------------------
 
-In the macro bench at ss_1v08_m40 the search saturates at code 31 with 63.7 ps a stage and 32 taps a period. Its
-sixteen 1.3 ns conversions decode to -0.013, -0.404 and -1.013 LSB in the run's own LSB, and the pair of largest
-magnitude (start at tap 12, stop at tap 0 in both conversions, half an LSB apart) averages -1.013 LSB, 0.013 LSB
-past row function (CI run). At tt and ff the same row gives -0.358 and 0.250 LSB. Both conversions of that pair
-fall on the same taps, so the pair does not average the quantization, and the line's own unevenness at the slow
-corner (INL 0.485 LSB at ss_1v08_m40 in the session run of the linearity bench) adds to it. With the sampler of
-power attempt 3's first try (tap inverter 0.3/0.15 um) the same corner gave 62.9 ps a stage and -0.365 LSB
-(session run of the macro bench). This is the first recorded attempt; the row stays in the pending list. A
-search that converges at that corner (Design failures, "The slow corner cannot converge") is the lever left.
+Row function asks for the interval error within 1 LSB, in the run's own LSB, at every corner, the macro trimming
+itself at that corner first. At ss_1v08_m40 it is missed by 0.013 LSB. Three attempts, each with the macro bench at
+ss_1v08_m40 (schematic):
+
+==========================================================  ==========  =========  ==========  ==============
+attempt                                                     code        ps/stage   function    other rows
+==========================================================  ==========  =========  ==========  ==============
+1. kept design (CI run)                                     31, sat.    63.712     -1.013      all held
+2. sampler's tap inverter at 0.3/0.15 um (session run)      31, sat.    62.9       -0.365      dnl 0.552
+3. bias_dac bit units 1.4 times wider (session runs)        24          62.921     -0.875      dac_step 3.362
+==========================================================  ==========  =========  ==========  ==============
+
+(function in LSB; dnl at tt_1v20_27, sample 1, against at most 0.5 LSB; dac_step at ff_1v32_125, against at most
+3 %.) In attempt 1 the search saturates at code 31 with 32 taps a period. Its sixteen 1.3 ns conversions decode to
+-0.013, -0.404 and -1.013 LSB, and the pair of largest magnitude (start at tap 12, stop at tap 0 in both
+conversions, half an LSB apart) averages -1.013 LSB: both conversions of that pair fall on the same taps, so the
+pair does not average the quantization, and the untrimmed line's 31.4 taps a period sit under the decoder's 32.
+Attempt 2 is the first try of power attempt 3, which met function there but split rising and falling taps (note
+"Halving the sampler's tap inverter split rising and falling taps"). Attempt 3 ran on a scratch copy whose
+bias_dac has the bit mirrors and their cascodes (MN0 to MN4, MC0 to MC4) 1.4 times wider, base branch unchanged
+(session runs ``signoff sim signoff/achtic.toml macro --corner ss_1v08_m40`` and ``dac --corner ff_1v32_125``,
+``dac --corner ss_1v08_m40``): code 31 at ss_1v08_m40 fell from 63.102 to 60.736 ps, the search converged at code 24
+in 25 cycles and function gave -0.875 LSB, but the largest step at ff_1v32_125 rose from 2.506 % to 3.362 %, past
+row dac_step; code 0 on ff at 27 C, 1.2 V stayed at 65.411 ps.
+
+Why the three ends do not meet with this DAC: its current grows by one unit a code on a base of 32 units, so the
+largest step lies at code 0 on the fast corner, where the current is least, and is the unit over the base current
+times the starved part of the stage delay there. Row reach_fast_end fixes the base current (code 0 on ff at 27 C,
+1.2 V at least 64 ps; 65.411 ps now), row dac_step then caps the unit, and the unit caps the current at code 31.
+Convergence at ss_1v08_m40 needs code 31 below 61.5 ps there, 13 % more current at code 31 than the kept design
+gives (from attempt 3's 60.736 ps for 20 % more). By a first-order estimate, with the starved part of the stage
+delay inversely proportional to the current, taking the base up by the 4 % that reach_fast_end leaves and the
+unit to 1.23 times reaches that current with a step near 2.85 % at ff_1v32_125, so the window is a few tenths of a
+percent of step wide with code 0 on ff at exactly 64 ps and code 31 on ss at exactly 61.5 ps, and no spare at any
+of the three ends for mismatch or for the step between codes: not a design to keep. A DAC whose steps grow with the
+code (a thermometer-coded upper segment, so that the unit is small where the current is small) would open the
+window; that is a redesign of bias_dac left open. Rows function and trim_cycles stay in the pending list at
+ss_1v08_m40 with the kept design's figures.

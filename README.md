@@ -44,6 +44,11 @@ Where the design departs from the plan or the specification, and why:
 - The banks use `tg_dff`, a transmission-gate master-slave flip-flop, where the specification names TSPC
   flip-flops. Three attempts at TSPC are recorded in `doc/failures.rst`; the item stays in `signoff/pending`
   (`tspc_bank`).
+- The command benches' search (lsb, linearity, power) starts at code 5 and walks one code at a time from the code
+  that the first count points to, rather than trying one code a bit MSB first: the count grows with the code, so
+  both find the same code (`tests/test_search.py` compares them over many count curves). The searched codes lie at
+  2 to 8 on the three processes, where the walk takes three decks against the bit search's five, which the plan's
+  CPU budget asks for. The macro's own logic keeps the MSB-first search.
 
 ## Results
 
@@ -56,7 +61,41 @@ All figures are from the schematic (no extracted layout exists yet). "CI run" is
 "session run" is a `signoff sim` of one bench, named in Design failures. The margin is the distance to the nearer
 limit, negative where the row is missed.
 
-@@RESULTS@@
+| row | limit | figure | corner | view | margin | bench | run |
+|---|---|---|---|---|---|---|---|
+| lsb_trimmed | 59.375 to 65.625 ps | 62.157 ps (code 3) | tt, 27 C, 1.2 V | schematic | 2.782 ps | lsb | CI run |
+| | | 62.151 ps (code 8) | ss, 27 C, 1.2 V | schematic | 2.776 ps | lsb | CI run |
+| | | 62.511 ps (code 2) | ff, 27 C, 1.2 V | schematic | 3.114 ps | lsb | CI run |
+| lsb_drift | 53.125 to 71.875 ps | 62.079 to 66.513 ps | tt, four points | schematic | 5.362 ps | lsb | CI run |
+| | | 59.095 to 71.246 ps | ss, four points | schematic | 0.629 ps | lsb | CI run |
+| | | 58.145 to 70.310 ps | ff, four points | schematic | 1.565 ps | lsb | CI run |
+| trim_cycles | at most 40 | 25 (code 3) | tt_1v20_27 | schematic | 15 | macro | CI run |
+| | | 25 (code 8) | ff_1v32_125 | schematic | 15 | macro | CI run |
+| | | no figure: saturated at code 31, not converged (pending) | ss_1v08_m40 | schematic | | macro | CI run |
+| function_typ | within 1 LSB | -0.300 LSB | tt_1v20_27 | schematic | 0.700 LSB | macro | CI run |
+| function | within 1 LSB | -0.358 LSB | tt_1v20_27 | schematic | 0.642 LSB | macro | CI run |
+| | | 0.250 LSB | ff_1v32_125 | schematic | 0.750 LSB | macro | CI run |
+| | | -1.013 LSB, unmet (pending) | ss_1v08_m40 | schematic | -0.013 LSB | macro | CI run |
+| dac_step | at most 3 % | 2.506 % (ff_1v32_125); 1.824 % (tt_1v20_27), 1.550 % (ss_1v08_m40); at 27 C, 1.2 V 2.002 % (ff), 1.752 % (ss) | each corner and 27 C, 1.2 V | schematic | 0.494 % | dac | CI run |
+| dnl | at most 0.5 LSB | 0.3838 LSB (sample 13); 0.1757 to 0.3838 over the 20 samples | tt_1v20_27, 20 samples | schematic | 0.116 LSB | linearity | CI run |
+| inl | at most 1 LSB | 0.0446 (tt), 0.0572 (ss), 0.0339 LSB (ff); 0.5183 LSB at worst over the 20 samples at tt | each corner | schematic | 0.943 LSB | linearity | CI run |
+| offset | within 1 LSB | 0 LSB at each corner (no mismatch: both banks alike) | each corner | schematic | 1 LSB | linearity | CI run |
+| offset_mismatch | within 1 LSB | -0.1612 to 0.2204 LSB | tt_1v20_27, 20 samples | schematic | 0.780 LSB | linearity | CI run |
+| word_hold | at least 8 ns | 10 ns: no bit flips in the deck's 10 ns window | ff_1v32_125 | schematic | 2 ns | hold | CI run |
+| power | at most 1.2 mW | 1.701 mW at code 3 (line 0.811, banks 0.335, clock 0.262, bias 0.294), unmet (pending) | tt_1v20_27 | schematic | -0.501 mW | power | CI run |
+| reach_slow_end (own) | code 31 at most 61.5 ps | 52.756 (ss), 47.541 (tt), 44.897 ps (ff) | 27 C, 1.2 V, each process | schematic | 8.744 ps | dac | CI run |
+| reach_fast_end (own) | code 0 at least 64 ps | 65.411 (ff), 65.620 (tt), 69.253 ps (ss) | 27 C, 1.2 V, each process | schematic | 1.411 ps | dac | CI run |
+| dac_settle (own) | at most 20 ns | 12.174 (tt), 10.481 (ss), 16.862 ns (ff) | each corner | schematic | 3.138 ns | dac | CI run |
+| tap_load (own) | within 2 % | -0.141 % (tt), -0.203 % (ss), -0.060 % (ff) | each corner | schematic | 1.797 % | tap_load | CI run |
+| clock_stop, clock_stop_code (own) | error high, code on fuse | error high at search cycle 5, code back on fuse, no gated pulse | tt_1v20_27 | schematic | met | clockstop | CI run |
+| model_lsb, model_dnl, logic_bench, logic_reset, flow rows | | not built (pending) | | | | | |
+
+"(own)" marks a row of the project's own configuration. The macro bench also prints, at every corner: the search's
+launches (5, each 8 ns), exactly one gated clk_ref pulse per launch, one logic event per clk_search edge, the word
+steady at least 5.403 ns before its read, and the first transition 1.12 to 1.19 of a tap into its tap at tt and ff
+and 2.21 to 2.25 at ss (CI run). The planted fault `tests/faults/slave_switch_phase.patch` (the slave switch on the
+master's clock phases) is caught by word_hold: 4.062 ns against at least 8 in the CI run.
+
 
 ## Setup and test
 
@@ -85,4 +124,24 @@ verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everyt
 
 ## CPU time of the benches
 
-@@CPU@@
+Minutes a run in the CI run (`.ci/run` on a clean clone, 8 runs at once on 8 cores, one ngspice thread each),
+against the plan's CPU budget a run at that loaded rate. For the macro and the stopped-clock deck the figure is
+ngspice's own analysis time from the run's log; for the other benches it is the time from a run's first file to its
+last, which is close to CPU time with one thread a run.
+
+| bench | runs | minutes a run | budget | within |
+|---|---|---|---|---|
+| macro | 3 | 41.0 (tt), 42.0 (ff), 38.0 (ss) | 60 | yes |
+| clockstop | 1 | 6.5 | 15 | yes |
+| lsb | 15 | 3.6 to 4.8 | 5 | yes |
+| linearity | 23 | 7.4 to 10.8, 9.0 on average | 8 | no: 19 of 23 over (pending, `bench_cpu_budget`) |
+| dac | 6 | 3.0 to 3.3 | 5 | yes |
+| power | 1 | 5.8 | 5 | no (pending, `bench_cpu_budget`) |
+| hold | 1 | 3.6 | 5 | yes |
+| tap_load | 3 | 0.2 | 5 | yes |
+| fault (word_hold on the patched copy) | 1 | 3.7 | | |
+
+The whole `.ci/run` took 59 min 46 s on the clean clone (427.5 CPU minutes), within the 75 minutes that CI may
+take of its 120; the sign-off's spec check took 3,355 s of it. A linearity run costs three search decks of 40 to
+45 s each, a line deck of 69 s and sixteen sampling decks of about 13 s (alone on the machine), and runs a third
+slower loaded; the mismatch samples whose code lies farther from the first trial take a fourth search deck.
