@@ -88,7 +88,7 @@ Findings of the plan's review
        CPU time of each bench in the README.
      - ``make steps`` against a 1 ps run: a 7 ps cap at reltol 1e-3 keeps differences of crossings within 0.2 ps
        for a fifth of the 1 ps run's CPU (Design failures, "The step cap and reltol, measured against a 1 ps
-       run"); every deck runs at 7 ps. CI run: macro runs 38.0 to 42.0 minutes each, the whole .ci/run 59 min 46 s (README, CPU time of the benches).
+       run"); every deck runs at 7 ps. CI run: macro runs 37.0 to 40.4 minutes each, the whole .ci/run 57 min 55 s (README, CPU time of the benches).
    * - R10
      - The power budget left out whole terms.
      - low
@@ -136,7 +136,7 @@ row or in Design failures.
      - Four search cycles a bit, sixteen conversions in 3 ns slots (246 ns in all), lsb_trimmed from the lsb bench,
        one linearity bench, power from idle power and one conversion, shared leaf clock inverters, 7 ps step cap.
      - Every bench's CPU a run in the README from the CI run.
-     - CI run: macro 38.0 to 42.0 minutes a run, lsb 3.6 to 4.8, linearity 7.4 to 10.8 (over its 8, pending), whole .ci/run 59 min 46 s (README).
+     - CI run: macro 37.0 to 40.4 minutes a run, lsb 3.7 to 4.7, linearity 7.2 to 10.1 (over its 8, pending), whole .ci/run 57 min 55 s (README).
    * - R14
      - Power a third over, and bias current cut without regard to settling.
      - medium
@@ -203,7 +203,7 @@ row or in Design failures.
      - medium
      - Every run budgeted at its real length; the macro's minutes set from its first timed run.
      - README table of every run's CPU from the CI run.
-     - CI run: macro 38.0 to 42.0 minutes a run, lsb 3.6 to 4.8, linearity 7.4 to 10.8 (over its 8, pending), whole .ci/run 59 min 46 s (README).
+     - CI run: macro 37.0 to 40.4 minutes a run, lsb 3.7 to 4.7, linearity 7.2 to 10.1 (over its 8, pending), whole .ci/run 57 min 55 s (README).
    * - R25
      - A trim that cannot converge still passed.
      - medium

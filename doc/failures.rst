@@ -128,7 +128,7 @@ that the search returns, and a search with fewer idle clock periods), or a small
 
 Fixed as the plan's revision asks: four search cycles a bit (done at cycle 25), sixteen conversions in 3 ns slots
 (246 ns in all), each leaf's clock inverters shared by its five flip-flops, and the 7 ps cap. A macro run then takes
-38.0 to 42.0 CPU minutes with 8 runs at once (CI run), within the plan's 60, and every corner's run finishes.
+37.0 to 40.4 CPU minutes with 8 runs at once (CI run), within the plan's 60, and every corner's run finishes.
 
 Command benches could not find the standard-cell inverter
 ---------------------------------------------------------
@@ -233,7 +233,7 @@ same figures (code 3, 62.157 ps, DNL 0.0169 LSB, INL 0.0446 LSB, offset 0). A se
 the line deck 69 s and a sampling deck about 13 s. Two levers did not pay: a sampling deck of both banks (80
 flip-flops on 16 leaves) took 28.7 s against 12.5 s for one bank, and the search deck cannot end earlier, since the
 one-shot passes the clock edge at 4 ns and the word fills between 3.3 and 4.4 ns (scratch deck at code 8 on ss,
-27 C, 1.2 V). In the CI run that followed (README, CPU time of the benches) an lsb run took 3.6 to 4.8 minutes with 8 runs at once, within its 5, a linearity run 7.4 to 10.8 minutes against its 8 (19 of 23 over) and the power run 5.8 against 5; the whole .ci/run took 59 min 46 s. Linearity and power stay over their budget in the pending list (``bench_cpu_budget``).
+27 C, 1.2 V). In the CI run that followed (README, CPU time of the benches) an lsb run took 3.7 to 4.7 minutes with 8 runs at once, within its 5, a linearity run 7.2 to 10.1 minutes against its 8 (17 of 23 over) and the power run 5.3 against 5; the whole .ci/run took 57 min 55 s. Linearity and power stay over their budget in the pending list (``bench_cpu_budget``).
 
 Power is a third over at typical
 --------------------------------
