@@ -102,7 +102,7 @@ The search keeps a trial bit when one period spans at most 32 taps. The launch p
 rising transition about half a stage into its tap, so a count of at most 32 means that 2 ns / LSB < 32.5, and the
 next faster code has a count of at least 33. In the macro bench (CI run) the start leaf's edge comes 1.12 to 1.19 of
 a tap after the transition crosses its tap at tt and ff, and 2.21 to 2.25 at ss_1v08_m40, while a flip-flop takes a
-tap about 48 ps before its leaf's edge at typical (0.8 of a tap, linearity bench). The kept code therefore gives
+tap 48.5 to 50.1 ps before its leaf's edge at tt_1v20_27 (0.8 of a tap; linearity bench, CI run). The kept code therefore gives
 
     2 ns / 32.5 < LSB <= 2 ns / 32.5 + one DAC step
 
