@@ -12,7 +12,7 @@ cells := $(basename $(notdir $(wildcard cells/*.sch)))
 netlists := $(patsubst %,build/cells/%.spice,$(cells))
 symbols := $(wildcard cells/*.sym)
 
-.PHONY: all netlists logic macro typ trim steps test pytest signoff plots clean
+.PHONY: all netlists logic layout macro typ trim steps test pytest signoff plots clean
 
 all: netlists logic
 
@@ -36,21 +36,45 @@ build/trim_search_cosim.vvp: rtl/trim_search.sv rtl/trim_search_cosim.sv
 	@case "$(CURDIR)" in *[A-Z]*) echo "the project path $(CURDIR) has capitals, which d_cosim cannot open"; exit 1;; esac
 	iverilog -g2012 -s trim_search_cosim -o $@ $^
 
-# the project's tests: netlists and logic build, unit tests, then the whole sign-off; only SIGNOFF PASS is signed off
-test: all pytest signoff
+# the project's tests: netlists, logic and the drawn line build, unit tests, then the whole sign-off of every
+# configuration; only SIGNOFF PASS is signed off
+test: all layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	signoff run $(CONFIG) -j $(JOBS)
+configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: all layout
+	@for config in $(configs); do echo "signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
+
+# the drawn line: Magic draws it, the kit's KLayout DRC on one thread, the project's own LU.b and wide-line
+# spacing check, then LVS and extraction (capacitance only) through signoff
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout: build/layout/delay_line.gds
+	rm -rf build/layout/drc
+	$(PYTHON_EXE) $(KIT_DRC) --path=$< --topcell=delay_line --run_dir=build/layout/drc --mp=1 --no_density \
+	  > build/layout/drc.log 2>&1 || { tail -20 build/layout/drc.log; exit 1; }
+	@grep -q 'KLayout DRC Check Passed' build/layout/drc.log || { grep 'error(s)' build/layout/drc.log | grep -v ' 0 error'; \
+	  echo "kit DRC did not pass: build/layout/drc.log"; exit 1; }
+	@echo "kit DRC: no violations (build/layout/drc.log)"
+	$(PYTHON_EXE) layout/kit_rules.py $< --top delay_line
+	signoff extract signoff/line.toml delay_line
+
+build/layout/delay_line.gds: layout/delay_line.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/delay_line.tcl </dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
 # the macro bench (trim search, then conversions) at one corner, while designing
-macro: all
+macro: all layout
 	signoff sim $(CONFIG) macro --corner $(CORNER)
 
 # the macro bench at typical: the trim word, then each conversion's start and stop words and their decoded taps
-typ: all
+typ: all layout
 	signoff sim $(CONFIG) macro --corner tt_1v20_27
 
 # the macro bench on CORNER's process at CORNER's supply and temperature (PROCESS_<v>V<mv>_<temp>, m for minus),
@@ -59,12 +83,12 @@ trim_process = $(word 1,$(subst _, ,$(CORNER)))
 trim_vdd = $(subst v,.,$(word 2,$(subst _, ,$(CORNER))))
 trim_temp = $(subst m,-,$(word 3,$(subst _, ,$(CORNER))))
 trim_corner = $(firstword $(filter $(trim_process)_%,tt_1v20_27 ss_1v08_m40 ff_1v32_125))
-trim: all
+trim: all layout
 	@[ -n "$(trim_corner)" ] || { echo "CORNER=$(CORNER): no sign-off corner has the process $(trim_process)"; exit 1; }
 	signoff sim $(CONFIG) macro --corner $(trim_corner) --at vdd=$(trim_vdd) --at temp=$(trim_temp)
 
 # CPU against error of the step cap and reltol on the whole macro at typical, against a 1 ps run
-steps: all
+steps: all layout
 	$(PYTHON) benches/step_table.py build/steps
 
 # the datasheet's trim curve, from the dac bench's logs of the last sign-off run

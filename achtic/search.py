@@ -65,7 +65,7 @@ def _bits(prefix):
 
 def _macro_deck(title, header, netlist, code, vdd, sources, measures, saves, stop_ns):
     levels = "\n".join(f".include {ROOT / name}" for name in
-                       ("spice/delay_line.spice", "spice/tree.spice", "spice/bank.spice", "spice/achtic.spice",
+                       ("spice/tree.spice", "spice/bank.spice", "spice/achtic.spice",
                         "benches/word_load.spice"))
     code_sources = "\n".join(
         f"vcode{bit} code{bit}_source 0 {{{(code >> bit) & 1}*vdd}}\nrcode{bit} code{bit}_source code{bit} 50"

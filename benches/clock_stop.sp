@@ -1,5 +1,4 @@
 * clock_stop: clk_ref stopped before the first launch of the trim search, whole macro with the logic in d_cosim
-.include spice/delay_line.spice
 .include spice/tree.spice
 .include spice/bank.spice
 .include spice/achtic.spice

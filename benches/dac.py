@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim DAC bench: floor and tap delay at all 32 codes on a loaded line segment, and bias settling after code steps."""
+"""Trim DAC bench: floor and tap delay at all 32 codes on the loaded drawn line, and bias settling after code steps."""
 import os
 import re
 import resource
@@ -14,10 +14,16 @@ MEASURED = 4
 # starve load in delay_cell equivalents: 22 line cells, and in each of the two launch paths three cells and the
 # fractional stage, whose doubled starve devices weigh as much as one cell's two inverters
 LOAD_CELLS = 22 + 2 * (3 + 1)
+LINE_CELLS = 22
+# each bank's route from a tap, as spice/bank.py
+ROUTE_FF = 1
 SETTLE_STEP_NS = 1.0
 SETTLE_STOP_NS = 41.0
 CLOCK_PERIOD_NS = 2.0
-RUN_NS = 5.0
+RUN_NS = 2.2
+# the search decks' step cap and reltol (achtic/search.py), for the sweep only
+STEP_PS = 7
+RELTOL = 1e-3
 
 
 def fail(message):
@@ -77,6 +83,25 @@ def lumped_load(starve, cells):
     ]
 
 
+def wiring_load(netlist):
+    """The drawn line's own wiring on vbp and vbn, every extracted capacitor on them taken to ground."""
+    text = netlist.read_text()
+    match = re.search(r"^\.subckt\s+delay_line\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        fail("delay_line is not in the netlist")
+    total = {"vbp": 0.0, "vbn": 0.0}
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0].upper().startswith("C"):
+            continue
+        for node in fields[1:3]:
+            if node.lower() in total:
+                total[node.lower()] += float(fields[3])
+    if min(total.values()) <= 0:
+        fail("no extracted wiring on vbp or vbn in delay_line")
+    return [f"cwire_{name} {name} 0 {value:.4g}" for name, value in total.items()]
+
+
 def deck_head(title, header, netlist, vdd):
     return [
         title,
@@ -99,33 +124,38 @@ def taps():
     return [f"tap{i}" for i in range(2 * PAIRS)]
 
 
+def line_instance(source, bias_p, bias_n):
+    names = " ".join(f"tap{i}" for i in range(40))
+    return [f"xline {source} {names} s0in {bias_p} {bias_n} vdd 0 delay_line"]
+
+
 def segment(vdd, bias_p, bias_n):
-    """Input dummy pair, PAIRS pair cells with both banks' flip-flop inputs on every tap, end dummy pair."""
-    lines = [f"vclk clk_source 0 pulse(0 {vdd} 0.2n 50p 50p {CLOCK_PERIOD_NS / 2 - 0.05}n {CLOCK_PERIOD_NS}n)",
-             "rclk clk_source clk 50",
-             f"xdummy_in clk dummy_mid s0in {bias_p} {bias_n} vdd 0 delay_cell"]
-    names = ["s0in"] + taps()
-    for k in range(PAIRS):
-        lines.append(f"xpair{k} {names[2 * k]} {names[2 * k + 1]} {names[2 * k + 2]} {bias_p} {bias_n} vdd 0 delay_cell")
-    lines.append(f"xdummy_end {names[-1]} end_mid end_out {bias_p} {bias_n} vdd 0 delay_cell")
+    """The drawn line, with both banks' flip-flop inputs and their routes on the first PAIRS pairs' taps. The
+    taps further on carry no bank, which the measured taps do not see."""
+    # Only the two first edges are run. At ff, 27 C, 1.2 V they gave code 0 within 0.4 ps and code 31 within
+    # 0.01 ps of the second edges of a longer run, since an internal node recovers well inside a half period.
+    lines = [f"vclk clk_source 0 pulse({vdd} 0 0.2n 50p 50p {CLOCK_PERIOD_NS / 2 - 0.05}n {CLOCK_PERIOD_NS}n)",
+             "rclk clk_source clk 50"]
+    lines += line_instance("clk", bias_p, bias_n)
 
     # start and stop bank inputs on every tap, clocks held low (clk and ckd low, ckb high) so the master switches track
     for tap in taps():
         for bank in ["start", "stop"]:
+            lines.append(f"xroute_{bank}_{tap} {tap} 0 cparasitic C={ROUTE_FF}f")
             lines.append(f"xff_{bank}_{tap} {tap} 0 vdd 0 q_{bank}_{tap} vdd 0 tg_dff")
     return lines
 
 
 def edge_measures(vdd, label):
-    """Crossings of taps 0..MEASURED on the second rising and the second falling clock edge.
-    Even taps carry the inverted clock."""
+    """Crossings of taps 0..MEASURED on the first falling and the first rising clock edge. The clock starts high
+    and falls at 0.2 ns. Even taps carry the inverted clock."""
     half = vdd / 2
     lines = []
     for i in range(MEASURED + 1):
         on_rise = "fall" if i % 2 == 0 else "rise"
         on_fall = "rise" if i % 2 == 0 else "fall"
-        lines.append(f"meas tran r{label}_{i} when v(tap{i})={half} {on_rise}=2")
-        lines.append(f"meas tran f{label}_{i} when v(tap{i})={half} {on_fall}=2")
+        lines.append(f"meas tran r{label}_{i} when v(tap{i})={half} {on_rise}=1")
+        lines.append(f"meas tran f{label}_{i} when v(tap{i})={half} {on_fall}=1")
     values = " ".join(f"$&r{label}_{i}" for i in range(MEASURED + 1))
     values += " " + " ".join(f"$&f{label}_{i}" for i in range(MEASURED + 1))
     lines.append(f"echo edges {label} {values}")
@@ -138,12 +168,12 @@ def sweep_deck(header, netlist, vdd, starve):
     lines += [f"vcode{i} code{i}_source 0 0" for i in range(5)]
     lines += [f"rcode{i} code{i}_source code{i} 50" for i in range(5)]
     lines += segment(vdd, "vbp", "vbn")
-    lines += lumped_load(starve, LOAD_CELLS - PAIRS - 2)
-    lines += [".control", "set num_threads=1", "save " + " ".join(taps()[:MEASURED + 1])]
+    lines += lumped_load(starve, LOAD_CELLS - LINE_CELLS)
+    lines += [".control", "set num_threads=1", "save " + " ".join(taps()[:MEASURED + 1]), f"option reltol={RELTOL:g}"]
     for code in range(CODES):
         for i, level in enumerate(bits(code, vdd)):
             lines.append(f"alter vcode{i} dc={level}")
-        lines.append(f"tran 5p {RUN_NS}n 0 5p")
+        lines.append(f"tran {STEP_PS}p {RUN_NS}n 0 {STEP_PS}p")
         lines += edge_measures(vdd, code)
         lines.append("destroy all")
     lines += [".endc", ".end"]
@@ -169,6 +199,7 @@ def settle_deck(header, netlist, vdd, starve, start, end, data):
         lines.append(f"vcode{i} code{i}_source 0 pwl(0 {a} {t0}n {a} {t1}n {b})")
         lines.append(f"rcode{i} code{i}_source code{i} 50")
     lines += lumped_load(starve, LOAD_CELLS)
+    lines += wiring_load(netlist)
     lines += [".control", "set num_threads=1", "save vbp vbn", f"tran 20p {SETTLE_STOP_NS}n 0 50p",
               f"wrdata {data} v(vbp) v(vbn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -1,5 +1,4 @@
 * hold: a start word at the fast corner, watched for 10 ns after its edge while the line runs on
-.include spice/delay_line.spice
 .include spice/tree.spice
 .include spice/bank.spice
 .include spice/achtic.spice

@@ -1,5 +1,4 @@
 * macro: trim search through d_cosim, then conversions of 1.3 ns across the clock period
-.include spice/delay_line.spice
 .include spice/tree.spice
 .include spice/bank.spice
 .include spice/achtic.spice

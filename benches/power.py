@@ -18,7 +18,6 @@ def deck(header, netlist, code):
 .include {header}
 .include {netlist}
 .include {search.kit_cells()}
-.include {search.ROOT / 'spice/delay_line.spice'}
 .include {search.ROOT / 'spice/tree.spice'}
 .include {search.ROOT / 'spice/bank.spice'}
 .include {search.ROOT / 'benches/word_load.spice'}

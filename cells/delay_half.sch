@@ -11,7 +11,7 @@ C {ipin.sym} -300 -140 0 0 {name=p_vbn lab=vbn}
 C {iopin.sym} -300 -120 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -300 -100 0 0 {name=p_vss lab=vss}
 T {One inverter of delay_cell with doubled starve devices, the fractional stage of the launch path.} -300 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MPS l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MPS l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -120 0 0 {name=l_MPS_d lab=vp}
 C {lab_pin.sym} -20 -150 0 0 {name=l_MPS_g lab=vbp}
 C {lab_pin.sym} 20 -180 0 0 {name=l_MPS_s lab=vdd}
@@ -29,7 +29,7 @@ C {lab_pin.sym} -20 80 0 0 {name=l_MNI_g lab=in}
 C {lab_pin.sym} 20 50 0 0 {name=l_MNI_d lab=out}
 C {lab_pin.sym} 20 80 0 0 {name=l_MNI_b lab=vss}
 T {switch as in delay_cell} 60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=MNS l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=MNS l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l_MNS_s lab=vss}
 C {lab_pin.sym} -20 180 0 0 {name=l_MNS_g lab=vbn}
 C {lab_pin.sym} 20 150 0 0 {name=l_MNS_d lab=vn}

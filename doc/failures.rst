@@ -479,3 +479,30 @@ of the three ends for mismatch or for the step between codes: not a design to ke
 code (a thermometer-coded upper segment, so that the unit is small where the current is small) would open the
 window; that is a redesign of bias_dac left open. Rows function and trim_cycles stay in the pending list at
 ss_1v08_m40 with the kept design's figures.
+
+The drawn line was faster than its schematic
+--------------------------------------------
+
+The first drawing of the line (starve devices 20 um and 10 um, as the schematic had them) put code 0 on ff at 27 C
+and 1.2 V at 56.454 ps and the floor at 24.589 ps on the extracted line (session run ``signoff sim
+signoff/achtic.toml dac --corner ff_1v32_125 --at vdd=1.2 --at temp=27``, extracted), against 65.411 ps and 27.0 ps
+on the schematic (CI run and "The line became 20 pair cells, sized from the floor"), so row reach_fast_end (at least
+64 ps) failed by 7.5 ps. Two things moved. The schematic models run with the kit's pre-layout estimates
+(``pre_layout=1`` adds gate fringe and overlap capacitance, and junctions follow from w and ng), which the extracted
+devices replace by what is drawn; on the line at code 2 and typical the extracted line was 13 % faster than its
+schematic with no wire estimate (scratch decks of the line alone, 46.0 against 52.7 ps a stage). And the 2 fF a tap
+that the schematic carried for its wiring became 2.7 fF of drawn wiring in the cell, while the route from each tap
+into each bank, which is not drawn, stays as 1 fF a bank in ``spice/bank.py``.
+
+Fixed by narrower starve devices, 16 um and 8 um (3.2 times the switches, eight and four fingers of 2 um), in
+``delay_cell`` and in the same ratio in ``delay_half``: the starving current falls by a fifth for the same bias, and
+the starve devices' junctions on the virtual rails shrink with it. On the extracted line at 27 C and 1.2 V code 0
+on ff is 66.925 ps and code 31 on ss 53.106 ps, with a largest step of 2.092 % at ff (session runs of the dac bench
+at ``--at vdd=1.2 --at temp=27``, extracted). The dac bench now times the drawn line itself, with both banks on its
+first six taps, in place of a segment of schematic pair cells.
+
+Magic writes every finger as its own transistor (660 devices for the 176 of the schematic). Merging parallel
+fingers back into one device with ng fingers would cost a fifth less CPU in every macro deck, but the kit's model
+gives a device of ng fingers less gate and junction capacitance than ng devices of one finger (9.0 against 12.2 fF
+of gate for five fingers of 2 um, scratch AC deck), and the merged line ran 5 % faster. The benches simulate the
+extraction as signoff writes it.

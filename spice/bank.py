@@ -4,6 +4,8 @@ from pathlib import Path
 
 TAPS = 40
 PER_LEAF = 5
+# half of the 2 fF that the schematic line carried for its route to both banks
+ROUTE_FF = 1
 
 
 PHASES = ("ck", "ckb", "ckd")
@@ -28,6 +30,8 @@ def netlist():
         "* restores their bit.",
     ]
     for j in range(TAPS):
+        # the route from the line's tap bar into this bank, not drawn
+        lines.append(f"xroute{j} tap{j} vss cparasitic C={ROUTE_FF}f")
         if j % 2 == 1:
             lines.append(f"xff{j} tap{j} {clock(j // PER_LEAF)} qn{j} vdd vss tg_dff")
             lines.append(f"xinv{j} q{j} qn{j} vdd vss sg13g2_inv_1")
