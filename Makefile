@@ -12,7 +12,7 @@ cells := $(basename $(notdir $(wildcard cells/*.sch)))
 netlists := $(patsubst %,build/cells/%.spice,$(cells))
 symbols := $(wildcard cells/*.sym)
 
-.PHONY: all netlists logic layout macro typ trim steps test pytest signoff plots clean
+.PHONY: all netlists logic layout crossings macro typ trim steps test pytest signoff plots clean
 
 all: netlists logic
 
@@ -43,9 +43,20 @@ test: all layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once: the line's few runs fill the cores that the macro's long tail leaves idle.
+# Each log is printed whole when its run ends.
+SIGNOFF ?= signoff
 configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all layout
-	@for config in $(configs); do echo "signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
+	@mkdir -p build
+	@runs=""; for config in $(configs); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config -j $(JOBS) > build/signoff-$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	status=0; for run in $$runs; do \
+	  wait $${run%%:*} || status=1; \
+	  echo "signoff run signoff/$${run#*:}.toml"; cat build/signoff-$${run#*:}.log; \
+	done; exit $$status
 
 # the drawn line: Magic draws it, the kit's KLayout DRC on one thread, the project's own LU.b and wide-line
 # spacing check, then LVS and extraction (capacitance only) through signoff
@@ -68,6 +79,10 @@ build/layout/delay_line.gds: layout/delay_line.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/delay_line.tcl </dev/null > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+# each block's shortest bench at the crossings of the specification's ranges, two runs at a time; outside CI
+crossings: all layout
+	$(PYTHON) benches/crossings.py build/crossings --jobs 2
 
 # the macro bench (trim search, then conversions) at one corner, while designing
 macro: all layout

@@ -145,15 +145,11 @@ def margin(row, value):
 
 def line_view(folder):
     """Which line a run simulated, from the netlists that signoff copied into its folder."""
-    netlists = folder / "netlists"
     for name, view in [("delay_line.spice", "extracted line"), ("delay_cell.schematic.spice", "schematic line")]:
-        path = netlists / name
+        path = folder / "netlists" / name
         if path.is_file():
-            text = path.read_bytes()
-            if view == "schematic line":
-                view += ", wire loads in delay_cell" if b"cparasitic" in text else ", no wire loads in delay_cell"
-            return f"{view} ({hashlib.md5(text).hexdigest()[:8]})"
-    return "no line netlist"
+            return f"{view} ({hashlib.md5(path.read_bytes()).hexdigest()[:8]})"
+    return "no line in this bench"
 
 
 def table(out, points, bench_rows, benches):
@@ -220,12 +216,13 @@ def table(out, points, bench_rows, benches):
 
 
 def git_state():
+    """The commit, what differs from it, and the drawn line, since other work may change the tree during a run."""
     head = subprocess.run(["git", "log", "-1", "--format=%h"], cwd=ROOT, capture_output=True, text=True).stdout
-    status = subprocess.run(["git", "status", "--short", "cells", "spice"], cwd=ROOT, capture_output=True,
-                            text=True).stdout
-    netlist = ROOT / "build" / "cells" / "delay_cell.spice"
-    digest = hashlib.md5(netlist.read_bytes()).hexdigest() if netlist.is_file() else "missing"
-    return f"commit {head.strip()}\n{status}delay_cell netlist md5 {digest}\n"
+    status = subprocess.run(["git", "status", "--short", "cells", "spice", "benches", "achtic", "signoff", "layout"],
+                            cwd=ROOT, capture_output=True, text=True).stdout
+    layout = ROOT / "build" / "layout" / "delay_line.gds"
+    digest = hashlib.md5(layout.read_bytes()).hexdigest() if layout.is_file() else "missing"
+    return f"commit {head.strip()}\n{status}delay_line.gds md5 {digest}\n"
 
 
 def main():

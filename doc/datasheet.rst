@@ -14,9 +14,10 @@ starving; its current rises as the supply falls, which holds the LSB across supp
 that one clock period spans and searches the code until it is 32. Production trims once at 27 C and 1.2 V and keeps
 the code on the fuse pins.
 
-Every figure below is from the schematic (no extracted layout exists yet) and names its run. "CI run" is ``.ci/run``
-on a clean clone of 2026-12-25, whose sign-off is the whole ``signoff run signoff/achtic.toml`` (report in
-``build/signoff/achtic/report.json``); "session run" is a ``signoff sim`` run of one bench named in the README.
+The delay line is drawn, and every figure below simulates its extracted netlist with the other blocks on their
+schematics; each names its bench and run. "Sign-off run" is ``make test`` of 2026-12-25, the whole ``signoff run``
+of ``signoff/achtic.toml`` and ``signoff/line.toml`` that CI makes (figures in ``build/signoff/*/spec/values.csv``);
+"session run" is a ``signoff sim`` run of one bench named in the README or in Design failures.
 
 Pins
 ----

@@ -264,3 +264,52 @@ Cases of the second review
      - Fixed. The offsets come from flip-flops of the same statistics as the bank's, not the bank's own
        instances; each bank takes its own draw (Design failures, "The stop bank's sampling offsets were the start
        bank's"). Linearity bench, CI run: DNL 0.1757 to 0.3838 LSB over the 20 samples, the start and stop banks' offsets differing in each sample.
+
+Findings of the drawn line
+--------------------------
+
+Found while drawing and extracting the line. "Sign-off run" is ``make test`` of 2026-12-25 (README, Results).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 22 25 22
+
+   * - #
+     - case
+     - fix
+     - test or run
+     - result
+   * - L1
+     - The extracted line was faster than its schematic: code 0 on ff at 27 C, 1.2 V fell from 65.411 to 56.454 ps,
+       missing reach_fast_end by 7.5 ps (Design failures, "The drawn line was faster than its schematic").
+     - Starve devices 16 um and 8 um in ``delay_cell``, the same ratio in ``delay_half``.
+     - dac bench at 27 C, 1.2 V on every process, on the extracted line; lsb and line benches.
+     - REACH_RESULT
+   * - L2
+     - Magic writes each finger as a transistor, 660 for the line's 176, so every macro deck simulates more
+       devices; fingers merged back into ng devices ran 5 % faster in the kit's model.
+     - The benches simulate Magic's netlist as signoff writes it; the dac bench times the drawn line on two
+       edges a code.
+     - Scratch decks of the line and of one device (Design failures); CPU of every bench in the sign-off run.
+     - CPU_RESULT
+   * - L3
+     - The wire estimate on each tap (2 fF) also stood for the route into both banks, which the drawn line does not
+       hold.
+     - The route stays as 1 fF a bank in ``spice/bank.py``; the dac and line benches add the same to the taps
+       they load.
+     - Extraction: 2.7 fF of wiring a tap in the drawn cell; every bench with a bank.
+     - Fixed in the netlists; the figures of the sign-off run include both.
+   * - L4
+     - A slip in the layout script could leave a bias strap without its gates and still pass DRC.
+     - The planted fault ``tests/faults/vbn_strap_open.patch``; LVS compares every gate's net.
+     - ``signoff run signoff/line.toml``, faults check.
+     - FAULT_RESULT
+   * - L5
+     - An N+ area far from a substrate tie, or a narrow space beside a wide line, which the kit's deck reports
+       only in part (an N+ area with any part within 20 um passes LU.b there; shielding hides a gap between two
+       wide lines).
+     - ``layout/kit_rules.py`` measures LU.b on every part of each N+ area and the wide-line spacing without
+       shielding, and ``make layout`` fails on any violation.
+     - ``tests/test_kit_rules.py`` (14 drawn cases with known answers, one a row of pair cells that fails);
+       ``make layout``.
+     - The tests pass; the drawn line has its farthest N+ 6.35 um from a tie and no violation (sign-off run).

@@ -7,9 +7,10 @@ LSB of 62.5 ps (2 ns / 32), and the chip's counter on `clk_count` gives the whol
 the starving, and a SystemVerilog trim search counts how many taps one clock period spans and searches the code
 until it is 32. Production trims once at 27 C and 1.2 V and keeps the code on fuse pins.
 
-Every analog block is transistors on the schematic; no layout is drawn yet. The whole macro, with the trim logic
-running inside ngspice through d_cosim and Icarus, trims itself and converts at the three sign-off corners in the
-sign-off's macro bench. The rows not met and the parts not built are listed in `signoff/pending`.
+Every analog block is transistors. The delay line is drawn (`make layout`), passes the kit's DRC and LVS, and
+every bench simulates its extracted netlist; the other blocks are still schematics. The whole macro, with the trim
+logic running inside ngspice through d_cosim and Icarus, trims itself and converts at the three sign-off corners in
+the sign-off's macro bench. The rows not met and the parts not built are listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -36,6 +37,8 @@ name beside each, which each file names), `spice/achtic.spice` (the macro), `rtl
 - `bias_dac` mirrors iref into a base branch of 32 units and five binary bits, cascoded, into a PMOS diode (vbp) and
   an NMOS diode (vbn). A supply term takes a current that grows with vdd from the mirror input, so the starving
   current rises as the supply falls and holds the LSB across supply (row lsb_drift).
+- `delay_line` is drawn by `layout/delay_line.tcl` (next section); its schematic `spice/delay_line.spice` is what
+  LVS compares against, and the benches read its extraction.
 - `tg_dff` samples a tap through a small inverter, so the tap load does not depend on the clock phase; its clock
   phases come from the tree leaf that it shares with four others.
 
@@ -49,6 +52,36 @@ Where the design departs from the plan or the specification, and why:
   both find the same code (`tests/test_search.py` compares them over many count curves). The searched codes lie at
   2 to 8 on the three processes, where the walk takes three decks against the bit search's five, which the plan's
   CPU budget asks for. The macro's own logic keeps the MSB-first search.
+
+## The drawn line
+
+`make layout` runs `layout/delay_line.tcl` in Magic, a short script that draws one pair cell (`delay_pair`) and
+places 22 copies of it in a row: the input dummy pair, the 20 pair cells and the end dummy pair, every copy in the
+same orientation, so every starve device of the line faces the same way. Each inverter is a column 6 um wide: the
+starve PMOS (eight fingers of 2 um) under the vdd rail and its n-well tie row, the switch PMOS and NMOS around the
+input poly bar and the output bar, and the starve NMOS (four fingers of 2 um) over the vss rail and its substrate tie
+row, which runs under every column, so no N+ area lies more than 6.4 um from a tie. vbp and vbn run on Metal2 straps
+along the whole row, and each column takes its bias gate through a poly contact and a via at its left edge. The tap
+of each stage is its Metal1 output bar, labelled in the top cell. The row is 264 um by 15 um.
+
+The script writes `build/layout/delay_line.gds`. The target then runs the kit's KLayout DRC on one thread (no
+density rules, since the line is not a finished tile), the project's own check of LU.b and the wide-line spacing
+rules (`layout/kit_rules.py`), and `signoff extract signoff/line.toml delay_line`, which matches the layout against
+`spice/delay_line.spice` with netgen and writes the extracted netlist (capacitance only). `doc/layout.png`, drawn
+from the GDS by `doc/plot_layout.py`, shows the input end of the row.
+
+| step | tool | result (session run of `make layout`) |
+|---|---|---|
+| DRC | kit's KLayout deck, one thread | no violations |
+| LU.b and wide-line spacing | `layout/kit_rules.py` | farthest N+ from a tie 6.35 um; no violation |
+| LVS | Magic and netgen through `signoff extract` | circuits match uniquely |
+| extraction | Magic, capacitance only | 660 transistors (one a finger), 2.7 fF of wiring a tap |
+
+`signoff/line.toml` signs the line off alone (kind analog): DRC, LVS, the extraction, and row lsb_trimmed_line from
+the line bench (`benches/line.py`), which feeds the drawn line from the DAC through the macro's clock input cell,
+loads every tap with both banks' sampler inputs and their routes, and finds the largest code whose period spans at
+most 32 taps. The planted layout fault `tests/faults/vbn_strap_open.patch` (the bias contact loop drawn for vbp
+only, so no starve NMOS gate reaches the vbn strap) must be caught by LVS.
 
 ## Results
 
@@ -97,13 +130,84 @@ and 2.21 to 2.25 at ss (CI run). The planted fault `tests/faults/slave_switch_ph
 master's clock phases) is caught by word_hold: 4.062 ns against at least 8 in the CI run.
 
 
+## Crossings
+
+The sign-off corners pair each process with one end of the supply and temperature ranges and with the passives of
+the same side (ss with 1.08 V, -40 C and wcs, ff with 1.32 V, 125 C and bcs). Before the corners count as closed we
+run each block's shortest bench once at the six crossings that the specification's ranges also allow, outside CI,
+and record the result here.
+
+| crossing | process | vdd | temp | res, cap, hbt |
+|---|---|---|---|---|
+| ss_cold_high | ss | 1.32 V | -40 C | wcs |
+| ss_hot_low | ss | 1.08 V | 125 C | wcs |
+| ff_hot_low | ff | 1.08 V | 125 C | bcs |
+| ff_cold_high | ff | 1.32 V | -40 C | bcs |
+| ss_mos_bcs | ss | 1.08 V | -40 C | bcs |
+| ff_mos_wcs | ff | 1.32 V | 125 C | wcs |
+
+`make crossings` runs them. `benches/crossings.toml` includes `signoff/achtic.toml` and adds the six crossings as
+corners, so every bench and row is the sign-off's own. It lies outside `signoff/`, so CI never runs it. Each run is
+a `signoff sim` of one bench at one crossing, with `--at` forcing the crossing's supply and temperature onto every
+row, two runs at a time. `benches/crossings.py` collects every printed figure and the sign-off's verdict on each row
+into `build/crossings/table.md`, and it fails on a run that did not finish or a figure that one crossing printed and
+another did not. The benches are dac (the DAC's reach at codes 0 and 31, dac_step and settling), tap_load, hold
+(tree, bank and flip-flops holding a word), lsb (the trim search at 27 C and 1.2 V on the crossing's process and
+passives, then the LSB at the crossing) and clockstop (the trim logic's witness path in the whole macro). The macro,
+linearity and power benches were not run, because each takes the whole macro for 5 to 40 CPU minutes a run.
+
+The figures come from the crossings run of 2026-12-25 on commit 539c894, with the drawn line's extraction (660
+transistors, capacitance only) and every other block from its schematic. tap_load has no line. The margin is the
+distance to the nearer limit, taken over the six crossings. Row lsb_trimmed is set at 27 C and 1.2 V, so the lsb
+bench's figure at a crossing is judged by lsb_drift alone.
+
+| row | limit | ss_cold_high | ss_hot_low | ff_hot_low | ff_cold_high | ss_mos_bcs | ff_mos_wcs | least margin | result |
+|---|---|---|---|---|---|---|---|---|---|
+| dac_step | at most 3 % of 62.5 ps | 2.27 | 1.469 | 1.583 | 2.689 | 2.16 | 1.893 | 0.311 | met at every crossing |
+| dac_settle | at most 20 ns | 9.625 | 13.315 | 12.907 | 12.352 | 9.743 | 12.312 | 6.685 | met at every crossing |
+| tap_load | -2 to 2 % | -0.13921 | -0.16675 | -0.11473 | -0.098962 | -0.22406 | -0.044679 | 1.776 | met at every crossing |
+| word_hold | at least 8 ns | 10 | 10 | 10 | 10 | 10 | 10 | 2 | met at every crossing |
+| lsb_drift | 53.125 to 71.875 ps | 61.156 | 68.496 | 56.787 | 69.216 | 67.278 | 59.438 | 2.659 | met at every crossing |
+| clock_stop | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | flag | met at every crossing |
+| clock_stop_code | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | flag | met at every crossing |
+| reach_fast_end | at least 64 ps | 72.372 | 75.558 | 61.228 | 77.055 | 84.975 | 59.625 | -4.375 | not judged (row at 27 C, 1.2 V) |
+| reach_slow_end | at most 61.5 ps | 49.042 | 61.426 | 45.383 | 49.102 | 64.441 | 40.323 | -2.941 | not judged (row at 27 C, 1.2 V) |
+| trim code (lsb bench, 27 C, 1.2 V) | | 10 | 10 | 5 | 5 | 23 | 0 | | no row |
+
+Rows set at 27 C and 1.2 V are not judged at a crossing. The trim runs there, and reach_fast_end and
+reach_slow_end at a crossing only show how far the line moves with supply and temperature, so the dac bench's
+61.228 ps (ff_hot_low) and 59.625 ps (ff_mos_wcs) at code 0 and 64.441 ps (ss_mos_bcs) at code 31 are no misses.
+Every other row holds at every crossing. The clockstop bench gives the same result at all six: error high at
+search cycle 5, the code back on the fuse word and no gated clk_ref pulse.
+
+One crossing breaks the trim. At ff_mos_wcs the search at 27 C and 1.2 V finds no code, since code 0 already gives
+34 taps a period where the criterion allows 32. It ends at code 0 unconverged, which the trim_cycles row counts as
+no figure. The LSB at the crossing itself, 59.438 ps, still lies within lsb_drift. The passive corner acts mainly
+through the supply term's rppd resistor in bias_dac (286 ohm a square at wcs, 234 at bcs), the only resistor in the
+bias path. The cap corner also scales the cparasitic route estimates by 10 %, but that slows the line at wcs, and
+the line came out faster at wcs. On ss the trim code is 10 with wcs passives and 23 with bcs, so the passive corner
+alone moves the code by 13 of the 32. The sign-off corners pair each process with the passives that partly cancel
+it, which is why they do not show it. This points to the supply term, whose current should depend far less on the
+rppd sheet resistance, or else the DAC needs more reach below code 0 on the fast process.
+
+CPU minutes a run, from each run's log (the run's own CPU time with ngspice, two runs at once on a shared machine):
+
+| bench | ss_cold_high | ss_hot_low | ff_hot_low | ff_cold_high | ss_mos_bcs | ff_mos_wcs |
+|---|---|---|---|---|---|---|
+| clockstop | 7.3 | 6.4 | 6.5 | 7.2 | 6.6 | 7.3 |
+| lsb | 4.5 | 4.5 | 3.4 | 3.7 | 4.3 | 3.5 |
+| hold | 4.0 | 3.6 | 4.0 | 4.3 | 3.5 | 3.9 |
+| dac | 5.6 | 5.3 | 5.1 | 5.6 | 5.0 | 5.1 |
+| tap_load | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
+
 ## Setup and test
 
     bash .ci/run        # installs what the build uses (apt and pip), then runs make test
-    make test           # netlists and logic from source, pytest, then the whole sign-off
+    make test           # netlists, logic and the drawn line from source, pytest, then the whole sign-off
 
 `signoff` is a tool the project needs; it is installed on the machine image, as are ngspice (with Icarus support
-for d_cosim), xschem, Icarus Verilog, Yosys and the ihp-sg13g2 kit under `$PDK_ROOT`. Its last line is the
+for d_cosim), xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module (under `$PYTHON_EXE`, for the
+kit's DRC) and the ihp-sg13g2 kit under `$PDK_ROOT`. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`; the design is then not signed off.
 
@@ -112,9 +216,11 @@ verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everyt
 | target | what it does |
 |---|---|
 | `make` | netlists every schematic into `build/cells/` with xschem and compiles the trim logic for d_cosim |
-| `make test` | `make`, pytest, and `signoff run signoff/achtic.toml -j 8` |
+| `make layout` | draws the line in Magic, the kit's DRC, `layout/kit_rules.py`, LVS and extraction (The drawn line) |
+| `make test` | `make`, `make layout`, pytest, and `signoff run` of `signoff/achtic.toml` and `signoff/line.toml` at once, `-j 8` each |
+| `make crossings` | the crossings run, outside CI (Crossings) |
 | `make pytest` | the unit tests of the decoder, extraction, search, sampling offsets, wave reader and logic |
-| `make signoff` | the whole sign-off alone |
+| `make signoff` | the whole sign-off of both configurations alone |
 | `make macro CORNER=tt_1v20_27` | the macro bench at one corner through `signoff sim`: trim, words, conversions |
 | `make typ` | the macro bench at typical |
 | `make trim CORNER=ss_1v20_27` | the macro bench on that process at that supply and temperature: the code and the period in taps |
