@@ -16,7 +16,11 @@ symbols := $(wildcard cells/*.sym)
 
 all: netlists logic
 
-netlists: $(netlists)
+netlists: $(netlists) build/cells/delay_line_lvs.spice
+
+# the line with its pair cell, for LVS of the drawn line in signoff/line.toml
+build/cells/delay_line_lvs.spice: build/cells/delay_cell.spice spice/delay_line.spice
+	cat $^ > $@
 
 # xschem leaves the top .subckt commented; restore it so plain decks can include the file
 build/cells/%.spice: cells/%.sch $(symbols) xschemrc
@@ -64,7 +68,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-layout: build/layout/delay_line.gds
+layout: build/layout/delay_line.gds netlists
 	rm -rf build/layout/drc
 	$(PYTHON_EXE) $(KIT_DRC) --path=$< --topcell=delay_line --run_dir=build/layout/drc --mp=1 --no_density \
 	  > build/layout/drc.log 2>&1 || { tail -20 build/layout/drc.log; exit 1; }

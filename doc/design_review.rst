@@ -1,12 +1,12 @@
 Design review
 =============
 
-The project's own table of the faults found in the plan (the plan's design review, findings R1 to R10) and of the
-cases of the second review of the plan (S1 to S5). Each row names the test or run that covers it and what that run
-gave. "CI run" is ``.ci/run`` on a clean clone, whose sign-off is the whole ``signoff run signoff/achtic.toml``
-(README, Results); "session run" is a ``signoff sim`` run made while designing, named in the row or in Design
-failures; figures are from the schematic. A row whose run has not been made says so and stands in
-``signoff/pending``.
+The project's own table of the faults found in the plan (the plan's design review, findings R1 to R10), of the
+cases of the second review of the plan (S1 to S5) and of the findings of the drawn line (L1 to L5). Each row names
+the test or run that covers it and what that run gave. "Sign-off run" is ``make test`` at commit 539c894, the whole
+``signoff run`` of both configurations that CI makes (README, Results), with the drawn line extracted and the other
+blocks on their schematics; "session run" is a ``signoff sim`` run made while designing, named in the row or in
+Design failures. A row whose run has not been made says so and stands in ``signoff/pending``.
 
 Findings of the plan's review
 -----------------------------
@@ -30,7 +30,7 @@ Findings of the plan's review
      - Trim-mode core run at code 10 (session run); macro bench's trim word at every corner; decoder tests
        ``test_falling_edge_is_not_taken_for_rising``, ``test_inverted_word_moves_edge_by_half_period``,
        ``test_reversed_edge_in_the_trim_window_fails``.
-     - Decoder tests pass. Macro bench, CI run: at every corner the search's words hold the first rising transition in taps 2 to 3 and a count of 30 to 34 taps (no second transition at code 16 on tt and ff), e.g. ``1111000000000000000011111111111111110000`` at tt, code 3; the searched code meets the criterion at tt (code 3) and ff (code 8).
+     - Decoder tests pass. Macro bench, sign-off run, extracted line: the search's words hold the first rising transition in tap 4 at tt and ff and tap 3 at ss, with counts of 29 to 33 taps and none at code 16 on tt and ff, e.g. ``1111100000000000000001111111111111111000`` at tt, code 7, count 32; the searched code meets the criterion at tt (code 7) and ff (code 10).
    * - R2
      - The word's reference edge and the chip's counter were not aligned: 19 % of start phases decoded a period off.
      - high
@@ -39,47 +39,47 @@ Findings of the plan's review
      - Macro bench, eight phases across the period with N - M from clk_count; decoder tests
        ``test_capture_choice_at_the_boundaries``, ``test_coarse_count_recovers_the_edge_on_a_trimmed_line``,
        ``test_event_just_after_a_clock_edge``.
-     - Decoder tests pass. Macro bench, CI run: function -0.358 LSB (tt), 0.250 LSB (ff), -1.013 LSB (ss, pending: Design failures, "Function at the slow corner: three attempts"); function_typ -0.300 LSB at tt.
+     - Decoder tests pass. Macro bench, sign-off run, extracted line: function 0.423 LSB (tt), -0.275 LSB (ff), -0.982 LSB (ss, search saturated); function_typ 0.700 LSB at tt.
    * - R3
      - The bias could not settle in three search cycles.
      - high
      - Starve devices near 0.8 um2 at minimum length; bias diodes for a time constant under 5 ns.
      - dac bench: vbp, vbn and the tap delay after code steps 0 to 16 and 16 to 15 at every corner; row
        trim_cycles.
-     - dac bench, CI run (row dac_settle, at most 20 ns): 12.174 ns (tt), 10.481 ns (ss), 16.862 ns (ff), inside the 24 ns that the search waits; trim_cycles 25 at tt and ff.
+     - dac bench, sign-off run (row dac_settle, at most 20 ns): 10.674 ns (tt), 9.331 ns (ss), 14.812 ns (ff), inside the 24 ns that the search waits; trim_cycles 25 at tt and ff.
    * - R4
      - The searched code was lost on leaving trim mode.
      - high
      - A search that ends without error keeps its code until reset or a new search; the mux select is busy.
      - Logic bench (``tests/rtl/tb_trim_search.sv`` through ``test_logic_bench``): code held after done, fuse after
        reset; macro bench prints the code at each conversion.
-     - Logic bench passes. Macro bench, CI run: every conversion at each corner runs at the searched code (3 at tt, 8 at ff, 31 at ss).
+     - Logic bench passes. Macro bench, sign-off run: every conversion at each corner runs at the searched code (7 at tt, 10 at ff, 31 at ss).
    * - R5
      - adc_bridge's unknown band gave two clock events per edge.
      - high
      - in_low = in_high = vdd/2 on every bridge; all delays and levels set; an unknown clk_search stops the search.
      - Macro bench prints launch widths, gated pulses per launch and logic events per clk_search edge;
        ``benches/cosim_check.sp``; logic bench case "error on unknown clock".
-     - Logic bench passes. Macro bench, CI run: exactly one gated clk_ref pulse per launch, five launches of 8 ns, 1.000 logic events per clk_search edge at every corner.
+     - Logic bench passes. Macro bench, sign-off run: exactly one gated clk_ref pulse per launch, five launches of 8 ns, 1.000 logic events per clk_search edge at every corner.
    * - R6
      - A stale word after a lost clock was taken as fresh.
      - medium
      - A witness bit, inverted before each launch and sampled on a start-tree leaf (tw), with a mirrored dummy.
      - Logic bench case "stale word" (clock stopped during the third bit); the stopped-clock deck
        (``benches/clock_stop.sp``, rows clock_stop and clock_stop_code): clk_ref stops before the first launch.
-     - Logic bench passes. Stopped-clock deck, CI run: error rises at search cycle 5 and code returns to fuse (rows clock_stop and clock_stop_code met), with no gated pulse and tw unmoved.
+     - Logic bench passes. Stopped-clock deck, sign-off run: error rises at search cycle 5 and code returns to fuse (rows clock_stop and clock_stop_code met), with no gated pulse and tw unmoved.
    * - R7
      - The trim range shrank with partial starving and saturated at ss.
      - medium
      - Starving near 70 %, base branch near 40, saturated flag at codes 0 and 31.
      - dac bench: LSB at codes 0 and 31 at every corner.
-     - Fixed with the pair cell and the DAC sized from its floor (R11, R23). dac bench, CI run: codes 0 and 31 give 65.620 and 47.541 ps at tt_1v20_27, 77.424 and 63.102 ps at ss_1v08_m40, 72.026 and 46.744 ps at ff_1v32_125; at 27 C and 1.2 V 65.620 and 47.541 ps (tt), 69.253 and 52.756 ps (ss), 65.411 and 44.897 ps (ff).
+     - Fixed with the pair cell and the DAC sized from its floor (R11, R23, L1). dac bench, sign-off run, extracted line: codes 0 and 31 give 68.040 and 48.060 ps at tt_1v20_27, 80.073 and 62.967 ps at ss_1v08_m40, 74.618 and 47.691 ps at ff_1v32_125; at 27 C and 1.2 V 72.289 and 53.175 ps (ss), 67.358 and 45.513 ps (ff).
    * - R8
      - Supply drift left no margin at full starving.
      - medium
      - About 70 % starving, so the inverter's own drive cancels half of the supply term.
      - drift bench at its 12 points, with the searched code and code plus one; row lsb_drift.
-     - lsb bench, CI run (row lsb_drift, 53.125 to 71.875 ps): 62.079 to 66.513 ps (tt, code 3), 59.095 to 71.246 ps (ss, code 8), 58.145 to 70.310 ps (ff, code 2): met.
+     - lsb bench, sign-off run (row lsb_drift, 53.125 to 71.875 ps): 60.524 to 65.008 ps (tt, code 7), 59.737 to 71.420 ps (ss, code 10), 56.787 to 69.216 ps (ff, code 5): met.
    * - R9
      - The macro bench's CPU time.
      - medium
@@ -88,20 +88,20 @@ Findings of the plan's review
        CPU time of each bench in the README.
      - ``make steps`` against a 1 ps run: a 7 ps cap at reltol 1e-3 keeps differences of crossings within 0.2 ps
        for a fifth of the 1 ps run's CPU (Design failures, "The step cap and reltol, measured against a 1 ps
-       run"); every deck runs at 7 ps. CI run: macro runs 37.0 to 40.4 minutes each, the whole .ci/run 57 min 55 s (README, CPU time of the benches).
+       run"); every macro deck runs at 7 ps. Sign-off run: macro runs 51.8 to 55.5 minutes each with 8 to 11 runs at once (README, CPU time of the benches).
    * - R10
      - The power budget left out whole terms.
      - low
      - Every term in the budget; the power bench prints each group.
      - power bench at typical, by group.
-     - power bench, CI run: 1.701 mW at code 3 (line 0.811, banks 0.335, clock 0.262, bias 0.294 mW); unmet, pending.
+     - power bench, sign-off run: 1.634 mW at code 7 (line 0.737, banks 0.335, clock 0.260, bias 0.302 mW); unmet, pending.
 
 Findings of the review of the first cut
 ---------------------------------------
 
-"Design review of the architecture" adds R11 to R26 after a review of the first working cut. Figures marked "CI run"
-come from ``.ci/run`` on a clean clone (README, Results); "session run" names a ``signoff sim`` command given in the
-row or in Design failures.
+"Design review of the architecture" adds R11 to R26 after a review of the first working cut. Figures marked
+"sign-off run" come from the sign-off run above (README, Results); "session run" names a ``signoff sim`` command
+given in the row or in Design failures.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ row or in Design failures.
        the floor measured on the final cell.
      - dac bench at its corners and at 27 C, 1.2 V on ss and ff; rows reach_slow_end, reach_fast_end, dac_step;
        lsb bench (lsb_trimmed) on every process.
-     - code 31 at 27 C, 1.2 V on ss 52.756 ps (at most 61.5); code 0 on ff at 27 C, 1.2 V 65.411 ps (at least 64); dac_step 2.506 % at worst (ff_1v32_125); lsb_trimmed 62.157 (tt), 62.151 (ss), 62.511 ps (ff).
+     - code 31 at 27 C, 1.2 V on ss 53.175 ps (at most 61.5); code 0 on ff at 27 C, 1.2 V 67.358 ps (at least 64); dac_step 2.659 % at worst (ff_1v32_125); lsb_trimmed 60.758 (tt), 62.787 (ss), 61.385 ps (ff); sign-off run, extracted line.
    * - R12
      - The specification names inverter-pair cells and TSPC flip-flops; the first cut had neither.
      - high
@@ -135,27 +135,27 @@ row or in Design failures.
      - high
      - Four search cycles a bit, sixteen conversions in 3 ns slots (246 ns in all), lsb_trimmed from the lsb bench,
        one linearity bench, power from idle power and one conversion, shared leaf clock inverters, 7 ps step cap.
-     - Every bench's CPU a run in the README from the CI run.
-     - CI run: macro 37.0 to 40.4 minutes a run, lsb 3.7 to 4.7, linearity 7.2 to 10.1 (over its 8, pending), whole .ci/run 57 min 55 s (README).
+     - Every bench's CPU a run in the README from the sign-off run.
+     - Sign-off run: macro 51.8 to 55.5 minutes a run, lsb 4.4 to 8.1, linearity 7.1 to 14.3, dac 5.2 to 7.1, power 8.1 (those four over their budgets, pending) with the drawn line's 660 transistors (README).
    * - R14
      - Power a third over, and bias current cut without regard to settling.
      - medium
      - Bias diodes sized for settling first (4-unit mirror, diodes 1.25 times wider); the power bench searches its
        code and prints each group.
      - dac bench settling at every corner (row dac_settle); power bench.
-     - settling 16.862 ns at worst (ff_1v32_125); bias 296 uW at code 16 at tt; power 1.701 mW (pending).
+     - settling 14.812 ns at worst (ff_1v32_125); bias 296 uW at code 16 at tt; power 1.634 mW (pending); sign-off run.
    * - R15
      - The offset deck had no figure at ff.
      - medium
      - The offset comes from the linearity bench, which trims first.
      - linearity bench at every corner and sample (rows offset, offset_mismatch).
-     - offset 0 LSB at each corner; offset_mismatch -0.1612 to 0.2204 LSB over the 20 samples (CI run).
+     - offset 0 LSB at each corner; offset_mismatch -0.1685 to 0.3134 LSB over the 20 samples (sign-off run).
    * - R16
      - The sampler's tap load followed its clock phase.
      - medium
      - A small inverter between tap and master switch in tg_dff.
      - tap_load bench (row tap_load); macro bench conversions at eight places.
-     - tap_load, CI run: -0.14 % at tt_1v20_27, -0.20 % at ss_1v08_m40, -0.06 % at ff_1v32_125 (within 2 %).
+     - tap_load, sign-off run: -0.14 % at tt_1v20_27, -0.20 % at ss_1v08_m40, -0.06 % at ff_1v32_125 (within 2 %).
    * - R17
      - The witness check was blind at the first bit.
      - low
@@ -185,25 +185,25 @@ row or in Design failures.
      - medium
      - function judges a conversion in the run's own LSB; function_typ keeps the nominal decode at typical.
      - macro bench prints interval_error_lsb and interval_error_own_lsb at every corner.
-     - interval_error_lsb and interval_error_own_lsb: -0.300 and -0.358 LSB at tt, -0.300 and 0.250 LSB at ff, -0.800 and -1.013 LSB at ss (pending).
+     - interval_error_lsb and interval_error_own_lsb: 0.700 and 0.423 LSB at tt, -0.300 and -0.275 LSB at ff, -0.800 and -0.982 LSB at ss (sign-off run).
    * - R22
      - Power and drift pull against each other.
      - high
      - Three recorded attempts (Design failures, "Power against drift and reach: three attempts").
      - power bench and lsb bench on the final cell.
-     - three attempts: 1.539, 1.802 and 1.701 mW; lsb_drift met on every process with the last; power stays pending with 1.701 mW.
+     - three attempts: 1.539, 1.802 and 1.701 mW; lsb_drift met on every process with the last; with the drawn line and the narrower starve devices 1.634 mW (sign-off run); power stays pending.
    * - R23
      - The floors had been measured on another cell.
      - high
      - Floors and codes 0 and 31 measured on the final cell before the DAC was sized.
      - dac bench at 27 C, 1.2 V on every process (floor_ps, lsb_code0_ps, lsb_code31_ps).
-     - floors 33.364 ps (tt_1v20_27), 52.123 ps (ss_1v08_m40), 24.755 ps (ff_1v32_125); at 27 C and 1.2 V 33.364 ps (tt), 40.626 ps (ss), 27.330 ps (ff).
+     - floors on the extracted line, sign-off run: 31.481 ps (tt_1v20_27), 50.021 ps (ss_1v08_m40), 23.027 ps (ff_1v32_125); at 27 C and 1.2 V 38.761 ps (ss), 25.509 ps (ff).
    * - R24
      - The CPU budget was short of the runs it listed.
      - medium
      - Every run budgeted at its real length; the macro's minutes set from its first timed run.
-     - README table of every run's CPU from the CI run.
-     - CI run: macro 37.0 to 40.4 minutes a run, lsb 3.7 to 4.7, linearity 7.2 to 10.1 (over its 8, pending), whole .ci/run 57 min 55 s (README).
+     - README table of every run's CPU from the sign-off run.
+     - Sign-off run: macro 51.8 to 55.5 minutes a run, lsb 4.4 to 8.1, linearity 7.1 to 14.3, dac 5.2 to 7.1, power 8.1 (those four over their budgets, pending) with the drawn line's 660 transistors (README).
    * - R25
      - A trim that cannot converge still passed.
      - medium
@@ -217,7 +217,7 @@ row or in Design failures.
      - bias_dac takes a current that grows with vdd from its mirror input (rppd resistor and NMOS diode), so the
        starving current rises as vdd falls.
      - lsb bench at its 15 points with the compensated bias; power bench.
-     - lsb_drift met on every process (row R8); power bench 1.701 mW (pending).
+     - lsb_drift met on every process (row R8); power bench 1.634 mW (pending); sign-off run.
 
 Cases of the second review
 --------------------------
@@ -243,19 +243,19 @@ Cases of the second review
      - The macro bench converts in pairs that span one LSB at eight places in the period and reports the pair
        average of largest magnitude.
      - ``test_worst_keeps_sign_of_largest_magnitude``, ``test_worst_dnl_in_both_orders``; macro bench.
-     - Fixed in the bench. Macro bench, CI run: function_typ -0.300 LSB at tt; function at every corner as in R2.
+     - Fixed in the bench. Macro bench, sign-off run: function_typ 0.700 LSB at tt; function at every corner as in R2.
    * - S3
      - The search read the start word while the flip-flops sampled again.
      - The launch cell passes one clk_ref pulse per launch (one-shot), so the word is steady before the read.
      - Macro bench prints gated pulses per launch.
-     - Fixed in the circuit; macro bench, CI run: one gated pulse per launch at every corner. The timing-constraint part waits for the logic's flow
+     - Fixed in the circuit; macro bench, sign-off run: one gated pulse per launch at every corner, the word steady at least 4.823 ns before its read. The timing-constraint part waits for the logic's flow
        (``search_sdc`` in the pending list).
    * - S4
      - The counter saw the pin edge while the word was sampled a tree delay later.
      - Ports ev_start and ev_stop bring out a buffered leaf edge of each tree; the counter's event and the bench's
        captures use them.
      - Macro bench computes its captures from ev_start and ev_stop.
-     - Fixed in the circuit and the bench; the function rows of the CI run take their captures from these ports.
+     - Fixed in the circuit and the bench; the function rows of the sign-off run take their captures from these ports.
    * - S5
      - The DNL bench left out the flip-flops' sampling offsets.
      - ``achtic.sampling`` measures the sampling offset of each of 40 flip-flops under the sample (eight leaves of
@@ -263,7 +263,7 @@ Cases of the second review
      - ``tests/test_sampling.py`` (known offsets through a stand-in simulator); linearity bench.
      - Fixed. The offsets come from flip-flops of the same statistics as the bank's, not the bank's own
        instances; each bank takes its own draw (Design failures, "The stop bank's sampling offsets were the start
-       bank's"). Linearity bench, CI run: DNL 0.1757 to 0.3838 LSB over the 20 samples, the start and stop banks' offsets differing in each sample.
+       bank's"). Linearity bench, sign-off run: DNL 0.1643 to 0.3315 LSB over the 20 samples, the start and stop banks' offsets differing in each sample.
 
 Findings of the drawn line
 --------------------------
@@ -284,14 +284,16 @@ Found while drawing and extracting the line. "Sign-off run" is ``make test`` of 
        missing reach_fast_end by 7.5 ps (Design failures, "The drawn line was faster than its schematic").
      - Starve devices 16 um and 8 um in ``delay_cell``, the same ratio in ``delay_half``.
      - dac bench at 27 C, 1.2 V on every process, on the extracted line; lsb and line benches.
-     - REACH_RESULT
+     - dac bench, sign-off run, extracted line: code 0 on ff at 27 C, 1.2 V 67.358 ps (at least 64), code 31 on ss
+       53.175 ps (at most 61.5), dac_step 2.659 % at worst (ff_1v32_125); lsb_trimmed 60.758 to 62.787 ps.
    * - L2
      - Magic writes each finger as a transistor, 660 for the line's 176, so every macro deck simulates more
        devices; fingers merged back into ng devices ran 5 % faster in the kit's model.
      - The benches simulate Magic's netlist as signoff writes it; the dac bench times the drawn line on two
        edges a code.
      - Scratch decks of the line and of one device (Design failures); CPU of every bench in the sign-off run.
-     - CPU_RESULT
+     - Sign-off run: macro 51.8 to 55.5 minutes a run; linearity, lsb, dac and power over their budgets
+       (``bench_cpu_budget`` in the pending list).
    * - L3
      - The wire estimate on each tap (2 fF) also stood for the route into both banks, which the drawn line does not
        hold.
@@ -303,7 +305,8 @@ Found while drawing and extracting the line. "Sign-off run" is ``make test`` of 
      - A slip in the layout script could leave a bias strap without its gates and still pass DRC.
      - The planted fault ``tests/faults/vbn_strap_open.patch``; LVS compares every gate's net.
      - ``signoff run signoff/line.toml``, faults check.
-     - FAULT_RESULT
+     - Caught by LVS in the sign-off run: port vbn lacks 44 starve NMOS gates, 181 nets in the layout against
+       137 in the schematic.
    * - L5
      - An N+ area far from a substrate tie, or a narrow space beside a wide line, which the kit's deck reports
        only in part (an N+ area with any part within 20 um passes LU.b there; shielding hides a gap between two

@@ -506,3 +506,23 @@ fingers back into one device with ng fingers would cost a fifth less CPU in ever
 gives a device of ng fingers less gate and junction capacitance than ng devices of one finger (9.0 against 12.2 fF
 of gate for five fingers of 2 um, scratch AC deck), and the merged line ran 5 % faster. The benches simulate the
 extraction as signoff writes it.
+
+The benches grew with the drawn line
+------------------------------------
+
+With the extracted line in every deck, the sign-off run (README, CPU time of the benches) put linearity at 7.1 to
+14.3 minutes a run, lsb at 4.4 to 8.1, dac at 5.2 to 7.1 and power at 8.1, against budgets of 8, 5, 5 and 5, with 9
+to 11 runs sharing the 8 cores for its first 50 minutes. Magic's 660 transistors for the line's 176 make a macro
+deck about a sixth larger, and the dac bench's first cut on the drawn line took 13 minutes, since it clocked the
+whole line for two periods at each of 32 codes. The dac bench now runs the first falling and the first rising edge
+only (2.2 ns a code in place of 5 ns), with the search decks' 7 ps cap and reltol of 1e-3 for its sweep: code 0 and
+code 31 on ff at 27 C and 1.2 V moved by 0.07 ps and 0.10 ps, and a run fell to about 5 minutes alone (session
+runs). The other benches are unchanged, and the four stay in the pending list (``bench_cpu_budget``).
+
+Function at the slow corner with the drawn line
+-----------------------------------------------
+
+With the extracted line and the narrower starve devices, the macro bench at ss_1v08_m40 still ends its search
+saturated at code 31, now with 31 taps a period and 63.532 ps a stage, and its worst pair of conversions averages
+-0.982 LSB in the run's own LSB (sign-off run): row function is met there, by 0.018 LSB. The search still does not
+converge there, so trim_cycles stays pending ("The slow corner cannot converge").

@@ -80,7 +80,10 @@ from the GDS by `doc/plot_layout.py`, shows the input end of the row.
 `signoff/line.toml` signs the line off alone (kind analog): DRC, LVS, the extraction, and row lsb_trimmed_line from
 the line bench (`benches/line.py`), which feeds the drawn line from the DAC through the macro's clock input cell,
 loads every tap with both banks' sampler inputs and their routes, and finds the largest code whose period spans at
-most 32 taps. The planted layout fault `tests/faults/vbn_strap_open.patch` (the bias contact loop drawn for vbp
+most 32 taps. The DAC, the clock input cell and the samplers are the macro's schematics, which `signoff/achtic.toml`
+signs off with the macro; here they come in as included netlists, so the row judges the line's extraction alone.
+LVS compares the layout with `build/cells/delay_line_lvs.spice`, the line's netlist and its pair cell's together.
+In the sign-off run the configuration gives SIGNOFF PASS. The planted layout fault `tests/faults/vbn_strap_open.patch` (the bias contact loop drawn for vbp
 only, so no starve NMOS gate reaches the vbn strap) must be caught by LVS.
 
 ## Results
@@ -89,45 +92,52 @@ The datasheet, `doc/datasheet.rst`, gives the pins, the operating conditions, th
 curve of tap delay against code. `doc/design_review.rst` names the run behind every finding of the design reviews,
 and `doc/failures.rst` records each design failure with its cause and fix, and the attempts on rows still missed.
 
-All figures are from the schematic (no extracted layout exists yet). "CI run" is `.ci/run` on a clean clone of
-2026-12-25, whose sign-off is `signoff run signoff/achtic.toml -j 8` (report in `build/signoff/achtic/report.json`);
+The delay line is its extraction in every figure below, and every other block is its schematic. "Sign-off run" is
+`make test` at commit 539c894 of 2026-12-25 (the same `signoff run` of `signoff/achtic.toml` and
+`signoff/line.toml` that CI makes; figures in `build/signoff/*/spec/values.csv`; `signoff/line.toml` was run
+again alone once its fixtures had become included netlists, and its row's figures are from that run);
 "session run" is a `signoff sim` of one bench, named in Design failures. The margin is the distance to the nearer
 limit, negative where the row is missed.
 
 | row | limit | figure | corner | view | margin | bench | run |
 |---|---|---|---|---|---|---|---|
-| lsb_trimmed | 59.375 to 65.625 ps | 62.157 ps (code 3) | tt, 27 C, 1.2 V | schematic | 2.782 ps | lsb | CI run |
-| | | 62.151 ps (code 8) | ss, 27 C, 1.2 V | schematic | 2.776 ps | lsb | CI run |
-| | | 62.511 ps (code 2) | ff, 27 C, 1.2 V | schematic | 3.114 ps | lsb | CI run |
-| lsb_drift | 53.125 to 71.875 ps | 62.079 to 66.513 ps | tt, four points | schematic | 5.362 ps | lsb | CI run |
-| | | 59.095 to 71.246 ps | ss, four points | schematic | 0.629 ps | lsb | CI run |
-| | | 58.145 to 70.310 ps | ff, four points | schematic | 1.565 ps | lsb | CI run |
-| trim_cycles | at most 40 | 25 (code 3) | tt_1v20_27 | schematic | 15 | macro | CI run |
-| | | 25 (code 8) | ff_1v32_125 | schematic | 15 | macro | CI run |
-| | | no figure: saturated at code 31, not converged (pending) | ss_1v08_m40 | schematic | | macro | CI run |
-| function_typ | within 1 LSB | -0.300 LSB | tt_1v20_27 | schematic | 0.700 LSB | macro | CI run |
-| function | within 1 LSB | -0.358 LSB | tt_1v20_27 | schematic | 0.642 LSB | macro | CI run |
-| | | 0.250 LSB | ff_1v32_125 | schematic | 0.750 LSB | macro | CI run |
-| | | -1.013 LSB, unmet (pending) | ss_1v08_m40 | schematic | -0.013 LSB | macro | CI run |
-| dac_step | at most 3 % | 2.506 % (ff_1v32_125); 1.824 % (tt_1v20_27), 1.550 % (ss_1v08_m40); at 27 C, 1.2 V 2.002 % (ff), 1.752 % (ss) | each corner and 27 C, 1.2 V | schematic | 0.494 % | dac | CI run |
-| dnl | at most 0.5 LSB | 0.3838 LSB (sample 13); 0.1757 to 0.3838 over the 20 samples | tt_1v20_27, 20 samples | schematic | 0.116 LSB | linearity | CI run |
-| inl | at most 1 LSB | 0.0446 (tt), 0.0572 (ss), 0.0339 LSB (ff); 0.5183 LSB at worst over the 20 samples at tt | each corner | schematic | 0.943 LSB | linearity | CI run |
-| offset | within 1 LSB | 0 LSB at each corner (no mismatch: both banks alike) | each corner | schematic | 1 LSB | linearity | CI run |
-| offset_mismatch | within 1 LSB | -0.1612 to 0.2204 LSB | tt_1v20_27, 20 samples | schematic | 0.780 LSB | linearity | CI run |
-| word_hold | at least 8 ns | 10 ns: no bit flips in the deck's 10 ns window | ff_1v32_125 | schematic | 2 ns | hold | CI run |
-| power | at most 1.2 mW | 1.701 mW at code 3 (line 0.811, banks 0.335, clock 0.262, bias 0.294), unmet (pending) | tt_1v20_27 | schematic | -0.501 mW | power | CI run |
-| reach_slow_end (own) | code 31 at most 61.5 ps | 52.756 (ss), 47.541 (tt), 44.897 ps (ff) | 27 C, 1.2 V, each process | schematic | 8.744 ps | dac | CI run |
-| reach_fast_end (own) | code 0 at least 64 ps | 65.411 (ff), 65.620 (tt), 69.253 ps (ss) | 27 C, 1.2 V, each process | schematic | 1.411 ps | dac | CI run |
-| dac_settle (own) | at most 20 ns | 12.174 (tt), 10.481 (ss), 16.862 ns (ff) | each corner | schematic | 3.138 ns | dac | CI run |
-| tap_load (own) | within 2 % | -0.141 % (tt), -0.203 % (ss), -0.060 % (ff) | each corner | schematic | 1.797 % | tap_load | CI run |
-| clock_stop, clock_stop_code (own) | error high, code on fuse | error high at search cycle 5, code back on fuse, no gated pulse | tt_1v20_27 | schematic | met | clockstop | CI run |
+| lsb_trimmed | 59.375 to 65.625 ps | 60.758 ps (code 7) | tt, 27 C, 1.2 V | extracted line | 1.383 ps | lsb | sign-off run |
+| | | 62.787 ps (code 10) | ss, 27 C, 1.2 V | extracted line | 2.838 ps | lsb | sign-off run |
+| | | 61.385 ps (code 5) | ff, 27 C, 1.2 V | extracted line | 2.010 ps | lsb | sign-off run |
+| lsb_drift | 53.125 to 71.875 ps | 60.524 to 65.008 ps | tt, four points | extracted line | 6.867 ps | lsb | sign-off run |
+| | | 59.737 to 71.420 ps | ss, four points | extracted line | 0.455 ps | lsb | sign-off run |
+| | | 56.787 to 69.216 ps | ff, four points | extracted line | 2.659 ps | lsb | sign-off run |
+| trim_cycles | at most 40 | 25 (code 7) | tt_1v20_27 | extracted line | 15 | macro | sign-off run |
+| | | 25 (code 10) | ff_1v32_125 | extracted line | 15 | macro | sign-off run |
+| | | no figure: saturated at code 31, not converged (pending) | ss_1v08_m40 | extracted line | | macro | sign-off run |
+| function_typ | within 1 LSB | 0.700 LSB | tt_1v20_27 | extracted line | 0.300 LSB | macro | sign-off run |
+| function | within 1 LSB | 0.423 LSB | tt_1v20_27 | extracted line | 0.577 LSB | macro | sign-off run |
+| | | -0.275 LSB | ff_1v32_125 | extracted line | 0.725 LSB | macro | sign-off run |
+| | | -0.982 LSB (search saturated at code 31) | ss_1v08_m40 | extracted line | 0.018 LSB | macro | sign-off run |
+| dac_step | at most 3 % | 2.659 % (ff_1v32_125); 1.939 % (tt_1v20_27), 1.853 % (ss_1v08_m40); at 27 C, 1.2 V 2.084 % (ff), 1.963 % (ss) | each corner and 27 C, 1.2 V | extracted line | 0.341 % | dac | sign-off run |
+| dnl | at most 0.5 LSB | 0.3315 LSB (sample 10); 0.1643 to 0.3315 over the 20 samples | tt_1v20_27, 20 samples | extracted line | 0.169 LSB | linearity | sign-off run |
+| inl | at most 1 LSB | 0.0384 (tt), 0.0640 (ss), 0.0562 LSB (ff); 0.3911 LSB at worst over the 20 samples at tt | each corner | extracted line | 0.936 LSB | linearity | sign-off run |
+| offset | within 1 LSB | 0 LSB at each corner (no mismatch: both banks alike) | each corner | extracted line | 1 LSB | linearity | sign-off run |
+| offset_mismatch | within 1 LSB | -0.1685 to 0.3134 LSB | tt_1v20_27, 20 samples | extracted line | 0.687 LSB | linearity | sign-off run |
+| word_hold | at least 8 ns | 10 ns: no bit flips in the deck's 10 ns window | ff_1v32_125 | extracted line | 2 ns | hold | sign-off run |
+| power | at most 1.2 mW | 1.634 mW at code 7 (line 0.737, banks 0.335, clock 0.260, bias 0.302), unmet (pending) | tt_1v20_27 | extracted line | -0.434 mW | power | sign-off run |
+| reach_slow_end (own) | code 31 at most 61.5 ps | 53.175 (ss), 48.060 (tt), 45.513 ps (ff) | 27 C, 1.2 V, each process | extracted line | 8.325 ps | dac | sign-off run |
+| reach_fast_end (own) | code 0 at least 64 ps | 67.358 (ff), 68.040 (tt), 72.289 ps (ss) | 27 C, 1.2 V, each process | extracted line | 3.358 ps | dac | sign-off run |
+| dac_settle (own) | at most 20 ns | 10.674 (tt), 9.331 (ss), 14.812 ns (ff) | each corner | extracted line | 5.188 ns | dac | sign-off run |
+| tap_load (own) | within 2 % | -0.141 % (tt), -0.203 % (ss), -0.060 % (ff) | each corner | schematic sampler | 1.797 % | tap_load | sign-off run |
+| clock_stop, clock_stop_code (own) | error high, code on fuse | error high at search cycle 5, code back on fuse, no gated pulse | tt_1v20_27 | extracted line | met | clockstop | sign-off run |
+| lsb_trimmed_line (line configuration) | 59.375 to 65.625 ps | 61.031 ps (tt, code 7), 60.955 ps (ss, code 13), 60.862 ps (ff, code 6) | 27 C, 1.2 V, each process | extracted line | 1.487 ps | line | sign-off run |
 | model_lsb, model_dnl, logic_bench, logic_reset, flow rows | | not built (pending) | | | | | |
 
-"(own)" marks a row of the project's own configuration. The macro bench also prints, at every corner: the search's
-launches (5, each 8 ns), exactly one gated clk_ref pulse per launch, one logic event per clk_search edge, the word
-steady at least 5.403 ns before its read, and the first transition 1.12 to 1.19 of a tap into its tap at tt and ff
-and 2.21 to 2.25 at ss (CI run). The planted fault `tests/faults/slave_switch_phase.patch` (the slave switch on the
-master's clock phases) is caught by word_hold: 4.062 ns against at least 8 in the CI run.
+"(own)" marks a row of the project's own configuration. The macro bench also prints, at every corner, the search's
+launches (5, each 8 ns), exactly one gated clk_ref pulse per launch and one logic event per clk_search edge. The
+planted fault `tests/faults/slave_switch_phase.patch` (the slave switch on the master's clock phases) is caught by
+word_hold (4.063 ns against at least 8), and the layout fault `tests/faults/vbn_strap_open.patch` by LVS (44 starve NMOS gates off vbn), both in the
+sign-off run.
+
+Function at ss_1v08_m40 is now met, by 0.018 LSB, with the search saturated at code 31 there (63.532 ps a stage in
+the macro bench); it was missed by 0.013 LSB on the schematic line, and the margin is thin ("Function at the slow
+corner: three attempts" in Design failures).
 
 
 ## Crossings
@@ -230,25 +240,25 @@ verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everyt
 
 ## CPU time of the benches
 
-Minutes a run in the CI run (`.ci/run` on a clean clone, 8 runs at once on 8 cores, one ngspice thread each),
-against the plan's CPU budget a run at that loaded rate. For the macro and the stopped-clock deck the figure is
+Minutes a run in the sign-off run (`make test` at commit 539c894, one ngspice thread a run), against the plan's CPU
+budget a run at the loaded rate. During its first 50 minutes the machine also ran the crossings run, so 9 to 11
+runs shared the 8 cores and these minutes read high. For the macro and the stopped-clock deck the figure is
 ngspice's own analysis time from the run's log; for the other benches it is the time from a run's first file to its
 last, which is close to CPU time with one thread a run.
 
 | bench | runs | minutes a run | budget | within |
 |---|---|---|---|---|
-| macro | 3 | 39.3 (tt), 40.4 (ff), 37.0 (ss) | 60 | yes |
-| clockstop | 1 | 6.0 | 15 | yes |
-| lsb | 15 | 3.7 to 4.7 | 5 | yes |
-| linearity | 23 | 7.2 to 10.1, 8.6 on average | 8 | no: 17 of 23 over (pending, `bench_cpu_budget`) |
-| dac | 6 | 2.8 to 3.2 | 5 | yes |
-| power | 1 | 5.3 | 5 | no (pending, `bench_cpu_budget`) |
-| hold | 1 | 3.7 | 5 | yes |
+| macro | 3 | 54.8 (tt), 55.5 (ff), 51.8 (ss) | 60 | yes |
+| clockstop | 1 | 7.2 | 15 | yes |
+| lsb | 15 | 4.4 to 8.1, 6.1 on average | 5 | no (pending, `bench_cpu_budget`) |
+| linearity | 23 | 7.1 to 14.3, 10.4 on average | 8 | no (pending, `bench_cpu_budget`) |
+| dac | 6 | 5.2 to 7.1 | 5 | no (pending, `bench_cpu_budget`) |
+| power | 1 | 8.1 | 5 | no (pending, `bench_cpu_budget`) |
+| hold | 1 | 4.3 | 5 | yes |
 | tap_load | 3 | 0.2 | 5 | yes |
-| fault (word_hold on the patched copy) | 1 | 3.7 | | |
+| line (line configuration) | 3 | 4.0 to 4.3 (three decks each) | 5 | yes |
 
-The whole `.ci/run` took 57 min 55 s on the clean clone (410.8 CPU minutes), within the 75 minutes that CI may
-take of its 120; the sign-off's spec check took 3,248 s of it. An earlier clean-clone run of the same design,
-which differs from the CI run only in the documents, gave the same figures in 59 min 46 s. A linearity run costs three search decks of 40 to
-45 s each, a line deck of 69 s and sixteen sampling decks of about 13 s (alone on the machine), and runs a third
-slower loaded; the mismatch samples whose code lies farther from the first trial take a fourth search deck.
+The drawn line costs every bench that holds it: Magic's extraction has 660 transistors, one a finger, where the
+schematic had 176 (Design failures, "The drawn line was faster than its schematic"), so a macro deck simulates about
+a sixth more devices. The dac bench now times the whole drawn line in place of a five-cell segment, on two edges a
+code. The sign-off's spec check took 4,264 s of the run.
