@@ -87,7 +87,7 @@ Reading a word
 
 A rising clock edge shows as a 1 at tap i and a 0 at tap i + 1, tap 0 being nearest the clock input. For example
 a start word ``1111000000000000000011111111111111110000`` (tap 0 first, a trial of the search in the macro bench at
-typical on the schematic line, CI run of the previous release) holds rising edges at taps 3 and 35, 32 taps apart,
+typical on the schematic line, in the CI run before the line was drawn) holds rising edges at taps 3 and 35, 32 taps apart,
 and the decoder takes the most recent one, tap 3. A single-tap bubble is removed by a majority of three. A word with no
 rising edge, with edges out of place, with the wrong length or with characters other than 0 and 1 raises an
 error naming the word (``achtic.decode``).
