@@ -240,23 +240,25 @@ verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everyt
 
 ## CPU time of the benches
 
-Minutes a run in the sign-off run (`make test` at commit 539c894, one ngspice thread a run), against the plan's CPU
-budget a run at the loaded rate. During its first 50 minutes the machine also ran the crossings run, so 9 to 11
-runs shared the 8 cores and these minutes read high. For the macro and the stopped-clock deck the figure is
-ngspice's own analysis time from the run's log; for the other benches it is the time from a run's first file to its
-last, which is close to CPU time with one thread a run.
+Minutes a run in two runs, one ngspice thread a run, against the plan's CPU budget a run at the loaded rate. The
+sign-off run (`make test` at commit 539c894) made the figures in this README. During its first 50 minutes the
+machine also ran the crossings run, so 9 to 11 runs shared the 8 cores and its minutes read high. The clean-clone
+run is `.ci/run` on a fresh clone of commit 8ea396b with an empty HOME and nothing else on the machine. It took
+71 min 22 s from start to verdict and gave the same values.csv as the sign-off run. For the macro and the
+stopped-clock deck the figure is ngspice's own analysis time from the run's log; for the other benches it is the
+time from a run's first file to its last, which is close to CPU time with one thread a run.
 
-| bench | runs | minutes a run | budget | within |
-|---|---|---|---|---|
-| macro | 3 | 54.8 (tt), 55.5 (ff), 51.8 (ss) | 60 | yes |
-| clockstop | 1 | 7.2 | 15 | yes |
-| lsb | 15 | 4.4 to 8.1, 6.1 on average | 5 | no (pending, `bench_cpu_budget`) |
-| linearity | 23 | 7.1 to 14.3, 10.4 on average | 8 | no (pending, `bench_cpu_budget`) |
-| dac | 6 | 5.2 to 7.1 | 5 | no (pending, `bench_cpu_budget`) |
-| power | 1 | 8.1 | 5 | no (pending, `bench_cpu_budget`) |
-| hold | 1 | 4.3 | 5 | yes |
-| tap_load | 3 | 0.2 | 5 | yes |
-| line (line configuration) | 3 | 4.0 to 4.3 (three decks each) | 5 | yes |
+| bench | runs | sign-off run | clean-clone run | budget | within |
+|---|---|---|---|---|---|
+| macro | 3 | 54.8 (tt), 55.5 (ff), 51.8 (ss) | 48.7 (tt), 45.4 (ff), 48.9 (ss) | 60 | yes |
+| clockstop | 1 | 7.2 | 7.6 | 15 | yes |
+| lsb | 15 | 4.4 to 8.1, 6.1 on average | 3.2 to 7.9, 5.3 on average | 5 | no (pending, `bench_cpu_budget`) |
+| linearity | 23 | 7.1 to 14.3, 10.4 on average | 7.6 to 13.6, 10.0 on average | 8 | no (pending, `bench_cpu_budget`) |
+| dac | 6 | 5.2 to 7.1 | 5.2 to 5.8 | 5 | no (pending, `bench_cpu_budget`) |
+| power | 1 | 8.1 | 8.6 | 5 | no (pending, `bench_cpu_budget`) |
+| hold | 1 | 4.3 | 4.6 | 5 | yes |
+| tap_load | 3 | 0.2 | 0.2 | 5 | yes |
+| line (line configuration) | 3 | 4.0 to 4.3 (three decks each) | 6.0 to 6.6 | 5 | no in the clean-clone run (pending, `bench_cpu_budget`) |
 
 The drawn line costs every bench that holds it: Magic's extraction has 660 transistors, one a finger, where the
 schematic had 176 (Design failures, "The drawn line was faster than its schematic"), so a macro deck simulates about
