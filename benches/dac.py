@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Trim DAC bench: floor and tap delay at all 32 codes on the loaded drawn line, and bias settling after code steps."""
+import importlib.util
 import os
 import re
 import resource
@@ -15,8 +16,18 @@ MEASURED = 4
 # fractional stage, whose doubled starve devices weigh as much as one cell's two inverters
 LOAD_CELLS = 22 + 2 * (3 + 1)
 LINE_CELLS = 22
-# each bank's route from a tap, as spice/bank.py
-ROUTE_FF = 1
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def _bank_generator():
+    spec = importlib.util.spec_from_file_location("bank", ROOT / "spice" / "bank.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# each bank's route from a tap, as the bank netlist carries it
+ROUTE_FF = _bank_generator().ROUTE_FF
 SETTLE_STEP_NS = 1.0
 SETTLE_STOP_NS = 41.0
 CLOCK_PERIOD_NS = 2.0
