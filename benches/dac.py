@@ -95,7 +95,8 @@ def lumped_load(starve, cells):
 
 
 def wiring_load(netlist):
-    """The drawn line's own wiring on vbp and vbn, every extracted capacitor on them taken to ground."""
+    """The drawn line's own wiring on vbp and vbn, every extracted capacitor on them summed into one kit wiring
+    capacitor to ground."""
     text = netlist.read_text()
     match = re.search(r"^\.subckt\s+delay_line\s.*?^\.ends", text, re.M | re.S | re.I)
     if not match:
@@ -110,7 +111,7 @@ def wiring_load(netlist):
                 total[node.lower()] += float(fields[3])
     if min(total.values()) <= 0:
         fail("no extracted wiring on vbp or vbn in delay_line")
-    return [f"cwire_{name} {name} 0 {value:.4g}" for name, value in total.items()]
+    return [f"xwire_{name} {name} 0 cparasitic C={value * 1e15:.4g}f" for name, value in total.items()]
 
 
 def deck_head(title, header, netlist, vdd):
