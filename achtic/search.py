@@ -179,15 +179,27 @@ def word_of(values, vdd):
 # line, which reads as a full line and sent the walk up from code 0: six decks at typical.
 FIRST_CODE = 5
 TAPS_PER_CODE = 0.36
+# Where the process is known, the first deck runs at the code that the sign-off run searched on it at 27 C and 1.2 V
+# (7 on tt, 10 on ss, 5 on ff). That code counts 32 taps and points to the next code, which breaks the criterion, so
+# two decks decide: one fewer than from code 5 on tt and ss.
+FIRST_CODES = {"tt": 7, "ss": 10, "ff": 5}
 
 
-def predicted_code(count):
-    """The code whose count the first deck's count points to; no second transition reads as a full line.
+def first_code(process=None):
+    """The first deck's code for a process (SIGNOFF_PROCESS when none is given), FIRST_CODE for any other."""
+    if process is None:
+        process = os.environ.get("SIGNOFF_PROCESS", "")
+    return FIRST_CODES.get(process, FIRST_CODE)
+
+
+def predicted_code(count, first=FIRST_CODE):
+    """The code whose count the first deck's count (at code first) points to; no second transition reads as a full
+    line.
 
     A whole count c means a period of c to c + 1 taps, c + 0.5 at its middle, and the searched code is the last one
-    before the period reaches 33 taps: FIRST_CODE less (c + 0.5 - 33) / TAPS_PER_CODE, rounded down."""
+    before the period reaches 33 taps: first less (c + 0.5 - 33) / TAPS_PER_CODE, rounded down."""
     taps = TAPS if count is None else count
-    code = math.floor(FIRST_CODE - (taps + 0.5 - (PERIOD_TAPS + 1)) / TAPS_PER_CODE)
+    code = math.floor(first - (taps + 0.5 - (PERIOD_TAPS + 1)) / TAPS_PER_CODE)
     return min(max(code, 0), 2 ** CODE_BITS - 1)
 
 
@@ -195,7 +207,7 @@ def search(header, netlist, folder, vdd, log=print):
     """The largest code whose clock period spans at most 32 taps, or 0 when none does, which is the code that the
     logic's MSB-first search finds, since the count grows with the code.
 
-    A first deck at FIRST_CODE points to a code, and the search walks from there one code at a time until it holds a
+    A first deck at the process's first code points to a code, and the search walks from there one code at a time until it holds a
     code that keeps the criterion and the next code, which breaks it: two or three decks where the prediction is
     right, against five for a deck a bit."""
     counts = {}
@@ -209,7 +221,8 @@ def search(header, netlist, folder, vdd, log=print):
             log(f"search code {code:2d} word {word} count {counts[code]} {'kept' if keep else 'dropped'}")
         return counts[code]
 
-    return walk(count_at, predicted_code(count_at(FIRST_CODE)))
+    first = first_code()
+    return walk(count_at, predicted_code(count_at(first), first))
 
 
 def walk(count_at, code):

@@ -83,3 +83,38 @@ def test_prediction_moves_down_for_a_fast_line_and_up_for_a_slow_one():
     assert predicted_code(34) == 0
     assert predicted_code(None) == 0
     assert predicted_code(20) == 31
+
+
+def test_first_code_of_the_process_takes_two_decks():
+    from achtic.search import first_code, predicted_code, walk
+    lines = {"tt": counts_from(30.4, 0.36), "ss": counts_from(30.1, 0.28), "ff": counts_from(30.65, 0.43)}
+    for process, count in lines.items():
+        asked = []
+
+        def count_at(code):
+            if code not in asked:
+                asked.append(code)
+            return count(code)
+        first = first_code(process)
+        code = walk(count_at, predicted_code(count_at(first), first))
+        assert code == msb_first(count)
+        assert len(asked) == 2, (process, asked)
+
+
+def test_first_code_keeps_the_msb_first_result():
+    from achtic.search import first_code, predicted_code, walk
+    cases = [counts_from(start / 4, per_code / 100) for start in range(100, 150, 3) for per_code in (22, 28, 36, 43, 55)]
+    for process in ("tt", "ss", "ff", "sf"):
+        first = first_code(process)
+        for count_at in cases:
+            assert walk(count_at, predicted_code(count_at(first), first)) == msb_first(count_at)
+
+
+def test_first_code_reads_the_process(monkeypatch):
+    from achtic.search import FIRST_CODE, first_code
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    assert first_code() == 10
+    monkeypatch.setenv("SIGNOFF_PROCESS", "fs")
+    assert first_code() == FIRST_CODE
+    monkeypatch.delenv("SIGNOFF_PROCESS")
+    assert first_code() == FIRST_CODE
