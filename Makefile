@@ -12,7 +12,7 @@ cells := $(basename $(notdir $(wildcard cells/*.sch)))
 netlists := $(patsubst %,build/cells/%.spice,$(cells))
 symbols := $(wildcard cells/*.sym)
 
-.PHONY: all netlists logic layout crossings macro typ trim steps test pytest signoff plots clean
+.PHONY: all netlists logic layout flow density crossings macro typ trim steps test pytest signoff plots clean
 
 all: netlists logic
 
@@ -84,6 +84,14 @@ build/layout/delay_line.gds: layout/delay_line.tcl
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
+# the trim logic through the stock OpenROAD flow: routed, then timed at the slow and fast corners
+flow:
+	$(PYTHON) benches/flow.py build/flow
+
+# the model's code-density histogram at typical: its parameters from block runs, then 100,000 random start events
+density: all layout
+	signoff sim $(CONFIG) density --corner tt_1v20_27
+
 # each block's shortest bench at the crossings of the specification's ranges, two runs at a time; outside CI
 crossings: all layout
 	$(PYTHON) benches/crossings.py build/crossings --jobs 2
@@ -110,9 +118,11 @@ trim: all layout
 steps: all layout
 	$(PYTHON) benches/step_table.py build/steps
 
-# the datasheet's trim curve, from the dac bench's logs of the last sign-off run
+# the datasheet's curves from the logs of the last sign-off run: trim curve, DNL and INL, the model's density
 plots:
 	$(PYTHON) doc/plot_lsb_code.py build/signoff/achtic
+	$(PYTHON) doc/plot_linearity.py build/signoff/achtic
+	$(PYTHON) doc/plot_density.py build/signoff/achtic/spec/density/tt_1v20_27
 
 clean:
 	rm -rf build

@@ -174,7 +174,7 @@ def edge_measures(vdd, label):
     return lines
 
 
-def sweep_deck(header, netlist, vdd, starve):
+def sweep_deck(header, netlist, vdd, starve, codes=range(CODES)):
     lines = deck_head("trim dac code sweep on a loaded line segment", header, netlist, vdd)
     lines += dac_instance()
     lines += [f"vcode{i} code{i}_source 0 0" for i in range(5)]
@@ -182,7 +182,7 @@ def sweep_deck(header, netlist, vdd, starve):
     lines += segment(vdd, "vbp", "vbn")
     lines += lumped_load(starve, LOAD_CELLS - LINE_CELLS)
     lines += [".control", "set num_threads=1", "save " + " ".join(taps()[:MEASURED + 1]), f"option reltol={RELTOL:g}"]
-    for code in range(CODES):
+    for code in codes:
         for i, level in enumerate(bits(code, vdd)):
             lines.append(f"alter vcode{i} dc={level}")
         lines.append(f"tran {STEP_PS}p {RUN_NS}n 0 {STEP_PS}p")
