@@ -100,19 +100,21 @@ crossings: all layout
 macro: all layout
 	signoff sim $(CONFIG) macro --corner $(CORNER)
 
-# the macro bench at typical: the trim word, then each conversion's start and stop words and their decoded taps
+# the whole macro at typical: a short search for the code, then one conversion of 1.3 ns with both words decoded
 typ: all layout
-	signoff sim $(CONFIG) macro --corner tt_1v20_27
+	@status=0; signoff sim benches/targets.toml typ --corner tt_1v20_27 -j 1 --out build/typ || status=$$?; \
+	cat build/typ/spec/typ/tt_1v20_27/command.log; exit $$status
 
-# the macro bench on CORNER's process at CORNER's supply and temperature (PROCESS_<v>V<mv>_<temp>, m for minus),
-# for instance CORNER=ss_1v20_27: the searched code and the period in taps
+# the logic's trim search on CORNER's process at CORNER's supply and temperature (PROCESS_<v>V<mv>_<temp>, m for
+# minus), stopped once done rises, for instance CORNER=ss_1v20_27: the searched code and the period in taps
 trim_process = $(word 1,$(subst _, ,$(CORNER)))
 trim_vdd = $(subst v,.,$(word 2,$(subst _, ,$(CORNER))))
 trim_temp = $(subst m,-,$(word 3,$(subst _, ,$(CORNER))))
 trim_corner = $(firstword $(filter $(trim_process)_%,tt_1v20_27 ss_1v08_m40 ff_1v32_125))
 trim: all layout
 	@[ -n "$(trim_corner)" ] || { echo "CORNER=$(CORNER): no sign-off corner has the process $(trim_process)"; exit 1; }
-	signoff sim $(CONFIG) macro --corner $(trim_corner) --at vdd=$(trim_vdd) --at temp=$(trim_temp)
+	@status=0; signoff sim benches/targets.toml trim --corner $(trim_corner) --at vdd=$(trim_vdd) --at temp=$(trim_temp) \
+	  -j 1 --out build/trim || status=$$?; cat build/trim/spec/trim/*/post.log; exit $$status
 
 # CPU against error of the step cap and reltol on the whole macro at typical, against a 1 ps run
 steps: all layout
