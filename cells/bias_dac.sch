@@ -14,18 +14,18 @@ C {opin.sym} -600 -60 0 0 {name=p7 lab=vbp sim_pinnumber=7}
 C {opin.sym} -600 -20 0 0 {name=p8 lab=vbn sim_pinnumber=8}
 C {iopin.sym} -600 20 0 0 {name=p9 lab=vdd sim_pinnumber=9}
 C {iopin.sym} -600 60 0 0 {name=p10 lab=vss sim_pinnumber=10}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MCI l=0.3u w=2.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MCI l=0.3u w=4.2u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 -70 0 0 {name=l2 sig_type=std_logic lab=nin}
 C {lab_pin.sym} -20 -100 0 0 {name=l3 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {cascode, same width, short L} 140 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI l=1.4u w=2.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI l=1.4u w=4.2u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 sig_type=std_logic lab=nin}
 C {lab_pin.sym} 20 30 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {4 units carry what the supply term leaves of iref; with the diodes 1.25 times wider than at 5 units the starving current is the same and the diodes' gm is 1.25 times higher, for ff, 125 C, 1.32 V} 140 -10 0 0 0.2 0.2 {}
+T {6 units carry what the two-diode supply term leaves of iref, about 11.3 uA at 1.2 V, so the branches run near the currents that the diodes below were sized for with 4 units} 140 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MNQ l=1.4u w=2.0999999999999996u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l9 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1020 330 0 0 {name=l10 sig_type=std_logic lab=vss}
@@ -299,7 +299,7 @@ C {lab_pin.sym} 8520 -230 0 0 {name=l197 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 8520 -170 0 0 {name=l198 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 8480 -200 0 0 {name=l199 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 8520 -200 0 0 {name=l200 sig_type=std_logic lab=vdd}
-T {vbp diode: its gm settles the starve gates within 20 ns; 1.25 times the 5-unit width to go with the 4-unit mirror input} 8640 -210 0 0 0.2 0.2 {}
+T {vbp diode: its gm settles the starve gates within 20 ns; 1.25 times the width once set for a 5-unit mirror input} 8640 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8500 -500 0 0 {name=MPC l=0.13u w=3.875u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8520 -530 0 0 {name=l201 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 8520 -470 0 0 {name=l202 sig_type=std_logic lab=vbn}
@@ -313,20 +313,26 @@ C {lab_pin.sym} 8480 100 0 0 {name=l207 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 8520 100 0 0 {name=l208 sig_type=std_logic lab=vss}
 T {vbn diode, 1.25 times the 5-unit width as the vbp diode} 8640 90 0 0 0.2 0.2 {}
 T {Supply term: a current that grows with vdd is taken from the mirror input, so the starving current falls as vdd rises} 0 700 0 0 0.2 0.2 {}
-T {and rises as vdd falls, against the floor's own supply slope. The mirror input keeps about 8.5 uA of iref at 1.2 V.} 0 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 850 0 0 {name=RS w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=4 m=1}
+T {and rises as vdd falls, against the floor's own supply slope. The mirror input keeps about 11.3 uA of iref at 1.2 V.} 0 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 850 0 0 {name=RS w=0.5e-6 l=26e-6 model=rppd body=vss spiceprefix=X b=4 m=1}
 C {lab_pin.sym} 0 820 0 0 {name=l_RS_p sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 880 0 0 {name=l_RS_m sig_type=std_logic lab=vsup}
-T {rppd, flat over temperature: sets the supply-term slope} 60 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MRD l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=l_MRD_d sig_type=std_logic lab=vsup}
-C {lab_pin.sym} -20 1000 0 0 {name=l_MRD_g sig_type=std_logic lab=vsup}
-C {lab_pin.sym} 20 1030 0 0 {name=l_MRD_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1000 0 0 {name=l_MRD_b sig_type=std_logic lab=vss}
-T {diode, wide so that its Vgs falls with temperature: the starving current rises when cold, where ff at 1.32 V is slowest} 60 990 0 0 0.2 0.2 {}
+T {rppd, flat over temperature: sets most of the supply-term slope, with the two diodes' own 1/gm} 60 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MRT l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l_MRT_d sig_type=std_logic lab=vsup}
+C {lab_pin.sym} -20 1000 0 0 {name=l_MRT_g sig_type=std_logic lab=vsup}
+C {lab_pin.sym} 20 1030 0 0 {name=l_MRT_s sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 20 1000 0 0 {name=l_MRT_b sig_type=std_logic lab=vss}
+T {upper diode: the term sees vdd less two Vgs, so it takes less of iref for the same slope and depends less on the rppd sheet resistance} 60 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1150 0 0 {name=MRD l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1120 0 0 {name=l_MRD_d sig_type=std_logic lab=vmid}
+C {lab_pin.sym} -20 1150 0 0 {name=l_MRD_g sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 20 1180 0 0 {name=l_MRD_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1150 0 0 {name=l_MRD_b sig_type=std_logic lab=vss}
+T {diodes wide so that their Vgs falls with temperature: the starving current rises when cold; on ff their lower Vgs takes more of iref, against the line's own speed} 60 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=MRS l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 970 0 0 {name=l_MRS_d sig_type=std_logic lab=iref}
-C {lab_pin.sym} 480 1000 0 0 {name=l_MRS_g sig_type=std_logic lab=vsup}
+C {lab_pin.sym} 480 1000 0 0 {name=l_MRS_g sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 520 1030 0 0 {name=l_MRS_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 1000 0 0 {name=l_MRS_b sig_type=std_logic lab=vss}
 T {takes the supply term from the iref node, so every branch scales alike} 560 990 0 0 0.2 0.2 {}

@@ -526,3 +526,62 @@ With the extracted line and the narrower starve devices, the macro bench at ss_1
 saturated at code 31, now with 31 taps a period and 63.532 ps a stage, and its worst pair of conversions averages
 -0.982 LSB in the run's own LSB (sign-off run): row function is met there, by 0.018 LSB. The search still does not
 converge there, so trim_cycles stays pending ("The slow corner cannot converge").
+
+The logic bench passed a search without its witness check
+---------------------------------------------------------
+
+The first logic bench around the model (58 checks) stopped clk_ref before the first launch and found the search in
+error, as it must. But the word that the search then read was the stale word of an earlier conversion, whose first
+rising transition lay outside taps 0 to 7, so the search failed on the window and never reached the witness. A copy
+of ``rtl/trim_search.sv`` with the witness check deleted, and one that stopped inverting the witness before each
+launch, both passed all 58 checks (review of the model and the flow, M1). A second stopped-clock case now stops
+clk_ref after the first decision, so the second launch finds the first launch's word with its transition at tap
+3, which only the witness can reject. The bench also gained a monitor of the search's sequence on clk_search edges
+(M2) and trims with the launch path at 7.5 and 8.5 stages, where the first transition lies at tap 6 and 7 (M3).
+Each of the six slips is now a test in ``tests/test_logic_bench.py``, and the bench runs 178 checks.
+
+launch was timed from the registers' clock, not from the pin
+-------------------------------------------------------------
+
+The flow's first SDC gave every port its budget from the registers' mean clock arrival, which follows the built
+tree. For launch that moved the deadline, clk_ref's edge 1 ns after the clk_search edge at the macro, to 1.27 ns
+after it at the slow corner, and the flow reported 0.405 ns of setup slack on launch where the path had 0.036 ns
+against the pin (M5). launch is now timed from the clk_search pin, and the flow's repair brings it to 0.085 ns at
+the slow corner with the 5 % derate (session run of the flow bench).
+
+The model trims one code below the transistors
+----------------------------------------------
+
+At typical the model's criterion code is 6 and the transistors' is 7 (logic bench, lsb and macro benches). The
+model places a trim launch's sample 4.5 stages past stage 0's input, the plan's k + 1/2, and its first transition
+falls at tap 3. In the macro bench on the extracted line the transistors put it at tap 4 at tt and ff, about one
+stage later; why the launch path lands that much later than its design has not been measured. A count
+from a later first transition is one tap shorter at the same code, so the transistors keep one more code. The
+model's LSB at a code, which row model_lsb judges, does not depend on it. Measuring the launch placement needs the
+first transition's place inside its tap, which the search decks give only to a whole tap, so ``launch_stages``
+stays the plan's value and the difference is stated with the model's figures (M7).
+
+The passive corner moved the trim
+---------------------------------
+
+In the crossings run the trim at 27 C and 1.2 V on ff transistors with wcs passives found no code: code 0 already
+gave 34 taps a period (README, Crossings). The supply term's current was about (vdd - Vgs) / R through the rppd
+resistor and took about 11.7 uA of the 20 uA iref at 1.2 V, so a 10 % change of rppd moved the mirror input by
+about 13 %. At 27 C and 1.2 V the mirror input on ff was 8.77 uA with wcs passives and 6.75 uA with bcs, a ratio
+of 1.30, and on ss the passive corner alone moved the trim code from 10 (wcs) to 23 (bcs).
+
+A second wide diode (MRT, 6/1 um) now sits between the resistor and the old diode, so the term sees vdd less two
+Vgs. Against that larger offset the term takes less current for the same supply slope, and it depends less on the
+sheet resistance. With less of iref taken, the mirror input went from 4 to 6 units, which brings the branch
+currents near their old values, and the resistor went from 30 to 26 um to restore the slope. On ff the two
+diodes' lower Vgs takes more of iref, which works against the line's own speed, and their temperature slope keeps
+the starving current rising when cold. The sizes came from a DC sweep of the DAC alone over supply, temperature
+and passive corner, and lsb_drift at ss, -40 C, 1.08 V was the binding point.
+
+In the DC deck the term takes 8.68 uA at typical and 1.2 V, and the mirror input keeps 11.3 uA. Its ratio between
+wcs and bcs passives fell to 1.12 at tt and 1.15 at ff, from 1.27 and 1.30. In session runs on the extracted line
+the crossing of ff transistors with wcs passives now trims to code 3 (code 0 gives 30 taps) and gives 64.423 ps at
+125 C and 1.32 V, and ss with bcs passives trims to code 22 (on ss the passive corner now moves the code by 7).
+At the sign-off corners code 0 on ff at 27 C, 1.2 V is 69.989 ps and code 31 on ss 55.237 ps, dac_step at
+ff_1v32_125 is 2.943 %, with little left to the 3 % limit, dac_settle at ff 15.26 ns, and lsb_drift on ss 58.680 to
+71.195 ps. This was the first attempt, and it held every row that the session runs checked.
