@@ -179,10 +179,10 @@ def word_of(values, vdd):
 # line, which reads as a full line and sent the walk up from code 0: six decks at typical.
 FIRST_CODE = 5
 TAPS_PER_CODE = 0.36
-# Where the process is known, the first deck runs at the code that the sign-off run searched on it at 27 C and 1.2 V
-# (7 on tt, 10 on ss, 5 on ff). That code counts 32 taps and points to the next code, which breaks the criterion, so
-# two decks decide: one fewer than from code 5 on tt and ss.
-FIRST_CODES = {"tt": 7, "ss": 10, "ff": 5}
+# Where the process is known, the first deck runs at the code that the lsb bench searched on it at 27 C and 1.2 V
+# with the two-diode supply term (11 on tt, 15 on ss, 7 on ff, session runs). That code counts 32 taps and points to
+# the next code, which breaks the criterion, so two decks decide where a walk from code 5 takes four or more.
+FIRST_CODES = {"tt": 11, "ss": 15, "ff": 7}
 
 
 def first_code(process=None):
