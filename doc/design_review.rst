@@ -2,7 +2,8 @@ Design review
 =============
 
 The project's own table of the faults found in the plan (the plan's design review, findings R1 to R10), of the
-cases of the second review of the plan (S1 to S5) and of the findings of the drawn line (L1 to L5). Each row names
+cases of the second review of the plan (S1 to S5), of the findings of the drawn line (L1 to L5) and of the review
+of the model and the flow (M1 to M12). Each row names
 the test or run that covers it and what that run gave. "Sign-off run" is ``make test`` at commit 539c894, the whole
 ``signoff run`` of both configurations that CI makes (README, Results), with the drawn line extracted and the other
 blocks on their schematics; "session run" is a ``signoff sim`` run made while designing, named in the row or in
@@ -316,3 +317,114 @@ Found while drawing and extracting the line. "Sign-off run" is ``make test`` of 
      - ``tests/test_kit_rules.py`` (14 drawn cases with known answers, one a row of pair cells that fails);
        ``make layout``.
      - The tests pass; the drawn line has its farthest N+ 6.35 um from a tie and no violation (sign-off run).
+
+Findings of the review of the model and the flow
+------------------------------------------------
+
+A reviewer with only the specification and the plan read the model, its benches and the flow before they were
+taken, and ran the logic bench against slipped copies of ``rtl/trim_search.sv`` and edited parameter files.
+"Session run" is a ``signoff sim`` of the bench on 2026-12-26 (README, The model and the logic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 22 22 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - M1
+     - The logic bench never tested the witness check: with the check deleted, or with the witness no longer
+       inverted before each launch, all 58 checks passed, because the stopped-clock case failed only on a stale
+       word whose first transition lay outside taps 0 to 7.
+     - high
+     - A second stopped-clock case stops clk_ref after the first decision, so the second launch finds the first
+       launch's word with its transition at tap 3; only the witness can reject it.
+     - ``tests/test_logic_bench.py`` (slips s2, s9); logic bench, session run.
+     - Both slips counted as failures (error and code on fuse missed); unchanged RTL: error at cycle 8, code 01010,
+       0 failures in 178 checks.
+   * - M2
+     - The search's sequence was not checked: a launch one cycle after the code change, done without the final
+       three-cycle settle, or busy dropped at the fifth decision all passed, since the model's bias settles at once.
+     - medium
+     - A monitor on clk_search edges from the start edge: code changes only at decision edges, launch three edges
+       after each code and low at the next, done and busy at edge 23.
+     - ``tests/test_logic_bench.py`` (slips s1, s7, s8); logic bench, session run.
+     - The three slips counted as failures; unchanged RTL meets every rule in all five trims.
+   * - M3
+     - The first-transition window was never exercised: every launch word had its first transition at tap 3, so a
+       window of five taps passed.
+     - medium
+     - The logic bench also trims with the launch path at 7.5 and 8.5 stages (first transition at tap 6 and 7).
+     - ``tests/test_logic_bench.py`` (slip s3); logic bench, session run.
+     - The slip ends both runs in error; unchanged RTL trims to the criterion's code in both (6 and 4).
+   * - M4
+     - A first transition at tap 7 cannot count 32: the second transition would sit at tap 39, which a 40-tap word
+       cannot show, so a 32-tap period reads as beyond the line and the code is dropped (model at 8.5 stages: code
+       4 at 63.5 ps where code 6 would give 61.6 ps).
+     - low
+     - None in the logic: the launch path puts the first transition at tap 3 or 4 at every corner, three taps from
+       the window's end, and the logic bench's 8.5-stage run shows that the search still agrees with the criterion.
+     - Macro bench's trim words at every corner (sign-off run); logic bench at 8.5 stages.
+     - First transition at tap 4 (tt, ff) and tap 3 (ss) in the sign-off run; the 8.5-stage trim agrees.
+   * - M5
+     - The SDC timed launch from the registers' mean clock arrival, which moved its 1 ns deadline after the
+       clk_search pin edge to 1.27 ns at slow; from the pin the slack was 0.036 ns.
+     - medium
+     - launch is timed from the clk_search pin (``set_output_delay -clock clk_search``), and the flow repairs the
+       path against that.
+     - flow bench, session run.
+     - Setup slack 0.085 ns at slow on launch, with the 5 % derate.
+   * - M6
+     - The model's LSB agrees with the transistors' nearly by construction: its table and the comparison run the same
+       drawn line with the same loads, so only the interpolation and the segment's loading are tested, and a slip in
+       a delay cell, a flip-flop or the trees cannot move model_lsb.
+     - medium
+     - None to the row, which the specification defines this way. A slip that the table codes miss is planted
+       (``tests/faults/dac_bit2_label.patch``), and the cell slips are left to the rows that measure them (lsb,
+       dnl, word_hold).
+     - Faults check (model_lsb under the DAC slip), session run of the three faults.
+     - The DAC slip moves model_lsb to -3.6 % to -6.0 % at the three corners (at most 2 %).
+   * - M7
+     - ``launch_stages`` (4.5) and the DAC's base units (32) are constants of the bench, not block runs, so the model
+       trims one code below the transistors at typical (6 against 7).
+     - low
+     - None yet: the first transition's place in the transistors' launch word is measured only to a whole tap. The
+       difference is stated with the model's figures.
+     - Logic bench and macro bench at typical.
+     - Model code 6, transistors code 7 (README, The model and the logic).
+   * - M8
+     - ``clock_in_ps`` is measured at code 12 and holds the input dummy pair's two starved stages, so at code 0 the
+       model's line runs 22 ps (0.35 LSB) early against clk_ref and the pins, and 18 ps late at code 31.
+     - low
+     - None yet: it moves clk_count against the words, where the coarse count's capture sits half a period from the
+       edge it could confuse, and no row reads it.
+     - Logic bench conversions at code 6 (13 conversions within 1 LSB).
+     - Met; not measured at codes 0 and 31.
+   * - M9
+     - The density histogram comes from a model without mismatch, so its DNL is counting noise and the alternation
+       of rising and falling stages, not a figure for the dnl row.
+     - low
+     - Said with the figure in the datasheet and README; the dnl row is the linearity bench's.
+     - density bench, session run.
+     - 0.0412 LSB at 100,000 hits (counting noise near 0.018 LSB a code).
+   * - M10
+     - The logic bench's parameter file was typed by hand, with the stop leaves a copy of the start leaves.
+     - low
+     - The file is now the one the model bench wrote at typical, with its generator named.
+     - ``tests/cases/model/params_tt.txt``; logic bench, session run.
+     - 0 failures, 0 unknown outputs.
+   * - M11
+     - The flow's slow and fast figures share one typical-RC extraction.
+     - low
+     - Stated beside the flow's figures.
+     - flow bench.
+     - Not changed.
+   * - M12
+     - The density bench repeats the model bench's block runs.
+     - low
+     - None: benches share no results, so each makes its own block runs at its corner (about 3 CPU minutes).
+     - CPU table (README).
+     - Kept.

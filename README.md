@@ -47,11 +47,12 @@ Where the design departs from the plan or the specification, and why:
 - The banks use `tg_dff`, a transmission-gate master-slave flip-flop, where the specification names TSPC
   flip-flops. Three attempts at TSPC are recorded in `doc/failures.rst`; the item stays in `signoff/pending`
   (`tspc_bank`).
-- The command benches' search (lsb, linearity, power) starts at code 5 and walks one code at a time from the code
-  that the first count points to, rather than trying one code a bit MSB first: the count grows with the code, so
-  both find the same code (`tests/test_search.py` compares them over many count curves). The searched codes lie at
-  2 to 8 on the three processes, where the walk takes three decks against the bit search's five, which the plan's
-  CPU budget asks for. The macro's own logic keeps the MSB-first search.
+- The command benches' search (lsb, linearity, power) runs a first deck at the code that the lsb bench searched on
+  the same process at 27 C and 1.2 V (11 on tt, 15 on ss, 7 on ff, code 5 on any other), then walks one code at a
+  time from the code that the first count points to, rather than trying one code a bit MSB first. The count grows
+  with the code, so both find the same code (`tests/test_search.py` compares them over many count curves). Where the
+  first code is right the walk takes two decks against the bit search's five, which the plan's CPU budget asks for.
+  The macro's own logic keeps the MSB-first search.
 
 ## The drawn line
 
@@ -85,6 +86,92 @@ signs off with the macro; here they come in as included netlists, so the row jud
 LVS compares the layout with `build/cells/delay_line_lvs.spice`, the line's netlist and its pair cell's together.
 In the sign-off run the configuration gives SIGNOFF PASS. The planted layout fault `tests/faults/vbn_strap_open.patch` (the bias contact loop drawn for vbp
 only, so no starve NMOS gate reaches the vbn strap) must be caught by LVS.
+
+## The model and the logic
+
+`model/achtic_model.sv` is a real-number model of the macro as the logic sees it, event-driven in Icarus. A clk_ref
+edge enters stage 0 after `clock_in_ps` and runs down the 40 inverting stages. Each stage takes its delay for a
+rising or a falling output at the present code, and between the table codes the model interpolates linearly in
+1 / (32 + code), which is exact for the starved inverter's t = t0 + k / (32 + code) with the DAC's 32 base units. A
+start or stop edge reaches leaf L of its tree after that leaf's arrival, and the flip-flop on tap i (leaf i / 5)
+takes the tap's new level when the tap crossed earlier than the leaf's time plus the flip-flop's sampling offset
+for that direction. The words hold the clock's own polarity, as the banks give them. In trim mode the clock gate
+passes one clk_ref pulse per launch, and the start bank samples when that edge is 4.5 stages past stage 0's input,
+the placement that the plan gives the launch path. `model/achtic_words.sv` holds the bubble filter, the edge
+position, the trim count and the coarse-count rule, coded as `achtic/decode.py` codes them.
+
+The model takes its parameters from block runs at the same corner (`benches/model_blocks.py`), written to a plain
+`name value` file that the model reads at time 0 and refuses when a name is missing, repeated or unknown.
+
+| parameter | block run |
+|---|---|
+| stage delay, rising and falling output, at codes 0, 8, 16, 24, 31 | the drawn line with both banks' flip-flop inputs on its first taps, as the dac bench times it |
+| sampling offset of a flip-flop on a rising and on a falling tap | bisection of ten flip-flops on their tree leaves (`achtic/sampling.py`) |
+| clock path to stage 0, both trees' eight leaf arrivals | the whole macro at code 12: one clock edge at every tap, start and stop fired together (`achtic/search.py`) |
+
+The model bench (`benches/model.py`) then runs the model at code 12, which lies between the table codes, and
+compares its LSB, from its own tap events at taps 0 and 39, with the transistors' from the whole macro's run at the
+same code (row model_lsb). The density bench (`benches/density.py`, `make density`) makes the same block runs at
+typical, finds the model's code with the logic's criterion, MSB first, and converts 100,000 start events spread
+uniformly over many clock periods (fixed seed). The two end codes of the histogram hold the period's wrap and are
+left out, and DNL and INL come from the 31 codes inside (`achtic.model.histogram_linearity`, end-point fit).
+
+The logic bench (`benches/logic.py`) runs two Icarus benches around the model. `benches/logic_bench.sv` puts
+`rtl/trim_search.sv` around one model instance and checks, 178 checks in all:
+
+- that the trim at typical is done within 40 search cycles, without error or saturation, at the criterion's code,
+  which a second model instance gives from its launch words at all 32 codes;
+- that the trim also reaches the criterion's code with the launch path at 7.5 and 8.5 stages, where every launch
+  word's first rising transition lies at tap 6 or 7, the far end of the taps 0 to 7 window;
+- that in every trim the code changes only at the start edge and the decision edges, launch rises three edges after
+  each code and falls at the next, and done rises and busy falls at edge 23 counted from the start edge;
+- that with every delay scaled by 0.85 the search ends saturated at code 0, and with 1.4 at code 31;
+- that with clk_ref stopped before the first launch, or after the first decision so that the second launch finds
+  the first launch's word, the search ends in error with the code back on fuse;
+- that 13 conversions in normal mode (1.3 ns at seven phases, within 30 ps and 150 ps of a clock edge among them,
+  and one LSB up to 5.2 ns), decoded with the coarse count from clk_count, stay within 1 LSB of the model's own LSB;
+- that a single-tap bubble decodes and counts the same after the majority filter.
+
+`benches/logic_reset.sv` holds rst_n low and counts every output bit of trim_search and of the model that is still
+unknown after reset and after the first clocks (95 bits). The model's parameters for both are
+`tests/cases/model/params_tt.txt`, the file that the model bench wrote at typical.
+
+`flow/` runs the trim logic through the stock OpenROAD flow of the kit (`flow/run.sh`, with `flow/config.mk`): Yosys
+reads the SystemVerilog through its built-in slang front end, the flow repairs at the slow and the fast Liberty
+corners together, and the SDC (`flow/trim_search.sdc`) gives clk_search 8 ns, ts and tw an arrival 4 ns after the
+search edge (the word settles about 2 ns after the gated clk_ref pulse, which comes 1 ns after the edge), launch a
+required time 1 ns after the edge (the clock gate's latch is open while clk_ref is low), and the code and status
+outputs 6 ns. The other ports' budgets count from the registers' mean clock arrival once the tree is built, while
+launch counts from the clk_search pin, since its deadline is clk_ref's edge at the macro. `benches/flow.py` then
+times the routed design with one Liberty corner loaded at a time, with a 5 % derate on cells and nets, and reads the
+violations left after detailed routing. Both corners are timed on the flow's own typical-RC extraction.
+
+| row | limit | figure | corner | view | bench | run |
+|---|---|---|---|---|---|---|
+| model_lsb | within 2 % | -0.139 % (56.895 against 56.974 ps), tt_1v20_27 | each corner | model against extracted line | model | session run |
+| | | -0.127 % (70.138 against 70.227 ps), ss_1v08_m40 | | | model | session run |
+| | | 0.169 % (59.562 against 59.461 ps), ff_1v32_125 | | | model | session run |
+| model_dnl (stretch) | at most 0.3 LSB | 0.0412 LSB, INL 0.0607 LSB, at code 6 | tt_1v20_27 | model | density | session run |
+| logic_bench | no failure | 0 failures in 178 checks | none | logic and model | logic | session run |
+| logic_reset | no unknown output | 0 of 95 bits | none | logic and model | logic | session run |
+| flow_setup | at least 0 | 0.085 ns (launch at slow, from the clk_search pin) | slow and fast Liberty, 5 % derate | routed logic | flow | session run |
+| flow_hold | at least 0 | 0.096 ns (fuse to code at fast) | slow and fast Liberty, 5 % derate | routed logic | flow | session run |
+| flow_route | no violation | 0 after detailed routing (496 cells, 5,715 um2) | | routed logic | flow | session run |
+
+"Session run" here is a `signoff sim` of the bench at each corner at commit dfb1488 with the files of this section
+(2026-12-26). The model's trim differs from the transistors' by one code at typical (6 against 7). The model places
+the first transition of a trim launch at the plan's 4.5 stages, while in the macro bench the transistors put it at
+tap 4 at tt and ff, about one stage later, so the model counts one tap more at code 7. The LSB that model_lsb
+compares does not depend on it.
+
+Four faults are planted, each a patch in `tests/faults/` that the sign-off applies to a copy of the project:
+
+| fault | slip | caught by |
+|---|---|---|
+| `slave_switch_phase.patch` | the sampling flip-flop's slave switch on the master's clock phases | word_hold (4.063 ns against 8) |
+| `dac_bit2_label.patch` | the DAC's bit-2 steering pair keeps the labels of the bit-1 pair it was copied from | model_lsb |
+| `vbn_strap_open.patch` | the drawn line's bias contacts drawn for vbp only, so no starve NMOS gate reaches vbn | LVS (line configuration) |
+| `trim_keeps_below_32.patch` | the search keeps a bit only below 32 taps, not at 32 | logic_bench (the trim ends at code 4, not 6) |
 
 ## Results
 
@@ -232,11 +319,20 @@ verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everyt
 | `make pytest` | the unit tests of the decoder, extraction, search, sampling offsets, wave reader and logic |
 | `make signoff` | the whole sign-off of both configurations alone |
 | `make macro CORNER=tt_1v20_27` | the macro bench at one corner through `signoff sim`: trim, words, conversions |
-| `make typ` | the macro bench at typical |
-| `make trim CORNER=ss_1v20_27` | the macro bench on that process at that supply and temperature: the code and the period in taps |
+| `make typ` | the whole macro at typical, within 10 minutes: a short search finds the code, then start and stop 1.3 ns apart; prints both words, their decoded taps, the counter's captures and the interval (`benches/typ.py`) |
+| `make trim CORNER=ss_1v20_27` | the logic's own search in d_cosim on transistors, on that process at that supply and temperature, stopped once done rises: each trial's word and count, the code, the period in taps and how long the run took (`benches/trim.sp`) |
 | `make steps` | the table of CPU against error of the step cap and reltol, against a 1 ps run |
-| `make plots` | redraws `doc/lsb_vs_code.png` from the dac bench's logs of the last sign-off run |
+| `make density` | the model's code-density histogram at typical: block runs for its parameters, then 100,000 random start events; prints DNL and INL |
+| `make flow` | the trim logic through the kit's OpenROAD flow into `build/flow`, then its slack at the slow and fast corners and the routing violations |
+| `make plots` | redraws the datasheet's curves (`doc/lsb_vs_code.png`, `doc/dnl_inl.png`, `doc/density.png`) from the logs of the last sign-off run |
 | `make clean` | removes `build/` |
+
+`make typ` and `make trim` run through `benches/targets.toml`, a configuration outside `signoff/` that includes the
+sign-off's, so CI never runs them. In the session runs of 2026-12-26 at tt_1v20_27, `make typ` gave its answer in
+6 min 21 s (its search then made four decks, where it now starts at the process's own code) and printed the
+conversion that the datasheet shows. `make trim` ran the logic's search to done at cycle 25 in 36 min 20 s (2,172
+CPU s, with 11 to 18 runs sharing the machine): trials 16, 8, 4, 6 and 7, code 7, 32 taps a period, as the macro
+bench. `make trim CORNER=ss_1v20_27` itself was not run.
 
 ## CPU time of the benches
 
