@@ -107,12 +107,12 @@ def kept(span):
     return count is not None and count <= PERIOD_TAPS
 
 
-def predicted_code(span):
-    """The code that the first deck's span points to: the last code before the span reaches 33 taps.
+def predicted_code(span, first=search.FIRST_CODE):
+    """The code that the first deck's span (at code first) points to: the last code before the span reaches 33 taps.
 
     The same rule as the macro benches' search, which reads a whole count c as the span c + 0.5."""
     taps = TAPS if span is None else span
-    code = math.floor(search.FIRST_CODE - (taps - (PERIOD_TAPS + 1)) / search.TAPS_PER_CODE)
+    code = math.floor(first - (taps - (PERIOD_TAPS + 1)) / search.TAPS_PER_CODE)
     return min(max(code, 0), 2 ** CODE_BITS - 1)
 
 
@@ -120,7 +120,8 @@ def find_code(span_at):
     """The largest code whose period spans at most 32 taps, walked from the first deck's prediction.
 
     Raises when no code keeps the criterion, since the figure is defined only at such a code."""
-    code = search.walk(lambda trial: whole_taps(span_at(trial)), predicted_code(span_at(search.FIRST_CODE)))
+    first = search.first_code()
+    code = search.walk(lambda trial: whole_taps(span_at(trial)), predicted_code(span_at(first), first))
     if not kept(span_at(code)):
         raise search.SimulationError("no code keeps the clock period within 32 taps")
     return code

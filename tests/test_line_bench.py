@@ -113,3 +113,11 @@ def test_deck_loads_every_tap_with_both_banks():
     assert f"meas tran tap_39 when v(tap39)=0.6 rise={line.TIMED_EDGE}" in text
     assert "set num_threads=1" in text
     assert "vcode0 code0_source 0 {1*vdd}" in text and "vcode1 code1_source 0 {0*vdd}" in text
+
+
+def test_find_code_starts_at_the_process_code(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    decks = []
+    code = line.find_code(spans_from(29.0, 0.36, decks))
+    assert decks[0] == search.first_code("tt")
+    assert code == max(code for code in range(32) if 29.0 + 0.36 * code < 33)
