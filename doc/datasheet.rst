@@ -16,10 +16,11 @@ the code on the fuse pins.
 
 The delay line is drawn, and every transistor figure below simulates its extracted netlist with the other blocks on
 their schematics; the model's figures come from the real-number model with its parameters from block runs, and the
-logic's from Icarus and the routed logic. Each figure names its bench and run. "Sign-off run" is ``make test`` at
-commit 539c894 (2026-12-25), the whole ``signoff run`` of ``signoff/achtic.toml`` and ``signoff/line.toml`` that CI
-makes (figures in ``build/signoff/*/spec/values.csv``); "session run" is a ``signoff sim`` run of one bench named in
-the README or in Design failures.
+logic's from Icarus and the routed logic. Each figure names its bench and run. "Sign-off run" is ``.ci/run`` on a
+clean clone of commit 7b54bbc (2026-12-26), the whole ``signoff run`` of ``signoff/achtic.toml`` and
+``signoff/line.toml`` that CI makes (figures in ``build/signoff/*/spec/values.csv``); "clean-clone run" is the
+same on commit 95fe060, which gives row lsb_trimmed_line; "session run" is a ``signoff sim`` run of one bench named
+in the README or in Design failures.
 
 Pins
 ----
@@ -98,8 +99,9 @@ The counter keeps a capture of each event's count on the rising and on the falli
 event (ev_start or ev_stop). The decoder takes the falling-edge capture for taps 0 to 7 and 24 to 39, less one for
 taps 24 to 39, and the rising-edge capture, the count before its own edge, for taps 8 to 23.
 
-A conversion, from ``make typ`` at typical (session run, code 7 from its own search, start and stop 1.3 ns
-apart through 50 ohm with 50 ps edges, start 1.55 ns after a clock edge):
+A conversion, from ``make typ`` at typical (session run made before the supply term got its second diode, code 7
+from its own search then, start and stop 1.3 ns apart through 50 ohm with 50 ps edges, start 1.55 ns after a clock
+edge):
 
 ==========  ==============================================  ====  ==============================
 event       word (tap 0 first)                              tap   captures (rising, falling)
@@ -122,21 +124,22 @@ tt_1v20_27 (0.8 of a tap; linearity bench, sign-off run). The kept code therefor
 
     2 ns / 32.5 < LSB <= 2 ns / 32.5 + one DAC step
 
-which is 61.5 to 63.2 ps for the largest step below, or -1.5 % to +1.2 % of 62.5 ps. This is the residual error of
-the production trim at 27 C and 1.2 V, before mismatch of the launch path's half stage. The search takes four search
-cycles a bit: at one edge the word is read, the bit decided and the next trial code applied, and the bias settles
-for three cycles before the next launch. Done rises at cycle 25 (macro bench, sign-off run).
+which is 61.5 to 63.0 ps for the largest step at 27 C and 1.2 V (2.267 % of 62.5 ps on ff), or -1.5 % to +0.7 %
+of 62.5 ps. This is the residual error of the production trim at 27 C and 1.2 V, before mismatch of the launch
+path. The search takes four search cycles a bit: at one edge the word is read, the bit decided and the next trial
+code applied, and the bias settles for three cycles before the next launch. Done rises at cycle 25 (macro bench,
+sign-off run).
 
 The command benches (lsb, linearity, power) apply the same criterion on transistors at 27 C and 1.2 V, one
 DC-settled transient a trial code. They start at the code that the process searched in earlier runs and walk
 from the code that its count points to, which finds the code of the logic's MSB-first search since the count grows
-with the code. In the sign-off run they find
-code 7 at typical (60.758 ps a tap), code 10 on the slow process (62.787 ps) and code 5 on the fast process
-(61.385 ps) on the extracted line (lsb bench). At typical the logic's own search in the macro bench finds the same
-code 7 (61.280 ps a stage there), and the line bench reads 61.031 ps at code 7 (session run). These lie under the
-bound above, which assumed the first transition half a stage into its tap: the launch path that sets that place
-is still a schematic, and where the transition sits on the extracted line has not been measured. The trimmed LSB
-at typical is 2.8 % under 62.5 ps, inside row lsb_trimmed's 5 %.
+with the code. In the sign-off run they find code 11 at typical (60.522 ps a tap), code 15 on the slow process
+(62.656 ps) and code 7 on the fast process (61.598 ps) on the extracted line (lsb bench). At typical the logic's own
+search in the macro bench finds the same code 11 (61.062 ps a stage there). These lie under the bound above, which
+assumed the first transition half a stage into its tap. In the macro bench the first transition lies 0.73 of a tap
+past tap 4 at typical, 1.11 to 1.17 of a tap past tap 4 at ff_1v32_125 and 1.45 to 1.50 past tap 3 at
+ss_1v08_m40, later than the half stage that the bound assumes, so the kept code is faster. The trimmed LSB at typical is 3.2 % under 62.5 ps, inside row
+lsb_trimmed's 5 %.
 
 .. image:: lsb_vs_code.png
    :alt: mean tap delay against trim code at the three sign-off corners
@@ -152,9 +155,8 @@ Figures
 -------
 
 Every row of the specification and of the project's own configuration, with the nearer limit's margin (negative
-where the row is missed). "Sign-off run" is ``make test`` at commit 539c894; "session run" is a ``signoff sim`` of
-the bench at each corner on 2026-12-26 (README, The model and the logic). The analog blocks other than the line are
-their schematics in every row.
+where the row is missed). "Sign-off run" is ``.ci/run`` on a clean clone of commit 7b54bbc (2026-12-26, README,
+Results). The analog blocks other than the line are their schematics in every row.
 
 .. list-table::
    :header-rows: 1
@@ -169,56 +171,56 @@ their schematics in every row.
      - bench, run
    * - lsb_trimmed
      - 62.5 ps within 5 %
-     - 60.758 ps (code 7)
-     - 1.383 ps
+     - 60.522 ps (code 11)
+     - 1.147 ps
      - tt, 27 C, 1.2 V
      - extracted line
      - lsb, sign-off run
    * -  
      -  
-     - 62.787 ps (code 10)
-     - 2.838 ps
+     - 62.656 ps (code 15)
+     - 2.969 ps
      - ss, 27 C, 1.2 V
      - extracted line
      - lsb, sign-off run
    * -  
      -  
-     - 61.385 ps (code 5)
-     - 2.010 ps
+     - 61.598 ps (code 7)
+     - 2.223 ps
      - ff, 27 C, 1.2 V
      - extracted line
      - lsb, sign-off run
    * - lsb_trimmed_line
      - 62.5 ps within 5 %
-     - 61.031 ps (tt, code 7), 60.955 ps (ss, code 13), 60.862 ps (ff, code 6)
-     - 1.487 ps
+     - 60.791 ps (tt, code 11), 61.033 ps (ss, code 18), 61.129 ps (ff, code 8)
+     - 1.416 ps
      - 27 C, 1.2 V, each process
      - extracted line, fixtures included
-     - line, sign-off run (SIGNOFF PASS)
+     - line, clean-clone run (SIGNOFF PASS)
    * - lsb_drift
      - 62.5 ps within 15 %
-     - 60.524 to 65.008 ps
-     - 6.867 ps
+     - 59.895 to 64.810 ps
+     - 6.770 ps
      - tt, -40 and 125 C, 1.08 and 1.32 V
      - extracted line
      - lsb, sign-off run
    * -  
      -  
-     - 59.737 to 71.420 ps
-     - 0.455 ps
+     - 58.680 to 71.195 ps
+     - 0.680 ps
      - ss, four points
      - extracted line
      - lsb, sign-off run
    * -  
      -  
-     - 56.787 to 69.216 ps
-     - 2.659 ps
+     - 60.063 to 67.940 ps
+     - 3.935 ps
      - ff, four points
      - extracted line
      - lsb, sign-off run
    * - trim_cycles
      - at most 40
-     - 25 (tt, code 7), 25 (ff, code 10); at ss_1v08_m40 saturated at code 31, no figure (pending)
+     - 25 (tt, code 11), 25 (ff, code 14); at ss_1v08_m40 saturated at code 31, no figure (pending)
      - 15
      - each corner
      - extracted line
@@ -232,29 +234,29 @@ their schematics in every row.
      - macro, sign-off run
    * - function
      - within 1 LSB
-     - 0.423 LSB (tt), -0.275 LSB (ff), -0.982 LSB (ss, search saturated), in the run's own LSB
-     - 0.018 LSB
+     - 0.464 LSB (tt), 0.484 LSB (ff), -0.774 LSB (ss, search saturated), in the run's own LSB
+     - 0.226 LSB
      - each corner
      - extracted line
      - macro, sign-off run
    * - dac_step
      - at most 3 % of 62.5 ps
-     - 2.659 % (ff), 1.939 % (tt), 1.853 % (ss); 2.084 % (ff) and 1.963 % (ss) at 27 C, 1.2 V
-     - 0.341 %
+     - 2.943 % (ff), 2.133 % (tt), 2.070 % (ss); 2.267 % (ff) and 2.165 % (ss) at 27 C, 1.2 V
+     - 0.057 %
      - each corner
      - extracted line
      - dac, sign-off run
    * - dnl
      - at most 0.5 LSB
-     - 0.3315 LSB (sample 10); 0.1643 to 0.3315 LSB over 20 samples
-     - 0.169 LSB
+     - 0.3215 LSB (sample 6); 0.1553 to 0.3215 LSB over 20 samples
+     - 0.179 LSB
      - tt_1v20_27, 20 samples
      - extracted line
      - linearity, sign-off run
    * - inl
      - at most 1 LSB
-     - 0.0384 (tt), 0.0640 (ss), 0.0562 LSB (ff); 0.3911 LSB at worst over the 20 samples
-     - 0.936 LSB
+     - 0.0376 (tt), 0.0634 (ss), 0.0446 LSB (ff); 0.3862 LSB at worst over the 20 samples
+     - 0.937 LSB
      - each corner
      - extracted line
      - linearity, sign-off run
@@ -267,8 +269,8 @@ their schematics in every row.
      - linearity, sign-off run
    * - offset_mismatch
      - within 1 LSB
-     - -0.1685 to 0.3134 LSB
-     - 0.687 LSB
+     - -0.3898 to 0.2295 LSB
+     - 0.610 LSB
      - tt_1v20_27, 20 samples
      - extracted line
      - linearity, sign-off run
@@ -281,81 +283,81 @@ their schematics in every row.
      - hold, sign-off run
    * - power
      - at most 1.2 mW
-     - 1.634 mW at code 7, unmet (pending)
-     - -0.434 mW
+     - 1.616 mW at code 11, unmet (pending)
+     - -0.416 mW
      - tt_1v20_27
      - extracted line
      - power, sign-off run
    * - model_lsb
      - within 2 %
-     - -0.139 % (tt), -0.127 % (ss), 0.169 % (ff), at code 12
-     - 1.831 %
+     - -0.056 % (tt), -0.114 % (ss), 0.245 % (ff), at code 12
+     - 1.755 %
      - each corner
      - model against the extracted line
-     - model, session runs
+     - model, sign-off run
    * - model_dnl (stretch)
      - at most 0.3 LSB
-     - 0.0412 LSB (INL 0.0607 LSB), 100,000 hits at code 6
-     - 0.259 LSB
+     - 0.0603 LSB (INL 0.0726 LSB), 100,000 hits at the model's code 9
+     - 0.240 LSB
      - tt_1v20_27
      - model
-     - density, session run
+     - density, sign-off run
    * - logic_bench
      - no failure
-     - 0 failures
-     -  
+     - 0 failures in 178 checks
+     - met
      - none (Icarus)
      - logic and model
-     - logic, session run
+     - logic, sign-off run
    * - logic_reset
      - no unknown output
      - 0 of 95 bits
-     -  
+     - met
      - none (Icarus)
      - logic and model
-     - logic, session run
+     - logic, sign-off run
    * - flow_setup
      - at least 0 ns
      - 0.085 ns (launch at slow, timed from the clk_search pin)
      - 0.085 ns
      - slow and fast Liberty, 5 % derate
      - routed logic
-     - flow, session run
+     - flow, sign-off run
    * - flow_hold
      - at least 0 ns
      - 0.096 ns (fuse to code at fast)
      - 0.096 ns
      - slow and fast Liberty, 5 % derate
      - routed logic
-     - flow, session run
+     - flow, sign-off run
    * - flow_route
      - no violation
      - 0 after detailed routing
-     -  
-     -  
+     - met
+     - slow and fast Liberty
      - routed logic
-     - flow, session run
+     - flow, sign-off run
    * - reach_slow_end (own)
      - code 31 at most 61.5 ps
-     - 53.175 (ss), 48.060 (tt), 45.513 ps (ff)
-     - 8.325 ps
+     - 55.237 (ss), 49.967 (tt), 46.889 ps (ff)
+     - 6.263 ps
      - 27 C, 1.2 V, each process
      - extracted line
      - dac, sign-off run
    * - reach_fast_end (own)
      - code 0 at least 64 ps
-     - 67.358 (ff), 68.040 (tt), 72.289 ps (ss)
-     - 3.358 ps
+     - 69.989 (ff), 71.891 (tt), 76.868 ps (ss)
+     - 5.989 ps
      - 27 C, 1.2 V, each process
      - extracted line
      - dac, sign-off run
    * - dac_settle (own)
      - at most 20 ns
-     - 10.674 (tt), 9.381 (ss), FFVAL ns (ff)
-     - FFMARGIN
+     - 11.032 (tt), 9.343 (ss), 15.260 ns (ff)
+     - 4.740 ns
      - each corner
      - extracted line
-     - dac, session runs
+     - dac, sign-off run
    * - tap_load (own)
      - within 2 %
      - -0.141 % (tt), -0.203 % (ss), -0.060 % (ff)
@@ -374,7 +376,7 @@ their schematics in every row.
 Power by group
 --------------
 
-Power at typical, 1.2 V and 27 C at the searched code 7, with one conversion every 100 ns (10 MHz), from the power
+Power at typical, 1.2 V and 27 C at the searched code 11, with one conversion every 100 ns (10 MHz), from the power
 bench of the sign-off run on the extracted line. The line and the bias take their share whether or not the macro
 converts, since the clock runs down the line every period.
 
@@ -384,8 +386,8 @@ group                                                  power
 delay line (44 starved stages with the dummies)        0.737 mW
 both banks (80 flip-flops, the witness and its dummy)  0.335 mW
 clock input, launch paths, trees and input buffers     0.260 mW
-bias DAC and its supply term                           0.302 mW
-total                                                  1.634 mW
+bias DAC and its supply term                           0.284 mW
+total                                                  1.616 mW
 =====================================================  =========
 
 The total misses the specification's 1.2 mW (Design failures, "Power against drift and reach: three attempts").
@@ -398,22 +400,22 @@ ports. A clock edge runs down the 40 stages with the delay of a rising or a fall
 interpolated in 1 / (32 + code) between the codes 0, 8, 16, 24 and 31 of a block run of the drawn line. Each event
 samples every tap at its tree leaf's arrival less the flip-flop's sampling offset. The model bench takes these
 parameters from block runs at the corner and compares the model's LSB at code 12 with the whole macro's (row
-model_lsb, within 0.17 % at the three corners). The model has no mismatch, so its code-density histogram
+model_lsb, within 0.25 % at the three corners). The model has no mismatch, so its code-density histogram
 (``make density``) shows the counting noise of 100,000 hits and the alternation of rising and falling stages, not
 the transistors' DNL, which the linearity bench gives.
 
 .. image:: density.png
    :alt: the model's code-density histogram and its DNL and INL at typical
 
-The figure is generated by ``doc/plot_density.py`` from the session run of ``make density`` (100,000 start events,
-fixed seed, at the model's trimmed code 6).
+The figure is generated by ``doc/plot_density.py`` from the density bench of the sign-off run (100,000 start events,
+fixed seed, at the model's trimmed code 9).
 
 .. image:: dnl_inl.png
    :alt: DNL and INL after trim of one mismatch sample and of the worst of twenty
 
 The figure is generated by ``doc/plot_linearity.py`` from the linearity bench's logs of the sign-off run, on the
-extracted line. It shows sample 1 and sample 10, whose start bank has the worst DNL of the twenty samples
-(-0.3315 LSB at tap 19). Each sample's thresholds are the tap crossings less the leaf arrivals and the flip-flops'
+extracted line. It shows sample 1 and sample 6, whose start bank has the worst DNL of the twenty samples
+(-0.3215 LSB). Each sample's thresholds are the tap crossings less the leaf arrivals and the flip-flops'
 sampling offsets, and the bank of the two with the larger DNL is drawn.
 
 Not signed off
@@ -422,9 +424,8 @@ Not signed off
 The sign-off of ``signoff/achtic.toml`` ends SIGNOFF OPEN, not PASS: every row that fails is listed in
 ``signoff/pending``. These are the rows that stand unmet or not built:
 
-- power at typical (1.634 mW against 1.2 mW), after three recorded attempts;
+- power at typical (1.616 mW against 1.2 mW), after three recorded attempts;
 - trim_cycles at ss_1v08_m40, where code 31 still gives 31 taps a period, so the search ends saturated;
-- the trim at 27 C and 1.2 V with ff transistors and wcs passives, which finds no code (README, Crossings);
 - the banks' flip-flops are transmission-gate flip-flops, not the TSPC flip-flops that the specification names;
 - four benches run over the plan's CPU budget a run.
 

@@ -2,11 +2,12 @@ Design review
 =============
 
 The project's own table of the faults found in the plan (the plan's design review, findings R1 to R10), of the
-cases of the second review of the plan (S1 to S5), of the findings of the drawn line (L1 to L5) and of the review
-of the model and the flow (M1 to M12). Each row names
-the test or run that covers it and what that run gave. "Sign-off run" is ``make test`` at commit 539c894, the whole
-``signoff run`` of both configurations that CI makes (README, Results), with the drawn line extracted and the other
-blocks on their schematics; "session run" is a ``signoff sim`` run made while designing, named in the row or in
+cases of the second review of the plan (S1 to S5), of the findings of the drawn line (L1 to L5) and of the review of
+the model and the flow (M1 to M12). Each row names the test or run that covers it and what that run gave.
+"Sign-off run" is ``.ci/run`` on a clean clone of commit 7b54bbc (2026-12-26), the whole ``signoff run`` of both
+configurations that CI makes (README, Results), with the drawn line extracted and the other blocks on their
+schematics. The findings of the drawn line name the sign-off run at 539c894, the earlier ``make test`` made before
+the supply term's change. "Session run" is a ``signoff sim`` run made while designing, named in the row or in
 Design failures. A row whose run has not been made says so and stands in ``signoff/pending``.
 
 Findings of the plan's review
@@ -31,7 +32,7 @@ Findings of the plan's review
      - Trim-mode core run at code 10 (session run); macro bench's trim word at every corner; decoder tests
        ``test_falling_edge_is_not_taken_for_rising``, ``test_inverted_word_moves_edge_by_half_period``,
        ``test_reversed_edge_in_the_trim_window_fails``.
-     - Decoder tests pass. Macro bench, sign-off run, extracted line: the search's words hold the first rising transition in tap 4 at tt and ff and tap 3 at ss, with counts of 29 to 33 taps and none at code 16 on tt and ff, e.g. ``1111100000000000000001111111111111111000`` at tt, code 7, count 32; the searched code meets the criterion at tt (code 7) and ff (code 10).
+     - Decoder tests pass. Macro bench, sign-off run, extracted line: the search's words hold the first rising transition in tap 4 at tt and ff and tap 3 at ss, with counts of 29 to 34 taps, e.g. ``1111100000000000000001111111111111111000`` at tt, code 11, count 32; the searched code meets the criterion at tt (code 11) and ff (code 14).
    * - R2
      - The word's reference edge and the chip's counter were not aligned: 19 % of start phases decoded a period off.
      - high
@@ -40,21 +41,21 @@ Findings of the plan's review
      - Macro bench, eight phases across the period with N - M from clk_count; decoder tests
        ``test_capture_choice_at_the_boundaries``, ``test_coarse_count_recovers_the_edge_on_a_trimmed_line``,
        ``test_event_just_after_a_clock_edge``.
-     - Decoder tests pass. Macro bench, sign-off run, extracted line: function 0.423 LSB (tt), -0.275 LSB (ff), -0.982 LSB (ss, search saturated); function_typ 0.700 LSB at tt.
+     - Decoder tests pass. Macro bench, sign-off run, extracted line: function 0.464 LSB (tt), 0.484 LSB (ff), -0.774 LSB (ss, search saturated); function_typ 0.700 LSB at tt.
    * - R3
      - The bias could not settle in three search cycles.
      - high
      - Starve devices near 0.8 um2 at minimum length; bias diodes for a time constant under 5 ns.
      - dac bench: vbp, vbn and the tap delay after code steps 0 to 16 and 16 to 15 at every corner; row
        trim_cycles.
-     - dac bench, sign-off run (row dac_settle, at most 20 ns): 10.674 ns (tt), 9.331 ns (ss), 14.812 ns (ff), inside the 24 ns that the search waits; trim_cycles 25 at tt and ff.
+     - dac bench, sign-off run (row dac_settle, at most 20 ns): 11.032 ns (tt), 9.343 ns (ss), 15.260 ns (ff), inside the 24 ns that the search waits; trim_cycles 25 at tt and ff.
    * - R4
      - The searched code was lost on leaving trim mode.
      - high
      - A search that ends without error keeps its code until reset or a new search; the mux select is busy.
      - Logic bench (``tests/rtl/tb_trim_search.sv`` through ``test_logic_bench``): code held after done, fuse after
        reset; macro bench prints the code at each conversion.
-     - Logic bench passes. Macro bench, sign-off run: every conversion at each corner runs at the searched code (7 at tt, 10 at ff, 31 at ss).
+     - Logic bench passes. Macro bench, sign-off run: every conversion at each corner runs at the searched code (11 at tt, 14 at ff, 31 at ss).
    * - R5
      - adc_bridge's unknown band gave two clock events per edge.
      - high
@@ -74,13 +75,13 @@ Findings of the plan's review
      - medium
      - Starving near 70 %, base branch near 40, saturated flag at codes 0 and 31.
      - dac bench: LSB at codes 0 and 31 at every corner.
-     - Fixed with the pair cell and the DAC sized from its floor (R11, R23, L1). dac bench, sign-off run, extracted line: codes 0 and 31 give 68.040 and 48.060 ps at tt_1v20_27, 80.073 and 62.967 ps at ss_1v08_m40, 74.618 and 47.691 ps at ff_1v32_125; at 27 C and 1.2 V 72.289 and 53.175 ps (ss), 67.358 and 45.513 ps (ff).
+     - Fixed with the pair cell and the DAC sized from its floor (R11, R23, L1). dac bench, sign-off run, extracted line: codes 0 and 31 give 71.891 and 49.967 ps at tt_1v20_27, 84.326 and 64.704 ps at ss_1v08_m40, 79.120 and 49.929 ps at ff_1v32_125; at 27 C and 1.2 V 76.868 and 55.237 ps (ss), 69.989 and 46.889 ps (ff).
    * - R8
      - Supply drift left no margin at full starving.
      - medium
      - About 70 % starving, so the inverter's own drive cancels half of the supply term.
      - drift bench at its 12 points, with the searched code and code plus one; row lsb_drift.
-     - lsb bench, sign-off run (row lsb_drift, 53.125 to 71.875 ps): 60.524 to 65.008 ps (tt, code 7), 59.737 to 71.420 ps (ss, code 10), 56.787 to 69.216 ps (ff, code 5): met.
+     - lsb bench, sign-off run (row lsb_drift, 53.125 to 71.875 ps): 59.895 to 64.810 ps (tt, code 11), 58.680 to 71.195 ps (ss, code 15), 60.063 to 67.940 ps (ff, code 7): met.
    * - R9
      - The macro bench's CPU time.
      - medium
@@ -95,7 +96,7 @@ Findings of the plan's review
      - low
      - Every term in the budget; the power bench prints each group.
      - power bench at typical, by group.
-     - power bench, sign-off run: 1.634 mW at code 7 (line 0.737, banks 0.335, clock 0.260, bias 0.302 mW); unmet, pending.
+     - power bench, sign-off run: 1.616 mW at code 11 (line 0.737, banks 0.335, clock 0.260, bias 0.284 mW); unmet, pending.
 
 Findings of the review of the first cut
 ---------------------------------------
@@ -121,7 +122,7 @@ given in the row or in Design failures.
        the floor measured on the final cell.
      - dac bench at its corners and at 27 C, 1.2 V on ss and ff; rows reach_slow_end, reach_fast_end, dac_step;
        lsb bench (lsb_trimmed) on every process.
-     - code 31 at 27 C, 1.2 V on ss 53.175 ps (at most 61.5); code 0 on ff at 27 C, 1.2 V 67.358 ps (at least 64); dac_step 2.659 % at worst (ff_1v32_125); lsb_trimmed 60.758 (tt), 62.787 (ss), 61.385 ps (ff); sign-off run, extracted line.
+     - code 31 at 27 C, 1.2 V on ss 55.237 ps (at most 61.5); code 0 on ff at 27 C, 1.2 V 69.989 ps (at least 64); dac_step 2.943 % at worst (ff_1v32_125); lsb_trimmed 60.522 (tt), 62.656 (ss), 61.598 ps (ff); sign-off run, extracted line.
    * - R12
      - The specification names inverter-pair cells and TSPC flip-flops; the first cut had neither.
      - high
@@ -136,21 +137,21 @@ given in the row or in Design failures.
      - high
      - Four search cycles a bit, sixteen conversions in 3 ns slots (246 ns in all), lsb_trimmed from the lsb bench,
        one linearity bench, power from idle power and one conversion, shared leaf clock inverters, 7 ps step cap.
-     - Every bench's CPU a run in the README from the sign-off run.
-     - Sign-off run: macro 51.8 to 55.5 minutes a run, lsb 4.4 to 8.1, linearity 7.1 to 14.3, dac 5.2 to 7.1, power 8.1 (those four over their budgets, pending) with the drawn line's 660 transistors (README).
+     - Every bench's CPU a run in the README from the sign-off run and the clean-clone run.
+     - Clean-clone run at 95fe060: macro 46.0 to 50.9 minutes a run, lsb 3.5 to 5.7, linearity 6.2 to 12.2, dac 5.1 to 6.0, power 5.7 (those four over their budgets, pending) with the drawn line's 660 transistors; the whole CI 70 min 29 s (README).
    * - R14
      - Power a third over, and bias current cut without regard to settling.
      - medium
-     - Bias diodes sized for settling first (4-unit mirror, diodes 1.25 times wider); the power bench searches its
+     - Bias diodes sized for settling first (diodes 1.25 times wider, now with a 6-unit mirror input behind the two-diode supply term); the power bench searches its
        code and prints each group.
      - dac bench settling at every corner (row dac_settle); power bench.
-     - settling 14.812 ns at worst (ff_1v32_125); bias 296 uW at code 16 at tt; power 1.634 mW (pending); sign-off run.
+     - settling 15.260 ns at worst (ff_1v32_125); bias 269 uW at code 16 at tt; power 1.616 mW (pending); sign-off run.
    * - R15
      - The offset deck had no figure at ff.
      - medium
      - The offset comes from the linearity bench, which trims first.
      - linearity bench at every corner and sample (rows offset, offset_mismatch).
-     - offset 0 LSB at each corner; offset_mismatch -0.1685 to 0.3134 LSB over the 20 samples (sign-off run).
+     - offset 0 LSB at each corner; offset_mismatch -0.3898 to 0.2295 LSB over the 20 samples (sign-off run).
    * - R16
      - The sampler's tap load followed its clock phase.
      - medium
@@ -186,13 +187,13 @@ given in the row or in Design failures.
      - medium
      - function judges a conversion in the run's own LSB; function_typ keeps the nominal decode at typical.
      - macro bench prints interval_error_lsb and interval_error_own_lsb at every corner.
-     - interval_error_lsb and interval_error_own_lsb: 0.700 and 0.423 LSB at tt, -0.300 and -0.275 LSB at ff, -0.800 and -0.982 LSB at ss (sign-off run).
+     - interval_error_lsb and interval_error_own_lsb: 0.700 and 0.464 LSB at tt, 0.700 and 0.484 LSB at ff, -0.800 and -0.774 LSB at ss (sign-off run).
    * - R22
      - Power and drift pull against each other.
      - high
      - Three recorded attempts (Design failures, "Power against drift and reach: three attempts").
      - power bench and lsb bench on the final cell.
-     - three attempts: 1.539, 1.802 and 1.701 mW; lsb_drift met on every process with the last; with the drawn line and the narrower starve devices 1.634 mW (sign-off run); power stays pending.
+     - three attempts: 1.539, 1.802 and 1.701 mW; lsb_drift met on every process with the last; with the drawn line, the narrower starve devices and the two-diode supply term 1.616 mW (sign-off run); power stays pending.
    * - R23
      - The floors had been measured on another cell.
      - high
@@ -203,22 +204,22 @@ given in the row or in Design failures.
      - The CPU budget was short of the runs it listed.
      - medium
      - Every run budgeted at its real length; the macro's minutes set from its first timed run.
-     - README table of every run's CPU from the sign-off run.
-     - Sign-off run: macro 51.8 to 55.5 minutes a run, lsb 4.4 to 8.1, linearity 7.1 to 14.3, dac 5.2 to 7.1, power 8.1 (those four over their budgets, pending) with the drawn line's 660 transistors (README).
+     - README table of every run's CPU from the sign-off run and the clean-clone run.
+     - Clean-clone run at 95fe060: macro 46.0 to 50.9 minutes a run, lsb 3.5 to 5.7, linearity 6.2 to 12.2, dac 5.1 to 6.0, power 5.7 (those four over their budgets, pending) with the drawn line's 660 transistors; the whole CI 70 min 29 s (README).
    * - R25
      - A trim that cannot converge still passed.
      - medium
      - trim_cycles is printed only for a converged search (done with saturated and error low, the code meeting the
        32-tap criterion).
      - macro bench at every corner (converged, trim_cycles).
-     - converged with trim_cycles 25 at tt and ff; at ss_1v08_m40 the search ends saturated at code 31 with 32 taps a period and no figure (pending, Design failures, "The slow corner cannot converge").
+     - converged with trim_cycles 25 at tt and ff; at ss_1v08_m40 the search ends saturated at code 31 with 31 taps a period and no figure (pending, Design failures, "The slow corner cannot converge").
    * - R26
      - A fixed starving current could not hold the drift row.
      - high
-     - bias_dac takes a current that grows with vdd from its mirror input (rppd resistor and NMOS diode), so the
+     - bias_dac takes a current that grows with vdd from its mirror input (rppd resistor and two NMOS diodes), so the
        starving current rises as vdd falls.
      - lsb bench at its 15 points with the compensated bias; power bench.
-     - lsb_drift met on every process (row R8); power bench 1.634 mW (pending); sign-off run.
+     - lsb_drift met on every process (row R8); power bench 1.616 mW (pending); sign-off run.
 
 Cases of the second review
 --------------------------
@@ -249,8 +250,7 @@ Cases of the second review
      - The search read the start word while the flip-flops sampled again.
      - The launch cell passes one clk_ref pulse per launch (one-shot), so the word is steady before the read.
      - Macro bench prints gated pulses per launch.
-     - Fixed in the circuit; macro bench, sign-off run: one gated pulse per launch at every corner, the word steady at least 4.823 ns before its read. The timing-constraint part waits for the logic's flow
-       (``search_sdc`` in the pending list).
+     - Fixed in the circuit; macro bench, sign-off run: one gated pulse per launch at every corner, the word steady at least 5.029 ns before its read. The logic's SDC gives launch its 1 ns from the clk_search pin (M5), and the flow meets it with 0.085 ns at the slow corner.
    * - S4
      - The counter saw the pin edge while the word was sampled a tree delay later.
      - Ports ev_start and ev_stop bring out a buffered leaf edge of each tree; the counter's event and the bench's
@@ -264,12 +264,13 @@ Cases of the second review
      - ``tests/test_sampling.py`` (known offsets through a stand-in simulator); linearity bench.
      - Fixed. The offsets come from flip-flops of the same statistics as the bank's, not the bank's own
        instances; each bank takes its own draw (Design failures, "The stop bank's sampling offsets were the start
-       bank's"). Linearity bench, sign-off run: DNL 0.1643 to 0.3315 LSB over the 20 samples, the start and stop banks' offsets differing in each sample.
+       bank's"). Linearity bench, sign-off run: DNL 0.1553 to 0.3215 LSB over the 20 samples, the start and stop banks' offsets differing in each sample.
 
 Findings of the drawn line
 --------------------------
 
-Found while drawing and extracting the line. "Sign-off run" is ``make test`` of 2026-12-25 (README, Results).
+Found while drawing and extracting the line. Here "sign-off run" is the sign-off run at 539c894 (``make test`` of
+2026-12-25), before the supply term's change.
 
 .. list-table::
    :header-rows: 1
@@ -323,7 +324,7 @@ Findings of the review of the model and the flow
 
 A reviewer with only the specification and the plan read the model, its benches and the flow before they were
 taken, and ran the logic bench against slipped copies of ``rtl/trim_search.sv`` and edited parameter files.
-"Session run" is a ``signoff sim`` of the bench on 2026-12-26 (README, The model and the logic).
+"Sign-off run" is the one named at the top; the slips are tests in ``tests/test_logic_bench.py``.
 
 .. list-table::
    :header-rows: 1
@@ -342,7 +343,7 @@ taken, and ran the logic bench against slipped copies of ``rtl/trim_search.sv`` 
      - high
      - A second stopped-clock case stops clk_ref after the first decision, so the second launch finds the first
        launch's word with its transition at tap 3; only the witness can reject it.
-     - ``tests/test_logic_bench.py`` (slips s2, s9); logic bench, session run.
+     - ``tests/test_logic_bench.py`` (slips s2, s9); logic bench, sign-off run.
      - Both slips counted as failures (error and code on fuse missed); unchanged RTL: error at cycle 8, code 01010,
        0 failures in 178 checks.
    * - M2
@@ -351,14 +352,14 @@ taken, and ran the logic bench against slipped copies of ``rtl/trim_search.sv`` 
      - medium
      - A monitor on clk_search edges from the start edge: code changes only at decision edges, launch three edges
        after each code and low at the next, done and busy at edge 23.
-     - ``tests/test_logic_bench.py`` (slips s1, s7, s8); logic bench, session run.
+     - ``tests/test_logic_bench.py`` (slips s1, s7, s8); logic bench, sign-off run.
      - The three slips counted as failures; unchanged RTL meets every rule in all five trims.
    * - M3
      - The first-transition window was never exercised: every launch word had its first transition at tap 3, so a
        window of five taps passed.
      - medium
      - The logic bench also trims with the launch path at 7.5 and 8.5 stages (first transition at tap 6 and 7).
-     - ``tests/test_logic_bench.py`` (slip s3); logic bench, session run.
+     - ``tests/test_logic_bench.py`` (slip s3); logic bench, sign-off run.
      - The slip ends both runs in error; unchanged RTL trims to the criterion's code in both (6 and 4).
    * - M4
      - A first transition at tap 7 cannot count 32: the second transition would sit at tap 39, which a 40-tap word
@@ -375,7 +376,7 @@ taken, and ran the logic bench against slipped copies of ``rtl/trim_search.sv`` 
      - medium
      - launch is timed from the clk_search pin (``set_output_delay -clock clk_search``), and the flow repairs the
        path against that.
-     - flow bench, session run.
+     - flow bench, sign-off run.
      - Setup slack 0.085 ns at slow on launch, with the 5 % derate.
    * - M6
      - The model's LSB agrees with the transistors' nearly by construction: its table and the comparison run the same
@@ -385,16 +386,16 @@ taken, and ran the logic bench against slipped copies of ``rtl/trim_search.sv`` 
      - None to the row, which the specification defines this way. A slip that the table codes miss is planted
        (``tests/faults/dac_bit2_label.patch``), and the cell slips are left to the rows that measure them (lsb,
        dnl, word_hold).
-     - Faults check (model_lsb under the DAC slip), session run of the three faults.
-     - The DAC slip moves model_lsb to -3.6 % to -6.0 % at the three corners (at most 2 %).
+     - Faults check (model_lsb under the DAC slip).
+     - The DAC slip moves model_lsb to -3.857 % to -5.984 % at the three corners (at most 2 %), sign-off run.
    * - M7
      - ``launch_stages`` (4.5) and the DAC's base units (32) are constants of the bench, not block runs, so the model
-       trims one code below the transistors at typical (6 against 7).
+       trims below the transistors at typical (9 against 11 in the sign-off run).
      - low
-     - None yet: the first transition's place in the transistors' launch word is measured only to a whole tap. The
-       difference is stated with the model's figures.
+     - None yet: only the macro bench measures where the first transition lies inside its tap (0.73 of a tap past
+       tap 4 at typical), and benches share no results. The difference is stated with the model's figures.
      - Logic bench and macro bench at typical.
-     - Model code 6, transistors code 7 (README, The model and the logic).
+     - Model code 9, transistors code 11 at typical in the sign-off run (README, The model and the logic).
    * - M8
      - ``clock_in_ps`` is measured at code 12 and holds the input dummy pair's two starved stages, so at code 0 the
        model's line runs 22 ps (0.35 LSB) early against clk_ref and the pins, and 18 ps late at code 31.
@@ -408,13 +409,13 @@ taken, and ran the logic bench against slipped copies of ``rtl/trim_search.sv`` 
        of rising and falling stages, not a figure for the dnl row.
      - low
      - Said with the figure in the datasheet and README; the dnl row is the linearity bench's.
-     - density bench, session run.
-     - 0.0412 LSB at 100,000 hits (counting noise near 0.018 LSB a code).
+     - density bench, sign-off run.
+     - 0.0603 LSB at 100,000 hits in the sign-off run (counting noise near 0.018 LSB a code).
    * - M10
      - The logic bench's parameter file was typed by hand, with the stop leaves a copy of the start leaves.
      - low
      - The file is now the one the model bench wrote at typical, with its generator named.
-     - ``tests/cases/model/params_tt.txt``; logic bench, session run.
+     - ``tests/cases/model/params_tt.txt``; logic bench, sign-off run.
      - 0 failures, 0 unknown outputs.
    * - M11
      - The flow's slow and fast figures share one typical-RC extraction.

@@ -519,6 +519,14 @@ only (2.2 ns a code in place of 5 ns), with the search decks' 7 ps cap and relto
 code 31 on ff at 27 C and 1.2 V moved by 0.07 ps and 0.10 ps, and a run fell to about 5 minutes alone (session
 runs). The other benches are unchanged, and the four stay in the pending list (``bench_cpu_budget``).
 
+The second attempt started the command benches' search at the code that the process had searched before (11 on
+tt, 15 on ss, 7 on ff with the two-diode supply term), so a search decides in two decks where its first code is
+right; the third gave the line bench the same start. In the clean-clone run of commit 95fe060 the lsb bench took
+3.5 to 5.7 minutes a run (4.4 on average, against 5.3 before), power 5.7 and linearity 6.2 to 12.2 (9.3 on
+average, against 10.0). Linearity stays over its 8 minutes: mismatch moves each sample's trim code between 7 and 15,
+so most of its searches still walk three or four decks, and its two banks' sampling offsets take sixteen decks of
+their own. The four benches stay in ``bench_cpu_budget`` after the three attempts.
+
 Function at the slow corner with the drawn line
 -----------------------------------------------
 
@@ -549,17 +557,18 @@ after it at the slow corner, and the flow reported 0.405 ns of setup slack on la
 against the pin (M5). launch is now timed from the clk_search pin, and the flow's repair brings it to 0.085 ns at
 the slow corner with the 5 % derate (session run of the flow bench).
 
-The model trims one code below the transistors
-----------------------------------------------
+The model trims below the transistors
+-------------------------------------
 
-At typical the model's criterion code is 6 and the transistors' is 7 (logic bench, lsb and macro benches). The
-model places a trim launch's sample 4.5 stages past stage 0's input, the plan's k + 1/2, and its first transition
-falls at tap 3. In the macro bench on the extracted line the transistors put it at tap 4 at tt and ff, about one
-stage later; why the launch path lands that much later than its design has not been measured. A count
-from a later first transition is one tap shorter at the same code, so the transistors keep one more code. The
-model's LSB at a code, which row model_lsb judges, does not depend on it. Measuring the launch placement needs the
-first transition's place inside its tap, which the search decks give only to a whole tap, so ``launch_stages``
-stays the plan's value and the difference is stated with the model's figures (M7).
+At typical the model's criterion code was 6 against the transistors' 7 (logic bench, lsb and macro benches, before
+the supply term's change), and it is 9 against 11 with the two-diode supply term (density and lsb benches, sign-off
+run). The model places a trim launch's sample 4.5 stages past stage 0's input, the plan's k + 1/2, and its first
+transition falls at tap 3. In the macro bench on the extracted line the transistors put it 0.73 of a tap past tap
+4 at typical, about 1.2 stages later; why the launch path lands that much later than its design has not been
+measured. A count from a later first transition is shorter at the same code, so the transistors keep a faster
+code. The model's LSB at a code, which row model_lsb judges, does not depend on it. Only the macro bench measures
+the first transition's place inside its tap, and benches share no results, so ``launch_stages`` stays the plan's
+value and the difference is stated with the model's figures (M7).
 
 The passive corner moved the trim
 ---------------------------------
@@ -585,3 +594,15 @@ the crossing of ff transistors with wcs passives now trims to code 3 (code 0 giv
 At the sign-off corners code 0 on ff at 27 C, 1.2 V is 69.989 ps and code 31 on ss 55.237 ps, dac_step at
 ff_1v32_125 is 2.943 %, with little left to the 3 % limit, dac_settle at ff 15.26 ns, and lsb_drift on ss 58.680 to
 71.195 ps. This was the first attempt, and it held every row that the session runs checked.
+
+The line bench ran out of time
+------------------------------
+
+In the sign-off run on the two-diode supply term the line configuration's bench at ff, 27 C, 1.2 V did not finish
+within its 10 minutes, so row lsb_trimmed_line had no figure there and the configuration ended SIGNOFF FAIL. The
+bench's walk still started at code 5, while the line's code had moved to 8 on ff, 11 on tt and 18 on ss; with 13
+runs sharing the 8 cores (both configurations and the crossings run) each deck of the line took 2.5 to 2.8 minutes,
+and the fourth deck ran past the time-out. The line bench now runs its first deck at the process's own code, as the
+command benches' search does, so tt decides in two decks and ff and ss in three. In the clean-clone run of commit
+95fe060 the three runs took 4.1 to 6.8 minutes and the configuration gave SIGNOFF PASS.
+
