@@ -117,7 +117,8 @@ def simulate(bench, folder, parameters, plusargs=(), extra_sources=(), name=None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?mi)^(fatal|error)\b", log):
-        raise ModelError(f"{bench} failed; see {folder / (name + '.log')}")
+        said = re.findall(r"(?mi)^(?:fatal|error)\b.*$", log)[:3] or log.strip().splitlines()[-3:]
+        raise ModelError(f"{bench} failed ({'; '.join(said)}); see {folder / (name + '.log')}")
     return {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log)}
 
 

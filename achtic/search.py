@@ -1,5 +1,6 @@
 """Trim search and line measurements for the command benches, on DC-settled transients of the whole macro."""
 
+import importlib.util
 import math
 import os
 import re
@@ -32,6 +33,15 @@ RELTOL = 1e-3
 
 class SimulationError(RuntimeError):
     pass
+
+
+def bank_route_ff():
+    """Each bank's route capacitance into a tap in fF, read from the generator that writes it into spice/bank.spice,
+    so that a bench which loads the line with the banks' routes carries the same value as the bank netlist."""
+    spec = importlib.util.spec_from_file_location("bank", ROOT / "spice" / "bank.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.ROUTE_FF
 
 
 def header_at(text, temp=None, vdd=None):

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Trim DAC bench: floor and tap delay at all 32 codes on the loaded drawn line, and bias settling after code steps."""
-import importlib.util
 import os
 import re
 import resource
@@ -17,24 +16,20 @@ MEASURED = 4
 LOAD_CELLS = 22 + 2 * (3 + 1)
 LINE_CELLS = 22
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-
-def _bank_generator():
-    spec = importlib.util.spec_from_file_location("bank", ROOT / "spice" / "bank.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from achtic import search  # noqa: E402
 
 
 # each bank's route from a tap, as the bank netlist carries it
-ROUTE_FF = _bank_generator().ROUTE_FF
+ROUTE_FF = search.bank_route_ff()
 SETTLE_STEP_NS = 1.0
 SETTLE_STOP_NS = 41.0
 CLOCK_PERIOD_NS = 2.0
 RUN_NS = 2.2
-# the search decks' step cap and reltol (achtic/search.py), for the sweep only
-STEP_PS = 7
-RELTOL = 1e-3
+# the search decks' step cap and reltol, for the sweep only
+STEP_PS = search.STEP_PS
+RELTOL = search.RELTOL
 
 
 def fail(message):

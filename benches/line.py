@@ -1,6 +1,5 @@
 """line: mean tap delay of the line alone at the largest code whose clock period spans at most 32 taps."""
 
-import importlib.util
 import math
 import resource
 import sys
@@ -12,15 +11,8 @@ sys.path.insert(0, str(ROOT))
 from achtic import extract, search  # noqa: E402
 
 
-def _bank_generator():
-    spec = importlib.util.spec_from_file_location("bank", ROOT / "spice" / "bank.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 # each bank's route into every tap, as the bank netlist carries it until the banks are drawn
-ROUTE_FF = _bank_generator().ROUTE_FF
+ROUTE_FF = search.bank_route_ff()
 
 TAPS = search.TAPS
 PERIOD_TAPS = search.PERIOD_TAPS

@@ -4,17 +4,18 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-MODEL = [ROOT / "model" / "achtic_words.sv", ROOT / "model" / "achtic_model.sv"]
+sys.path.insert(0, str(ROOT))
+
+from achtic import model  # noqa: E402
+
 RTL = ROOT / "rtl" / "trim_search.sv"
+# the modules that the self-checking bench and the reset test share
+PARTS = [ROOT / "benches" / name for name in ("search_clocks.sv", "bench_checks.sv", "unknown_watch.sv")]
 PARAMS = ROOT / "tests" / "cases" / "model" / "params_tt.txt"
-COMPILE_SECONDS = 120
-RUN_SECONDS = 300
 
 # Every delay of the typical file scaled so that every code spans more than 32 taps (the search keeps no bit, code
 # 0) or at most 32 (it keeps every bit, code 31).
@@ -31,13 +32,6 @@ DELAY_NAME = re.compile(r"^\w+_ps(_\d+)?$")
 
 class BenchError(RuntimeError):
     pass
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise BenchError(f"{name} is not on PATH")
-    return path
 
 
 def scaled_params(source, factor, target):
@@ -83,30 +77,10 @@ def launch_params(source, stages, target):
     return target
 
 
-def compile_bench(bench, top, rtl, folder):
-    image = folder / f"{top}.vvp"
-    command = [tool("iverilog"), "-g2012", "-s", top, "-o", str(image), *map(str, MODEL), str(rtl), str(bench)]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=COMPILE_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"compiling {bench.name} took over {COMPILE_SECONDS} s") from None
-    (folder / f"{top}_compile.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"compiling {bench.name} failed:\n{result.stdout}{result.stderr}")
-    return image
-
-
-def run(image, name, folder, *plusargs):
-    command = [tool("vvp"), "-n", str(image), *plusargs]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=RUN_SECONDS, cwd=folder)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name} took over {RUN_SECONDS} s") from None
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0 or "FATAL" in output:
-        raise BenchError(f"{name} ended with status {result.returncode}:\n{output}")
-    return output
+def run(bench, name, folder, rtl, params, *plusargs):
+    """One run of a bench with the model, the shared bench modules and the trim logic; returns its printed log."""
+    model.simulate(bench, folder, params, plusargs, extra_sources=[*PARTS, rtl], name=name)
+    return (folder / f"{name}.log").read_text()
 
 
 def figure(output, name, run_name):
@@ -130,12 +104,12 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     rtl = Path(options.rtl).resolve()
     params = Path(options.params).resolve()
-    for path in (rtl, params, *MODEL):
+    for path in (rtl, params, *PARTS):
         if not path.is_file():
             raise BenchError(f"{path} is missing")
 
-    bench = compile_bench(ROOT / "benches" / "logic_bench.sv", "logic_bench", rtl, folder)
-    reset = compile_bench(ROOT / "benches" / "logic_reset.sv", "logic_reset", rtl, folder)
+    bench = ROOT / "benches" / "logic_bench.sv"
+    reset = ROOT / "benches" / "logic_reset.sv"
 
     # Bench at typical, with longer launch paths, and at both ends of the trim range
     runs = [("typical", params, [f"+expect_first={first_tap(params)}"])]
@@ -148,7 +122,7 @@ def main():
 
     failures = checks = 0
     for name, path, extra in runs:
-        output = run(bench, f"logic_bench_{name}", folder, f"+params={path}", *extra)
+        output = run(bench, f"logic_bench_{name}", folder, rtl, path, *extra)
         failures += figure(output, "failures", name)
         checks += figure(output, "checks", name)
         for line in output.splitlines():
@@ -156,7 +130,7 @@ def main():
                 print(f"{name}: {line}")
 
     # Reset test
-    output = run(reset, "logic_reset", folder, f"+params={params}")
+    output = run(reset, "logic_reset", folder, rtl, params)
     unknown = figure(output, "unknown_outputs", "reset")
     if figure(output, "samples", "reset") == 0:
         raise BenchError("the reset test took no samples")
@@ -169,6 +143,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, model.ModelError) as error:
         print(f"logic: {error}", file=sys.stderr)
         sys.exit(1)

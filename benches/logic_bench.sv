@@ -12,24 +12,10 @@ module logic_bench;
   localparam logic [4:0] FUSE = 5'b01010;
 
   // Clocks
-  // clk_search rises at every fourth falling edge of clk_ref. Stopping clk_ref leaves it low, and restarting it keeps
-  // its phase to clk_search.
   logic clk_ref, clk_search;
   bit   ref_running = 1'b1;
-  int   ticks = 0;
 
-  // The model reads its parameters at time 0, so every input starts 1 ps later.
-  initial begin
-    #1;
-    clk_ref = 1'b0;
-    clk_search = 1'b0;
-    forever begin
-      #(HALF_PERIOD);
-      ticks++;
-      if (ref_running) clk_ref = ticks[0];
-      if (ticks % 4 == 2) clk_search = ~clk_search;
-    end
-  end
+  search_clocks #(.HALF_PERIOD(HALF_PERIOD)) clocks (.running(ref_running), .clk_ref, .clk_search);
 
   // Trim logic and model
   logic        rst_n, start_trim, start, stop;
@@ -65,16 +51,7 @@ module logic_bench;
   );
 
   // Checks
-  int failures = 0;
-  int checks = 0;
-
-  task automatic check(input string name, input logic ok);
-    checks++;
-    if (ok !== 1'b1) begin
-      failures++;
-      $display("FAIL %s", name);
-    end
-  endtask
+  bench_checks tally ();
 
   // Coarse counter on clk_count
   int clock_count = 0;
@@ -154,10 +131,10 @@ module logic_bench;
       end
       code_before = code;
     end
-    check({name, "_sequence_code"}, code_ok);
-    check({name, "_sequence_launch"}, launch_ok);
-    check({name, "_sequence_done"}, done_ok);
-    check({name, "_sequence_busy"}, busy_ok);
+    tally.check({name, "_sequence_code"}, code_ok);
+    tally.check({name, "_sequence_launch"}, launch_ok);
+    tally.check({name, "_sequence_done"}, done_ok);
+    tally.check({name, "_sequence_busy"}, busy_ok);
   endtask
 
   // Trim
@@ -183,10 +160,10 @@ module logic_bench;
     join
     $display("%s: code = %0d, criterion = %0d, cycles = %0d, error = %b, saturated = %b", name, code, expected,
              cycles, error, saturated);
-    check({name, "_done"}, done === 1'b1 && cycles <= SEARCH_LIMIT);
-    check({name, "_no_error"}, error === 1'b0);
-    check({name, "_saturated"}, saturated === (expected == 0 || expected == 31));
-    check({name, "_code"}, code === 5'(expected));
+    tally.check({name, "_done"}, done === 1'b1 && cycles <= SEARCH_LIMIT);
+    tally.check({name, "_no_error"}, error === 1'b0);
+    tally.check({name, "_saturated"}, saturated === (expected == 0 || expected == 31));
+    tally.check({name, "_code"}, code === 5'(expected));
   endtask
 
   // Model's own LSB
@@ -242,8 +219,8 @@ module logic_bench;
     error_lsb = (measured - interval) / lsb;
     $display("%s: phase %.1f ps, interval %.1f ps, taps %0d to %0d, measured %.1f ps, error %.3f LSB", name, phase,
              interval, start_tap, stop_tap, measured, error_lsb);
-    check({name, "_decoded"}, start_tap >= 0 && stop_tap >= 0);
-    check({name, "_error"}, error_lsb >= -1.0 && error_lsb <= 1.0);
+    tally.check({name, "_decoded"}, start_tap >= 0 && stop_tap >= 0);
+    tally.check({name, "_error"}, error_lsb >= -1.0 && error_lsb <= 1.0);
   endtask
 
   // Bubble
@@ -269,10 +246,10 @@ module logic_bench;
     {span, first_found, second_found} = {probe.span, probe.first_found, probe.second_found};
     probe_word = bubbled;
     #1;
-    check({name, "_flipped"}, $countones(flipped) == 1);
-    check({name, "_edge"}, edge_position(bubbled) == edge_position(word));
-    check({name, "_count"}, trim_count(bubbled) == trim_count(word));
-    check({name, "_logic_count"}, {probe.span, probe.first_found, probe.second_found}
+    tally.check({name, "_flipped"}, $countones(flipped) == 1);
+    tally.check({name, "_edge"}, edge_position(bubbled) == edge_position(word));
+    tally.check({name, "_count"}, trim_count(bubbled) == trim_count(word));
+    tally.check({name, "_logic_count"}, {probe.span, probe.first_found, probe.second_found}
                                   === {span, first_found, second_found});
   endtask
 
@@ -294,20 +271,20 @@ module logic_bench;
     @(negedge clk_search);
     rst_n = 1'b1;
     repeat (2) @(posedge clk_search);
-    check("reset_code_is_fuse", code === FUSE);
+    tally.check("reset_code_is_fuse", code === FUSE);
 
     criterion(expected, word_ok);
     $display("criterion: code %0d", expected);
     for (int level = 0; level < 32; level++)
       $display("count at code %0d = %0d, first transition at tap %0d", level, counts[level], first_taps[level]);
-    check("criterion_words", word_ok);
+    tally.check("criterion_words", word_ok);
 
     // The launch delay must put the first transition of every launch word at the tap that the run was set up for.
     if ($value$plusargs("expect_first=%d", expected_first)) begin
       word_ok = 1'b1;
       for (int level = 0; level < 32; level++)
         if (first_taps[level] != expected_first) word_ok = 1'b0;
-      check("criterion_first_tap", word_ok);
+      tally.check("criterion_first_tap", word_ok);
     end
 
     // A scaled parameter file must put every code beyond the criterion on the side that it was scaled for.
@@ -315,10 +292,10 @@ module logic_bench;
       word_ok = expected == expected_extreme;
       for (int level = 0; level < 32; level++)
         if ((counts[level] > 0 && counts[level] <= PERIOD_TAPS) != (expected_extreme == 31)) word_ok = 1'b0;
-      check("criterion_extreme", word_ok);
+      tally.check("criterion_extreme", word_ok);
       check_trim("trim_extreme", expected);
     end else begin
-      check("criterion_inside", expected > 0 && expected < 31);
+      tally.check("criterion_inside", expected > 0 && expected < 31);
       check_trim("trim_typical", expected);
       trimmed = code;
 
@@ -339,7 +316,7 @@ module logic_bench;
       convert("convert_2000", 1010.0, 2000.0, lsb, word);
       convert("convert_2900", 180.0, 2900.0, lsb, word);
       convert("convert_5200", 1330.0, 5200.0, lsb, word);
-      check("trimmed_code_kept", code === 5'(trimmed));
+      tally.check("trimmed_code_kept", code === 5'(trimmed));
 
       check_bubble("bubble_conversion", word);
       reference_word(trimmed, launch_word);
@@ -350,8 +327,8 @@ module logic_bench;
       ref_running = 1'b0;
       trim(cycles);
       $display("clock_stop: code = %b, error = %b, cycles = %0d", code, error, cycles);
-      check("clock_stop_error", error === 1'b1);
-      check("clock_stop_code_is_fuse", code === FUSE);
+      tally.check("clock_stop_error", error === 1'b1);
+      tally.check("clock_stop_code_is_fuse", code === FUSE);
 
       // Stopped reference clock after the first decision
       // The second launch then finds the first launch's word, whose first transition lies in taps 0 to 7, so only the
@@ -370,23 +347,19 @@ module logic_bench;
       disable fork;
       $display("clock_stop_mid: code = %b, error = %b, cycles = %0d, stale word count = %0d", code, error, cycles,
                trim_count(ts));
-      check("clock_stop_mid_stale_word", trim_count(ts) >= 0);
-      check("clock_stop_mid_error", error === 1'b1 && cycles == 8);
-      check("clock_stop_mid_code_is_fuse", code === FUSE);
+      tally.check("clock_stop_mid_stale_word", trim_count(ts) >= 0);
+      tally.check("clock_stop_mid_error", error === 1'b1 && cycles == 8);
+      tally.check("clock_stop_mid_code_is_fuse", code === FUSE);
     end
 
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
+    tally.report();
     $finish;
   end
 
   // Watchdog
   initial begin
     #5_000_000;
-    $display("FAIL watchdog");
-    $display("checks = %0d", checks + 1);
-    $display("failures = %0d", failures + 1);
-    $finish;
+    tally.time_out();
   end
 
 endmodule

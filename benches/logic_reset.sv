@@ -8,22 +8,9 @@ module logic_reset;
   localparam int  OUTPUTS = 11 + 84;
 
   // Clocks
-  // clk_search rises at every fourth falling edge of clk_ref.
   logic clk_ref, clk_search;
-  int   ticks = 0;
 
-  // The model reads its parameters at time 0, so every input starts 1 ps later.
-  initial begin
-    #1;
-    clk_ref = 1'b0;
-    clk_search = 1'b0;
-    forever begin
-      #(HALF_PERIOD);
-      ticks++;
-      clk_ref = ~clk_ref;
-      if (ticks % 4 == 2) clk_search = ~clk_search;
-    end
-  end
+  search_clocks #(.HALF_PERIOD(HALF_PERIOD)) clocks (.running(1'b1), .clk_ref, .clk_search);
 
   // Trim logic and model
   logic        rst_n, start_trim, start, stop;
@@ -36,21 +23,12 @@ module logic_reset;
   achtic_model model (.*);
 
   // Sampling
-  logic [OUTPUTS-1:0] outputs_now;
-  logic [OUTPUTS-1:0] ever_unknown = '0;
-  int samples = 0;
   int unknown_bits;
 
-  assign outputs_now = {code, busy, launch, witness, done, error, saturated, ts, tp, tw, clk_count, ev_start, ev_stop};
-
-  task automatic sample_outputs(input int cycles);
-    repeat (cycles) begin
-      @(negedge clk_search);
-      samples++;
-      for (int i = 0; i < OUTPUTS; i++)
-        if ($isunknown(outputs_now[i])) ever_unknown[i] = 1'b1;
-    end
-  endtask
+  unknown_watch #(.WIDTH(OUTPUTS)) watch (
+    .clk(clk_search),
+    .bits({code, busy, launch, witness, done, error, saturated, ts, tp, tw, clk_count, ev_start, ev_stop})
+  );
 
   task automatic pulse_pins();
     fork
@@ -71,33 +49,33 @@ module logic_reset;
 
     // Both trees fire once during reset
     pulse_pins();
-    sample_outputs(3);
+    watch.sample(3);
     rst_n = 1'b1;
-    sample_outputs(10);
+    watch.sample(10);
 
     // A whole search, then a conversion
     start_trim = 1'b1;
-    sample_outputs(1);
+    watch.sample(1);
     start_trim = 1'b0;
-    sample_outputs(30);
+    watch.sample(30);
     pulse_pins();
-    sample_outputs(2);
+    watch.sample(2);
 
     // Reset in the middle of a search, with launch high after edge 3
     start_trim = 1'b1;
     repeat (4) @(negedge clk_search);
     #1 rst_n = 1'b0;
-    sample_outputs(2);
+    watch.sample(2);
     rst_n = 1'b1;
     start_trim = 1'b0;
-    sample_outputs(20);
+    watch.sample(20);
 
     unknown_bits = 0;
     for (int i = 0; i < OUTPUTS; i++)
-      if (ever_unknown[i]) unknown_bits++;
+      if (watch.ever_unknown[i]) unknown_bits++;
     if (unknown_bits > 0)
-      $display("unknown bits, code first and ev_stop last: %b", ever_unknown);
-    $display("samples = %0d", samples);
+      $display("unknown bits, code first and ev_stop last: %b", watch.ever_unknown);
+    $display("samples = %0d", watch.samples);
     $display("unknown_outputs = %0d", unknown_bits);
     $finish;
   end

@@ -14,16 +14,7 @@ module tb_unknown;
 
   achtic_model model (.*);
 
-  int cases = 0;
-  int missed = 0;
-
-  task automatic expect_case(input string name, input logic ok);
-    cases++;
-    if (ok !== 1'b1) begin
-      missed++;
-      $display("MISSED %s", name);
-    end
-  endtask
+  bench_checks tally ();
 
   // The model reads its parameters at time 0, so every input starts 1 ps later.
   initial begin
@@ -53,52 +44,51 @@ module tb_unknown;
     #20000;
 
     convert();
-    expect_case("known", !$isunknown({ts, tp, tw, clk_count, ev_start, ev_stop}));
+    tally.check("known", !$isunknown({ts, tp, tw, clk_count, ev_start, ev_stop}));
 
     // Unknown code
     code = 5'bx0110;
     #5000;
     convert();
-    expect_case("code_ts", all_unknown(ts));
-    expect_case("code_tp", all_unknown(tp));
+    tally.check("code_ts", all_unknown(ts));
+    tally.check("code_tp", all_unknown(tp));
     code = 5'd6;
     #5000;
     convert();
-    expect_case("code_recovers", !$isunknown({ts, tp}));
+    tally.check("code_recovers", !$isunknown({ts, tp}));
 
     // Unknown clock
     clock_unknown = 1'b1;
     #5000;
-    expect_case("clock_count", $isunknown(clk_count));
+    tally.check("clock_count", $isunknown(clk_count));
     convert();
-    expect_case("clock_ts", all_unknown(ts));
-    expect_case("clock_tp", all_unknown(tp));
+    tally.check("clock_ts", all_unknown(ts));
+    tally.check("clock_tp", all_unknown(tp));
     clock_unknown = 1'b0;
     #8000;
     convert();
-    expect_case("clock_recovers", !$isunknown({ts, tp, clk_count}));
+    tally.check("clock_recovers", !$isunknown({ts, tp, clk_count}));
 
     // Unknown start pin
     start = 1'bx;
     #2000;
-    expect_case("start_ev", $isunknown(ev_start));
-    expect_case("start_ts", all_unknown(ts));
-    expect_case("start_tw", $isunknown(tw));
-    expect_case("start_leaves_stop", !$isunknown({tp, ev_stop}));
+    tally.check("start_ev", $isunknown(ev_start));
+    tally.check("start_ts", all_unknown(ts));
+    tally.check("start_tw", $isunknown(tw));
+    tally.check("start_leaves_stop", !$isunknown({tp, ev_stop}));
     start = 1'b0;
 
     // Unknown stop pin
     stop = 1'bx;
     #2000;
-    expect_case("stop_ev", $isunknown(ev_stop));
-    expect_case("stop_tp", all_unknown(tp));
+    tally.check("stop_ev", $isunknown(ev_stop));
+    tally.check("stop_tp", all_unknown(tp));
     stop = 1'b0;
     #2000;
     convert();
-    expect_case("pins_recover", !$isunknown({ts, tp, tw, ev_start, ev_stop}));
+    tally.check("pins_recover", !$isunknown({ts, tp, tw, ev_start, ev_stop}));
 
-    $display("cases = %0d", cases);
-    $display("missed = %0d", missed);
+    tally.report();
     $finish;
   end
 

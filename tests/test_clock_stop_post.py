@@ -5,23 +5,11 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from ramps import VDD, digital
 
 ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / "benches" / "clock_stop_post.py"
-VDD = 1.2
 STEP = 10e-12
-EDGE = 50e-12
-
-
-def digital(time, changes, start=0):
-    """A logic waveform with 50 ps ramps at the given times, starting at level start."""
-    value = np.full_like(time, start * VDD)
-    level = start
-    for when in changes:
-        level = 1 - level
-        ramp = np.clip((time - when) / EDGE, 0.0, 1.0)
-        value = value + (ramp if level else -ramp) * VDD
-    return value
 
 
 def waveforms(error_at=41.2e-9, code_after=0b01010):

@@ -1,20 +1,15 @@
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from achtic.model import tool
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 PARAMS = ROOT / "tests" / "cases" / "model" / "params_tt.txt"
-
-
-def tool(name):
-    path = shutil.which(name)
-    assert path, f"{name} is not on PATH"
-    return path
 
 
 @pytest.fixture(scope="module")
@@ -25,7 +20,7 @@ def images(tmp_path_factory):
         image = folder / f"{top}.vvp"
         subprocess.run(
             [tool("iverilog"), "-g2012", "-s", top, "-o", str(image), str(MODEL / "achtic_words.sv"),
-             str(MODEL / "achtic_model.sv"), str(MODEL / f"{top}.sv")],
+             str(MODEL / "achtic_model.sv"), str(ROOT / "benches" / "bench_checks.sv"), str(MODEL / f"{top}.sv")],
             check=True,
             timeout=120,
         )
@@ -111,8 +106,8 @@ def test_missing_file_is_fatal(images, tmp_path):
 def test_unknown_inputs_give_unknown_outputs(images):
     result = simulate(images["tb_unknown"], f"+params={PARAMS}")
     assert result.returncode == 0, result.stdout + result.stderr
-    assert int(figure(result.stdout, "cases")) > 10
-    assert int(figure(result.stdout, "missed")) == 0, result.stdout
+    assert int(figure(result.stdout, "checks")) > 10
+    assert int(figure(result.stdout, "failures")) == 0, result.stdout
 
 
 def test_density_histogram(images, tmp_path):

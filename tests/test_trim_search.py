@@ -1,23 +1,21 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
+
+from achtic.model import tool
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "trim_search.sv"
 BENCHES = ROOT / "tests" / "rtl"
-
-
-def tool(name):
-    path = shutil.which(name)
-    assert path, f"{name} is not on PATH"
-    return path
+# the check tally and the unknown-output watch that these benches share with the logic bench
+PARTS = [ROOT / "benches" / "bench_checks.sv", ROOT / "benches" / "unknown_watch.sv"]
 
 
 def run_bench(bench, top, tmp_path):
     image = tmp_path / f"{top}.vvp"
     subprocess.run(
-        [tool("iverilog"), "-g2012", "-Wall", "-s", top, "-o", str(image), str(RTL), str(BENCHES / bench)],
+        [tool("iverilog"), "-g2012", "-Wall", "-s", top, "-o", str(image), str(RTL), *map(str, PARTS),
+         str(BENCHES / bench)],
         check=True,
         capture_output=True,
         text=True,

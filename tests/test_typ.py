@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from ramps import EDGE, VDD, digital
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "typ"
@@ -22,23 +23,9 @@ def load(name):
 typ = load("typ")
 trim_post = load("trim_post")
 
-VDD = 1.2
-EDGE = 50e-12
-
 # words of a conversion at typical (macro bench): start at tap 29, stop at tap 18
 START_WORD = "0000000000000011111111111111110000000000"
 STOP_WORD = "0011111111111111111000000000000000111111"
-
-
-def digital(time, changes, start=0):
-    """A logic waveform with 50 ps ramps at the given times, starting at level start."""
-    value = np.full_like(time, start * VDD)
-    level = start
-    for when in changes:
-        level = 1 - level
-        ramp = np.clip((time - when) / EDGE, 0.0, 1.0)
-        value = value + (ramp if level else -ramp) * VDD
-    return value
 
 
 def measures(start=START_WORD, stop=STOP_WORD, lsb=61e-12):

@@ -14,16 +14,7 @@ module tb_trim_search;
 
   trim_search dut (.*);
 
-  int failures = 0;
-  int checks = 0;
-
-  task automatic check(input bit ok, input string what);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("FAIL at %0t ns: %s", $time, what);
-    end
-  endtask
+  bench_checks tally ();
 
   // Search clock
   bit clock_running = 1'b1;
@@ -135,7 +126,7 @@ module tb_trim_search;
     record(-1);
     for (int n = 0; n <= last_edge; n++) begin
       @(negedge clk_search);
-      check(edge_number == n, $sformatf("edge count %0d, expected %0d", edge_number, n));
+      tally.check($sformatf("edge count %0d, expected %0d", edge_number, n), edge_number == n);
       record(n);
     end
   endtask
@@ -151,25 +142,25 @@ module tb_trim_search;
       busy_expected = (n < end_edge);
       witness_set = (n % 4 == 0) && (n < 20) && (n < end_edge);
       code_moves = (n % 4 == 0) && (n <= 20) && (n < end_edge) || (!clean && n == end_edge);
-      check(launch_trace[n] === launch_expected,
-            $sformatf("%s: launch %b after edge %0d", name, launch_trace[n], n));
-      check(busy_trace[n] === busy_expected, $sformatf("%s: busy %b after edge %0d", name, busy_trace[n], n));
+      tally.check($sformatf("%s: launch %b after edge %0d", name, launch_trace[n], n),
+                  launch_trace[n] === launch_expected);
+      tally.check($sformatf("%s: busy %b after edge %0d", name, busy_trace[n], n), busy_trace[n] === busy_expected);
       if (witness_set)
-        check(witness_trace[n] === ~tw_trace[n-1],
-              $sformatf("%s: witness %b after edge %0d, tw %b", name, witness_trace[n], n, tw_trace[n-1]));
+        tally.check($sformatf("%s: witness %b after edge %0d, tw %b", name, witness_trace[n], n, tw_trace[n-1]),
+                    witness_trace[n] === ~tw_trace[n-1]);
       else
-        check(witness_trace[n] === witness_trace[n-1],
-              $sformatf("%s: witness moved to %b after edge %0d", name, witness_trace[n], n));
+        tally.check($sformatf("%s: witness moved to %b after edge %0d", name, witness_trace[n], n),
+                    witness_trace[n] === witness_trace[n-1]);
       if (!code_moves)
-        check(code_trace[n] === code_trace[n-1], $sformatf("%s: code moved after edge %0d", name, n));
-      check(done_trace[n] === (clean && n >= end_edge),
-            $sformatf("%s: done %b after edge %0d", name, done_trace[n], n));
-      check(error_trace[n] === (!clean && n >= end_edge),
-            $sformatf("%s: error %b after edge %0d", name, error_trace[n], n));
+        tally.check($sformatf("%s: code moved after edge %0d", name, n), code_trace[n] === code_trace[n-1]);
+      tally.check($sformatf("%s: done %b after edge %0d", name, done_trace[n], n),
+                  done_trace[n] === (clean && n >= end_edge));
+      tally.check($sformatf("%s: error %b after edge %0d", name, error_trace[n], n),
+                  error_trace[n] === (!clean && n >= end_edge));
       if (!clean && n >= end_edge)
-        check(code_trace[n] === fuse, $sformatf("%s: code %0d after error, fuse %0d", name, code_trace[n], fuse));
+        tally.check($sformatf("%s: code %0d after error, fuse %0d", name, code_trace[n], fuse), code_trace[n] === fuse);
     end
-    check(!busy_trace[-1] && !launch_trace[-1], $sformatf("%s: busy or launch before the start", name));
+    tally.check($sformatf("%s: busy or launch before the start", name), !busy_trace[-1] && !launch_trace[-1]);
   endtask
 
   task automatic finish_search();
@@ -179,11 +170,11 @@ module tb_trim_search;
 
   task automatic check_clean(input logic [4:0] expected, input string name);
     check_schedule(23, 1'b1, name);
-    check(code_trace[23] === expected, $sformatf("%s: code %0d, expected %0d", name, code_trace[23], expected));
-    check(saturated_trace[23] === (expected == 0 || expected == 31),
-          $sformatf("%s: saturated %b with code %0d", name, saturated_trace[23], expected));
-    check(done_edge == 23, $sformatf("%s: done rose at edge %0d", name, done_edge));
-    check(launches_seen == 5, $sformatf("%s: %0d launches", name, launches_seen));
+    tally.check($sformatf("%s: code %0d, expected %0d", name, code_trace[23], expected), code_trace[23] === expected);
+    tally.check($sformatf("%s: saturated %b with code %0d", name, saturated_trace[23], expected),
+                saturated_trace[23] === (expected == 0 || expected == 31));
+    tally.check($sformatf("%s: done rose at edge %0d", name, done_edge), done_edge == 23);
+    tally.check($sformatf("%s: %0d launches", name, launches_seen), launches_seen == 5);
   endtask
 
   task automatic clean_search(input logic [4:0] expected, input string name);
@@ -216,14 +207,14 @@ module tb_trim_search;
         clock_running = 1'b0;
         held = {code, busy, launch, witness, done, error, saturated};
         edges_held = edge_number;
-        check(clk_search === stop_high, $sformatf("%s: clock stopped at %b", name, clk_search));
+        tally.check($sformatf("%s: clock stopped at %b", name, clk_search), clk_search === stop_high);
         repeat (30) begin
           #10;
-          check({code, busy, launch, witness, done, error, saturated} === held,
-                $sformatf("%s: outputs moved while the clock stood", name));
+          tally.check($sformatf("%s: outputs moved while the clock stood", name),
+                      {code, busy, launch, witness, done, error, saturated} === held);
         end
-        check(edge_number == edges_held, $sformatf("%s: edges counted while the clock stood", name));
-        check(busy && !done && !error, $sformatf("%s: busy, done, error while the clock stood", name));
+        tally.check($sformatf("%s: edges counted while the clock stood", name), edge_number == edges_held);
+        tally.check($sformatf("%s: busy, done, error while the clock stood", name), busy && !done && !error);
         clock_running = 1'b1;
       end
     join
@@ -242,31 +233,31 @@ module tb_trim_search;
     // Reset
     #13 rst_n = 1'b1;
     repeat (2) @(negedge clk_search);
-    check(code == fuse && !busy && !launch && !done && !error && !saturated, "outputs after reset");
+    tally.check("outputs after reset", code == fuse && !busy && !launch && !done && !error && !saturated);
     fuse = 5'b01001;
-    #1 check(code == 5'b01001, "code follows fuse after reset");
+    #1 tally.check("code follows fuse after reset", code == 5'b01001);
     fuse = 5'b10110;
 
     // Known answer
     // Period 28 + 5/16 * code taps, first transition at 3.5 taps: code 14 spans 32 taps, code 15 spans 33
     first_16 = 56; period0_16 = 448; slope_16 = 5;
-    check(reference_code() == 14, "reference search gives 14");
+    tally.check("reference search gives 14", reference_code() == 14);
     clean_search(5'd14, "known answer");
 
     // Search time, counted in search cycles from edge 0, which is cycle 1
     $display("done_cycle = %0d", done_edge + 1);
-    check(done_edge + 1 == 24, $sformatf("done at cycle %0d, expected 24", done_edge + 1));
+    tally.check($sformatf("done at cycle %0d, expected 24", done_edge + 1), done_edge + 1 == 24);
 
     // Code held after start_trim drops
     repeat (10) @(negedge clk_search);
-    check(code == 5'd14 && done && !busy && !error, "code held after done");
+    tally.check("code held after done", code == 5'd14 && done && !busy && !error);
     fuse = 5'b00011;
-    #1 check(code == 5'd14, "trimmed code ignores fuse");
+    #1 tally.check("trimmed code ignores fuse", code == 5'd14);
     fuse = 5'b10110;
 
     // Reset returns code to fuse
     reset_pulse();
-    check(code == fuse && !done && !busy && !error, "code on fuse after reset");
+    tally.check("code on fuse after reset", code == fuse && !done && !busy && !error);
 
     // Sweep of line speeds
     for (int p = 22 * 16; p <= 35 * 16; p += 11) begin
@@ -295,7 +286,7 @@ module tb_trim_search;
     // Saturation at 0, no second transition at any code
     period0_16 = 36 * 16; slope_16 = 4;
     clean_search(5'd0, "saturation at 0");
-    check(saturated, "saturated held at 0");
+    tally.check("saturated held at 0", saturated);
 
     // Saturation at 31
     period0_16 = 20 * 16; slope_16 = 4;
@@ -321,7 +312,7 @@ module tb_trim_search;
       tw = 1'(level);
       launches_served = 0;
       failing_search(4, $sformatf("tw held at %0d from power-up", level));
-      check(error && code == fuse, $sformatf("tw held at %0d: error and fuse after the search", level));
+      tally.check($sformatf("tw held at %0d: error and fuse after the search", level), error && code == fuse);
       launches_served = 1000;
     end
     clean_search(5'd14, "search after a missing first sample");
@@ -336,29 +327,26 @@ module tb_trim_search;
     @(negedge clk_search);
     start_trim = 1'b1;
     repeat (6) @(negedge clk_search);
-    check(busy, "busy before the unknown clock");
+    tally.check("busy before the unknown clock", busy);
     clock_running = 1'b0;
     #2 clk_search = 1'bx;
     #2 clk_search = 1'b0;
     clock_running = 1'b1;
-    #1 check(error && !busy && !launch && !done && code == fuse, "error on unknown clock");
+    #1 tally.check("error on unknown clock", error && !busy && !launch && !done && code == fuse);
     repeat (40) @(negedge clk_search);
-    check(error && !busy && !done && code == fuse, "search stays stopped after unknown clock");
+    tally.check("search stays stopped after unknown clock", error && !busy && !done && code == fuse);
     start_trim = 1'b0;
     reset_pulse();
-    check(!error && code == fuse, "reset clears the clock error");
+    tally.check("reset clears the clock error", !error && code == fuse);
     clean_search(5'd14, "search after clock error");
 
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
+    tally.report();
     $finish;
   end
 
   initial begin
     #200000;
-    $display("FAIL: time-out");
-    $display("failures = %0d", failures + 1);
-    $finish;
+    tally.time_out();
   end
 
 endmodule

@@ -16,40 +16,27 @@ module tb_trim_search_reset;
 
   always #4 clk_search = ~clk_search;
 
-  logic [10:0] outputs_now;
-  logic [10:0] ever_unknown = '0;
-  int samples = 0;
-
-  assign outputs_now = {code, busy, launch, witness, done, error, saturated};
-
   // ts and tw stay unknown throughout, as no launch has sampled the line yet
-  task automatic sample_outputs(input int cycles);
-    repeat (cycles) begin
-      @(negedge clk_search);
-      samples++;
-      for (int i = 0; i < 11; i++)
-        if ($isunknown(outputs_now[i])) ever_unknown[i] = 1'b1;
-    end
-  endtask
+  unknown_watch #(.WIDTH(11)) watch (.clk(clk_search), .bits({code, busy, launch, witness, done, error, saturated}));
 
   initial begin
     // Power-up with rst_n unknown, then reset
     #10 rst_n = 1'b0;
-    #1 sample_outputs(3);
+    #1 watch.sample(3);
     rst_n = 1'b1;
-    sample_outputs(20);
+    watch.sample(20);
 
     // Reset in the middle of a search, with launch high after edge 3
     start_trim = 1'b1;
     repeat (4) @(negedge clk_search);
     #1 rst_n = 1'b0;
-    sample_outputs(2);
+    watch.sample(2);
     rst_n = 1'b1;
     start_trim = 1'b0;
-    sample_outputs(20);
+    watch.sample(20);
 
-    $display("samples = %0d", samples);
-    $display("unknown_outputs = %0d", $countones(ever_unknown));
+    $display("samples = %0d", watch.samples);
+    $display("unknown_outputs = %0d", $countones(watch.ever_unknown));
     $finish;
   end
 
