@@ -19,7 +19,8 @@ their schematics; the model's figures come from the real-number model with its p
 logic's from Icarus and the routed logic. Each figure names its bench and run. "Sign-off run" is ``.ci/run`` on a
 clean clone of commit 7b54bbc (2026-12-26), the whole ``signoff run`` of ``signoff/achtic.toml`` and
 ``signoff/line.toml`` that CI makes (figures in ``build/signoff/*/spec/values.csv``); "clean-clone run" is the
-same on commit 95fe060, which gives row lsb_trimmed_line; "session run" is a ``signoff sim`` run of one bench named
+same on commit 95fe060, which gives row lsb_trimmed_line; the latest clean-clone run, of commit 19cc238, gave every
+figure of both configurations again to the last digit; "session run" is a ``signoff sim`` run of one bench named
 in the README or in Design failures.
 
 Pins
@@ -224,7 +225,8 @@ Results). The analog blocks other than the line are their schematics in every ro
      - 15
      - each corner
      - extracted line
-     - macro, sign-off run
+     - macro, sign-off run; macro bench's post.log in the latest clean-clone run, where signoff gave the row an
+       error on the locked out_of_reach records
    * - function_typ
      - within 1 LSB
      - 0.700 LSB, decoded with 62.5 ps
@@ -425,7 +427,10 @@ The sign-off of ``signoff/achtic.toml`` ends SIGNOFF OPEN, not PASS: every row t
 ``signoff/pending``. These are the rows that stand unmet or not built:
 
 - power at typical (1.616 mW against 1.2 mW), after three recorded attempts;
-- trim_cycles at ss_1v08_m40, where code 31 still gives 31 taps a period, so the search ends saturated;
+- trim_cycles at ss_1v08_m40, where code 31 still gives 31 taps a period, so the search ends saturated; the
+  locked limits carry the row's three attempts as out_of_reach records, which signoff 1.6c reads as file names,
+  so in the latest clean-clone run the row is an error in the sign-off and its figures at tt and ff come from the
+  macro bench's own log;
 - the banks' flip-flops are transmission-gate flip-flops, not the TSPC flip-flops that the specification names;
 - four benches run over the plan's CPU budget a run.
 

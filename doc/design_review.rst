@@ -138,7 +138,7 @@ given in the row or in Design failures.
      - Four search cycles a bit, sixteen conversions in 3 ns slots (246 ns in all), lsb_trimmed from the lsb bench,
        one linearity bench, power from idle power and one conversion, shared leaf clock inverters, 7 ps step cap.
      - Every bench's CPU a run in the README from the sign-off run and the clean-clone run.
-     - Clean-clone run at 95fe060: macro 46.0 to 50.9 minutes a run, lsb 3.5 to 5.7, linearity 6.2 to 12.2, dac 5.1 to 6.0, power 5.7 (those four over their budgets, pending) with the drawn line's 660 transistors; the whole CI 70 min 29 s (README).
+     - Clean-clone run at 95fe060: macro 46.0 to 50.9 minutes a run, lsb 3.5 to 5.7, linearity 6.2 to 12.2, dac 5.1 to 6.0, power 5.7 (those four over their budgets, pending) with the drawn line's 660 transistors; the whole CI 70 min 29 s (README). Clean-clone run at 19cc238, same decks: macro 47.6 to 52.7, lsb 3.2 to 4.8, linearity 7.1 to 14.0, dac 5.8 to 6.2, power 5.9; the whole CI 75 min 46 s (README).
    * - R14
      - Power a third over, and bias current cut without regard to settling.
      - medium
@@ -205,7 +205,7 @@ given in the row or in Design failures.
      - medium
      - Every run budgeted at its real length; the macro's minutes set from its first timed run.
      - README table of every run's CPU from the sign-off run and the clean-clone run.
-     - Clean-clone run at 95fe060: macro 46.0 to 50.9 minutes a run, lsb 3.5 to 5.7, linearity 6.2 to 12.2, dac 5.1 to 6.0, power 5.7 (those four over their budgets, pending) with the drawn line's 660 transistors; the whole CI 70 min 29 s (README).
+     - Clean-clone run at 95fe060: macro 46.0 to 50.9 minutes a run, lsb 3.5 to 5.7, linearity 6.2 to 12.2, dac 5.1 to 6.0, power 5.7 (those four over their budgets, pending) with the drawn line's 660 transistors; the whole CI 70 min 29 s (README). Clean-clone run at 19cc238, same decks: macro 47.6 to 52.7, lsb 3.2 to 4.8, linearity 7.1 to 14.0, dac 5.8 to 6.2, power 5.9; the whole CI 75 min 46 s (README).
    * - R25
      - A trim that cannot converge still passed.
      - medium

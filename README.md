@@ -190,8 +190,9 @@ The delay line is its extraction in every transistor figure below, and every oth
 `build/signoff/*/spec/values.csv`). The crossings run (next section) shared the machine with it. There the line
 configuration's bench ran out of its 10 minutes at ff, with 13 runs on the 8 cores; the line bench now starts at the
 process's own code (Design failures, "The line bench ran out of time"), and row lsb_trimmed_line comes from the
-clean-clone run, `.ci/run` on a clean clone of commit 95fe060 with an empty HOME, the final check of this code
-(CPU time of the benches).
+clean-clone run, `.ci/run` on a clean clone of commit 95fe060 with an empty HOME (CPU time of the benches). The
+latest clean-clone run, of commit 19cc238 (the repeated code mended, no circuit or deck changed), gave every figure
+below again, the same to the last digit in `values.csv` of both configurations.
 "Session run" is a `signoff sim` of one bench, named where it is used. The margin is the distance to the nearer
 limit, negative where the row is missed.
 
@@ -203,9 +204,9 @@ limit, negative where the row is missed.
 | lsb_drift | 53.125 to 71.875 ps | 59.895 to 64.810 ps | tt, four points | extracted line | 6.770 ps | lsb | sign-off run |
 | | | 58.680 to 71.195 ps | ss, four points | extracted line | 0.680 ps | lsb | sign-off run |
 | | | 60.063 to 67.940 ps | ff, four points | extracted line | 3.935 ps | lsb | sign-off run |
-| trim_cycles | at most 40 | 25 (code 11) | tt_1v20_27 | extracted line | 15 | macro | sign-off run |
-| | | 25 (code 14) | ff_1v32_125 | extracted line | 15 | macro | sign-off run |
-| | | no figure: saturated at code 31, not converged (pending) | ss_1v08_m40 | extracted line | | macro | sign-off run |
+| trim_cycles | at most 40 | 25 (code 11) | tt_1v20_27 | extracted line | 15 | macro | sign-off run; macro bench's post.log in the latest clean-clone run |
+| | | 25 (code 14) | ff_1v32_125 | extracted line | 15 | macro | sign-off run; macro bench's post.log in the latest clean-clone run |
+| | | no figure: saturated at code 31, not converged (pending) | ss_1v08_m40 | extracted line | | macro | sign-off run; latest clean-clone run |
 | function_typ | within 1 LSB | 0.700 LSB | tt_1v20_27 | extracted line | 0.300 LSB | macro | sign-off run |
 | function | within 1 LSB | 0.464 LSB | tt_1v20_27 | extracted line | 0.536 LSB | macro | sign-off run |
 | | | 0.484 LSB | ff_1v32_125 | extracted line | 0.516 LSB | macro | sign-off run |
@@ -240,7 +241,10 @@ against at least 8), `tests/faults/dac_bit2_label.patch` by model_lsb (-3.857 to
 
 Function at ss_1v08_m40 is met by 0.226 LSB, with the search saturated at code 31 there (65.265 ps a stage in the
 macro bench and 31 taps a period), so trim_cycles has no figure at that corner ("The slow corner cannot converge" in
-Design failures).
+Design failures). The locked limits now carry the row's three attempts as out_of_reach records. In the latest
+clean-clone run signoff 1.6c read each record as a file name and gave the row an error ("there is no file attempt
+1, ...") with no figure in `values.csv`, so the trim_cycles figures above for that run are read from the macro
+bench's own `post.log` at each corner; the pending row starts with `tool:` and says so.
 
 ## Crossings
 
@@ -355,28 +359,32 @@ code 7, 32 taps a period, as the macro bench gave then. Neither has been run on 
 Minutes a run in two runs, one ngspice thread a run, against the plan's CPU budget a run at the loaded rate. In the
 sign-off run (clean clone of 7b54bbc, Results) the crossings run shared the machine, two runs at a time beside the
 sign-off's 8 and 3, so its minutes read high; it took 90 min 47 s from start to verdict. The clean-clone run is
-`.ci/run` on a fresh clone of commit 95fe060 with an empty HOME and nothing else on the machine. It took 70 min 29 s
-from start to verdict, ended SIGNOFF OPEN for `signoff/achtic.toml` (every failure in `signoff/pending`) and
-SIGNOFF PASS for `signoff/line.toml`, and its `values.csv` for the macro equals the sign-off run's. For the macro and
+`.ci/run` on a fresh clone of commit 19cc238 with an empty HOME and nothing else on the machine. It took 75 min 46 s
+from start to exit, ended SIGNOFF OPEN for `signoff/achtic.toml` (every failure in `signoff/pending`) and
+SIGNOFF PASS for `signoff/line.toml`, and its `values.csv` files equal the sign-off run's. The clean-clone run of
+95fe060, with the same circuits and decks, took 70 min 29 s, with these minutes a run: macro 48.6 (tt), 50.9 (ff)
+and 46.0 (ss), linearity 6.2 to 12.2 (9.3 on average), lsb 3.5 to 5.7 (4.4 on average), dac 5.1 to 6.0, power 5.7,
+clockstop 6.7, hold 3.9, line 4.1 to 6.8. The same decks thus move by up to 3 minutes a run between two runs on an
+otherwise idle machine, and CI's 80 minutes have about 4 to spare. For the macro and
 the stopped-clock deck the figure is ngspice's own analysis time from the run's log; for the other benches it is
 the time from a run's first file to its last, which is close to CPU time with one thread a run. The model, density,
 logic and flow benches have no budget in the plan.
 
 | bench | runs | sign-off run | clean-clone run | budget | within |
 |---|---|---|---|---|---|
-| macro | 3 | 62.7 (tt), 64.2 (ff), 61.4 (ss) | 48.6 (tt), 50.9 (ff), 46.0 (ss) | 60 | yes in the clean-clone run |
-| clockstop | 1 | 8.1 | 6.7 | 15 | yes |
-| lsb | 15 | 4.5 to 7.3, 5.7 on average | 3.5 to 5.7, 4.4 on average | 5 | no (pending, `bench_cpu_budget`) |
-| linearity | 23 | 9.1 to 15.8, 12.4 on average | 6.2 to 12.2, 9.3 on average | 8 | no (pending, `bench_cpu_budget`) |
-| dac | 6 | 5.8 to 7.4 | 5.1 to 6.0 | 5 | no (pending, `bench_cpu_budget`) |
-| power | 1 | 7.4 | 5.7 | 5 | no (pending, `bench_cpu_budget`) |
-| hold | 1 | 5.3 | 3.9 | 5 | yes in the clean-clone run |
+| macro | 3 | 62.7 (tt), 64.2 (ff), 61.4 (ss) | 51.6 (tt), 52.7 (ff), 47.6 (ss) | 60 | yes in the clean-clone run |
+| clockstop | 1 | 8.1 | 7.7 | 15 | yes |
+| lsb | 15 | 4.5 to 7.3, 5.7 on average | 3.2 to 4.8, 3.9 on average | 5 | in this run; 5.7 at most in the run of 95fe060 (pending, `bench_cpu_budget`) |
+| linearity | 23 | 9.1 to 15.8, 12.4 on average | 7.1 to 14.0, 10.5 on average | 8 | no (pending, `bench_cpu_budget`) |
+| dac | 6 | 5.8 to 7.4 | 5.8 to 6.2 | 5 | no (pending, `bench_cpu_budget`) |
+| power | 1 | 7.4 | 5.9 | 5 | no (pending, `bench_cpu_budget`) |
+| hold | 1 | 5.3 | 4.4 | 5 | yes in the clean-clone run |
 | tap_load | 3 | 0.2 to 0.3 | 0.2 | 5 | yes |
-| model | 3 | 3.4 to 4.2 | 2.8 to 3.1 | none | |
-| density | 1 | 4.9 | 4.1 | none | |
-| flow | 1 | 2.3 | 1.6 | none | |
+| model | 3 | 3.4 to 4.2 | 3.0 to 3.2 | none | |
+| density | 1 | 4.9 | 4.3 | none | |
+| flow | 1 | 2.3 | 1.7 | none | |
 | logic | 1 | under 0.1 | under 0.1 | none | |
-| line (line configuration) | 3 | ff ran out of its 10 minutes | 4.1 to 6.8 | 5 | no (pending, `bench_cpu_budget`) |
+| line (line configuration) | 3 | ff ran out of its 10 minutes | 4.0 to 5.6 | 5 | no (pending, `bench_cpu_budget`) |
 
 The drawn line costs every bench that holds it: Magic's extraction has 660 transistors, one a finger, where the
 schematic had 176 (Design failures, "The drawn line was faster than its schematic"), so a macro deck simulates about
