@@ -250,7 +250,7 @@ module logic_bench;
     tally.check({name, "_edge"}, edge_position(bubbled) == edge_position(word));
     tally.check({name, "_count"}, trim_count(bubbled) == trim_count(word));
     tally.check({name, "_logic_count"}, {probe.span, probe.first_found, probe.second_found}
-                                  === {span, first_found, second_found});
+                                        === {span, first_found, second_found});
   endtask
 
   // Sequence
