@@ -606,3 +606,21 @@ and the fourth deck ran past the time-out. The line bench now runs its first dec
 command benches' search does, so tt decides in two decks and ff and ss in three. In the clean-clone run of commit
 95fe060 the three runs took 4.1 to 6.8 minutes and the configuration gave SIGNOFF PASS.
 
+
+CI ran past 80 minutes on the same decks
+----------------------------------------
+
+Two clean-clone runs of ``.ci/run`` with no circuit, deck or bench changed between them (commits 19cc238 and
+128b154, which differ in the README, the datasheet, the design review, ``signoff/pending`` and one aligned line of
+the logic bench) took 75 min 46 s and 83 min 23 s, both green. Every figure in ``values.csv`` is the same in both.
+The time moved with the machine's speed: ngspice's own analysis time of the macro decks, which is CPU time, rose
+from 47.6 to 52.7 minutes a run to 55.3 to 59.6, and the linearity runs went from 10.5 to 11.3 minutes on average.
+The scheduling did not cause it. The sign-off is CPU-bound: its runs add up to about 540 CPU minutes on 8 cores, and
+signoff starts clockstop and the three dac runs at 27 C about 69 minutes in. The faults then take another 6 minutes.
+A run at the machine's slower speed therefore passes 80 minutes, while CI's limit is 120.
+
+The cause is the same as for ``bench_cpu_budget``: linearity, dac and power, and in the slower run lsb too, run
+over their budgets a run with the drawn line. Each linearity sample spends about 3.3 minutes on three search decks,
+2 on the line deck and 5 on the two banks' sampling decks. The fix is to cut those benches' CPU with every check
+kept, before any new row is added, and it is not made yet. The figures stand in ``signoff/pending``
+(``bench_cpu_budget``) and in the README (CPU time of the benches).

@@ -364,8 +364,12 @@ from start to exit, ended SIGNOFF OPEN for `signoff/achtic.toml` (every failure 
 SIGNOFF PASS for `signoff/line.toml`, and its `values.csv` files equal the sign-off run's. The clean-clone run of
 95fe060, with the same circuits and decks, took 70 min 29 s, with these minutes a run: macro 48.6 (tt), 50.9 (ff)
 and 46.0 (ss), linearity 6.2 to 12.2 (9.3 on average), lsb 3.5 to 5.7 (4.4 on average), dac 5.1 to 6.0, power 5.7,
-clockstop 6.7, hold 3.9, line 4.1 to 6.8. The same decks thus move by up to 3 minutes a run between two runs on an
-otherwise idle machine, and CI's 80 minutes have about 4 to spare. For the macro and
+clockstop 6.7, hold 3.9, line 4.1 to 6.8. The clean-clone run of 128b154, again with the same circuits and decks,
+took 83 min 23 s, past the project's 80 minutes: the machine ran slower, so the macro's own ngspice analysis time
+rose to 58.4 (tt), 59.6 (ff) and 55.3 (ss), linearity to 7.0 to 17.5 (11.3 on average), lsb 4.1 to 7.1, dac 5.5 to
+7.0, power 5.5, clockstop 7.2, hold 4.2, line 5.6 to 8.5. The same decks thus move by 10 to 16 % between runs on an
+otherwise idle machine, and at the slower speed CI passes 80 minutes (Design failures, "CI ran past 80 minutes on
+the same decks"; pending, `bench_cpu_budget`). For the macro and
 the stopped-clock deck the figure is ngspice's own analysis time from the run's log; for the other benches it is
 the time from a run's first file to its last, which is close to CPU time with one thread a run. The model, density,
 logic and flow benches have no budget in the plan.
