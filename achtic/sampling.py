@@ -17,14 +17,18 @@ from achtic import search
 
 FLIP_FLOPS_PER_LEAF = 5
 LEAVES = 8
-CLOCK_NS = (0.3, 1.3)          # two rising edges: the first clears the word to the old level, the second samples
-CLOCK_HIGH_NS = 0.5            # the master is open again 0.45 ns before the earliest tap of a bisection
-READ_NS = 2.1                  # 0.8 ns after the sampling edge: q settles within 0.3 ns on the slow process
-STOP_NS = 2.2
+CLOCK_NS = (0.2, 1.0)          # two rising edges: the first clears the word to the old level, the second samples
+CLOCK_HIGH_NS = 0.35           # q took the old level 0.23 ns after its leaf rose, 0.12 ns before the leaf fell (*)
+READ_NS = 1.6                  # 0.6 ns after the sampling edge: q crossed 0.16 to 0.23 ns after its leaf (*)
+STOP_NS = 1.65
 STEP_PS = 7                    # differences of crossings within 0.2 ps of a 1 ps run (make steps)
 EDGE_PS = 80.0
-BRACKET_PS = (-120.0, 8.0)     # the tap inverter puts every offset 30 to 70 ps before the leaf
-ITERATIONS = 7                 # 128 ps / 2**7 = 1 ps
+PROBE_NS = 0.2                 # the probe's taps cross this long before the sampling edge, the master open again
+BRACKET_PS = (-104.0, -8.0)    # run means lay 34.5 to 71.6 ps before the leaf, spreads at most 22 ps (**)
+ITERATIONS = 6                 # 96 ps / 2**6 = 1.5 ps; the offsets enter thresholds that need 2.5 ps
+RESOLUTION_PS = (BRACKET_PS[1] - BRACKET_PS[0]) / 2 ** ITERATIONS
+# (*) a probe deck of this module at ss_1v08_m40, nominal, the slowest corner, with its waveforms read
+# (**) the linearity bench's 23 runs in the clean-clone run of 59688be, with a bracket of -120 to +8 ps
 
 
 def deck(header, netlist, vdd, crossings_ns, polarities):
@@ -74,20 +78,21 @@ def _taken(values, index, rising, vdd):
 def offsets(header, netlist, folder, vdd, polarities, log=None):
     """Sampling offset in seconds of each flip-flop (len(polarities) of them, at most 40), by parallel bisection.
 
-    A first deck with every tap 300 ps before the clock finds each leaf's arrival; the bisection then places each
-    tap node's crossing against its leaf within a bracket of -120 to +8 ps. A flip-flop whose offset lies outside the
+    A first deck with every tap PROBE_NS before the clock finds each leaf's arrival; the bisection then places
+    each tap node's crossing against its leaf within BRACKET_PS. A flip-flop whose offset lies outside the
     bracket takes every trial alike, so its bisection ends on the bracket's end, which is an error: the bisection
     checks the bracket without decks of its own."""
     count = len(polarities)
     if not 0 < count <= LEAVES * FLIP_FLOPS_PER_LEAF:
         raise ValueError(f"between 1 and {LEAVES * FLIP_FLOPS_PER_LEAF} flip-flops, not {count}")
-    probe = search.run(deck(header, netlist, vdd, [CLOCK_NS[1] - 0.3] * count, polarities), folder, "sampling_probe")
+    probe = search.run(deck(header, netlist, vdd, [CLOCK_NS[1] - PROBE_NS] * count, polarities), folder,
+                       "sampling_probe")
     leaves = [probe[f"leaf_{leaf}"] for leaf in range(LEAVES)]
     # the tap node crosses a little after its source's ramp midpoint: the input's load on 1 kohm
-    lags = [probe[f"tap_{index}"] - (CLOCK_NS[1] - 0.3) * 1e-9 for index in range(count)]
+    lags = [probe[f"tap_{index}"] - (CLOCK_NS[1] - PROBE_NS) * 1e-9 for index in range(count)]
     for index, rising in enumerate(polarities):
         if _taken(probe, index, rising, vdd) is not True:
-            raise search.SimulationError(f"flip-flop {index} missed a tap 300 ps before its clock")
+            raise search.SimulationError(f"flip-flop {index} missed a tap {PROBE_NS * 1e3:.0f} ps before its clock")
     leaf_of = [leaves[index // FLIP_FLOPS_PER_LEAF] for index in range(count)]
     low = [BRACKET_PS[0]] * count     # the flip-flop takes the new value with the tap node crossing here
     high = [BRACKET_PS[1]] * count    # and keeps the old value here
@@ -110,12 +115,11 @@ def offsets(header, netlist, folder, vdd, polarities, log=None):
                 high[index] = trial[index]
         if log:
             log(f"sampling bisection {step + 1}: widest bracket {max(b - a for a, b in zip(low, high)):.2f} ps")
-    resolution = (BRACKET_PS[1] - BRACKET_PS[0]) / 2 ** ITERATIONS
     for index in range(count):
-        if high[index] <= BRACKET_PS[0] + resolution:
-            raise search.SimulationError(f"flip-flop {index} missed a tap {-BRACKET_PS[0]:.0f} ps early")
-        if low[index] >= BRACKET_PS[1] - resolution:
-            raise search.SimulationError(f"flip-flop {index} took a tap {BRACKET_PS[1]:.0f} ps late")
+        if high[index] <= BRACKET_PS[0] + RESOLUTION_PS:
+            raise search.SimulationError(f"flip-flop {index} missed a tap {-BRACKET_PS[0]:.0f} ps before its leaf")
+        if low[index] >= BRACKET_PS[1] - RESOLUTION_PS:
+            raise search.SimulationError(f"flip-flop {index} took a tap {-BRACKET_PS[1]:.0f} ps before its leaf")
     return [(a + b) / 2 * 1e-12 for a, b in zip(low, high)]
 
 

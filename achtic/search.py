@@ -8,6 +8,7 @@ import subprocess
 from pathlib import Path
 
 from achtic import decode
+from achtic import memo as _memo
 
 ROOT = Path(__file__).resolve().parent.parent
 TAPS = 40
@@ -18,9 +19,11 @@ CODE_BITS = 5
 # at 2 ns: the DC line is the state that follows a falling edge, so the word then already shows the edge of 0 ns 32
 # taps behind the edge of 2 ns, and it reads as the word of a later edge does. At typical, code 10 gave the same word
 # launched before the 2 ns edge and read at 4.4 ns as launched before the 4 ns edge and read at 6.4 ns. The word is
-# read at 4.4 ns: on the slow process at 27 C and 1.2 V the bits still move at 3.4 ns and settle by 4.0 ns.
+# read at 3.9 ns: at 27 C and 1.2 V the start tree's first leaf rose at 3.04 (tt), 3.19 (ss) and 2.95 ns (ff), and
+# the last bit left the band between a quarter and three quarters of the supply at 3.24, 3.63 and 3.12 ns (search
+# decks at the three processes' searched codes with their word saved, read as waveforms).
 # A line deck times edge 2 (at 2 ns) at every tap and fires the pins once it has left tap 39 on the slow process.
-SEARCH_TIMES = (1.1, 4.4, 4.5)   # launch, read, stop in ns
+SEARCH_TIMES = (1.1, 3.9, 4.0)   # launch, read, stop in ns
 EVENT_TIMES = (2.0, 6.0, 7.0)    # timed edge, pins, stop in ns
 TIMED_EDGE = 2
 LEAVES = 8
@@ -158,8 +161,20 @@ rstop stop_source stop 50"""
                        stop_ns)
 
 
-def run(deck_text, folder, name):
-    """Run one deck with ngspice; every measure must have run. Returns {name: value}."""
+def run(deck_text, folder, name, memo=False):
+    """Run one deck with ngspice; every measure must have run. Returns {name: value}.
+
+    With memo, a deck that another run of this sign-off has simulated alike is read from its record (achtic.memo),
+    and the command's output says so."""
+    if not memo:
+        return _simulate(deck_text, folder, name)
+    values, source = _memo.run_once(deck_text, folder, name, lambda: _simulate(deck_text, folder, name))
+    if source:
+        print(f"# {name}: the measures of {source}, whose deck and included files equal this one's")
+    return values
+
+
+def _simulate(deck_text, folder, name):
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -224,7 +239,7 @@ def search(header, netlist, folder, vdd, log=print):
 
     def count_at(code):
         if code not in counts:
-            values = run(core_deck(header, netlist, code, vdd), folder, f"search_{code:02d}")
+            values = run(core_deck(header, netlist, code, vdd), folder, f"search_{code:02d}", memo=True)
             word = word_of(values, vdd)
             counts[code] = decode.trim_count(word)
             keep = counts[code] is not None and counts[code] <= PERIOD_TAPS
@@ -272,7 +287,7 @@ def meets_criterion(counts, code):
 def line_times(header, netlist, folder, code, vdd):
     """Crossing times of one clock edge at every tap, and each tree's leaf arrivals after start and stop fired
     together, in seconds: (taps, start leaves, stop leaves)."""
-    values = run(event_deck(header, netlist, code, vdd), folder, f"line_{code:02d}")
+    values = run(event_deck(header, netlist, code, vdd), folder, f"line_{code:02d}", memo=True)
     taps = [values[f"line_{index}"] for index in range(TAPS)]
     start = [values[f"sck_{leaf}"] for leaf in range(LEAVES)]
     stop = [values[f"pck_{leaf}"] for leaf in range(LEAVES)]

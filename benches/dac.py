@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Trim DAC bench: floor and tap delay at all 32 codes on the loaded drawn line, and bias settling after code steps."""
+"""Trim DAC bench: floor and tap delay at all 32 codes on the loaded drawn line, and bias settling after code steps.
+
+With --reach it runs only the sweep's two ends, codes 0 and 31, for the trim's reach rows at 27 C and 1.2 V: the
+same deck as the whole sweep at those two codes, each code a transient of its own from its own operating point."""
 import os
 import re
 import resource
@@ -294,10 +297,36 @@ def settle_time(data, final, tolerance):
     return worst
 
 
+def reach(header, netlist, folder, vdd, starve):
+    """Tap delay at the two ends of the code range only."""
+    ends = [0, CODES - 1]
+    log = ngspice(folder, "sweep", sweep_deck(header, netlist, vdd, starve, codes=ends))
+    edges = rows(log, "edges", 2 * (MEASURED + 1))
+    if set(edges) != set(ends):
+        fail(f"tap delay missing at codes {sorted(set(ends) - set(edges))}")
+    for code in ends:
+        delay, rise, fall = stage_delays(edges[code])
+        print(f"lsb_code{code}_ps = {delay:.3f}")
+        print(f"rise_code{code}_ps = {rise:.3f}")
+        print(f"fall_code{code}_ps = {fall:.3f}")
+    print_cpu()
+
+
+def print_cpu():
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# ngspice CPU time {cpu.ru_utime + cpu.ru_stime:.1f} s")
+
+
 def main():
+    arguments = sys.argv[1:]
+    if arguments not in ([], ["--reach"]):
+        fail(f"unknown arguments {' '.join(arguments)}; the only one is --reach")
     header, netlist, folder, vdd = environment()
     folder.mkdir(parents=True, exist_ok=True)
     starve = starve_devices(netlist)
+    if arguments == ["--reach"]:
+        reach(header, netlist, folder, vdd, starve)
+        return
 
     # bias voltages at DC
     log = ngspice(folder, "bias", op_deck(header, netlist, vdd, starve, [0, 15, 16, 31]))
@@ -345,9 +374,7 @@ def main():
         print(f"settle_{start}_{end}_ns = {value:.3f}")
         worst = max(worst, value)
     print(f"settle_ns = {worst:.3f}")
-
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# ngspice CPU time {cpu.ru_utime + cpu.ru_stime:.1f} s")
+    print_cpu()
 
 
 if __name__ == "__main__":

@@ -35,14 +35,14 @@ def test_bisection_finds_known_offsets(monkeypatch):
     found = sampling.offsets(Path("h"), Path("n"), Path("."), VDD, sampling.tap_polarities(40))
     assert len(found) == 40
     for got, want in zip(found, known):
-        assert abs(got - want) <= 0.5e-12
+        assert abs(got - want) <= sampling.RESOLUTION_PS / 2 * 1e-12
 
 
 def test_offset_outside_the_bracket_fails(monkeypatch):
-    known = [0.0] * 40
-    known[7] = 80e-12
+    known = [-50e-12] * 40
+    known[7] = 0.0
     monkeypatch.setattr(sampling.search, "run", fake_run(known))
-    with pytest.raises(search.SimulationError, match="flip-flop 7 took a tap 8 ps late"):
+    with pytest.raises(search.SimulationError, match="flip-flop 7 took a tap 8 ps before its leaf"):
         sampling.offsets(Path("h"), Path("n"), Path("."), VDD, sampling.tap_polarities(40))
 
 
@@ -50,7 +50,7 @@ def test_a_flip_flop_that_never_takes_the_tap_fails(monkeypatch):
     known = [0.0] * 40
     known[3] = -400e-12
     monkeypatch.setattr(sampling.search, "run", fake_run(known))
-    with pytest.raises(search.SimulationError, match="flip-flop 3 missed a tap 300 ps before its clock"):
+    with pytest.raises(search.SimulationError, match="flip-flop 3 missed a tap 200 ps before its clock"):
         sampling.offsets(Path("h"), Path("n"), Path("."), VDD, sampling.tap_polarities(40))
 
 
@@ -68,7 +68,7 @@ def test_a_flip_flop_that_needs_the_tap_too_early_fails(monkeypatch):
     known = [-50e-12] * 40
     known[12] = -130e-12
     monkeypatch.setattr(sampling.search, "run", fake_run(known))
-    with pytest.raises(search.SimulationError, match="flip-flop 12 missed a tap 120 ps early"):
+    with pytest.raises(search.SimulationError, match="flip-flop 12 missed a tap 104 ps before its leaf"):
         sampling.offsets(Path("h"), Path("n"), Path("."), VDD, sampling.tap_polarities(40))
 
 
