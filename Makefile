@@ -12,7 +12,7 @@ cells := $(basename $(notdir $(wildcard cells/*.sch)))
 netlists := $(patsubst %,build/cells/%.spice,$(cells))
 symbols := $(wildcard cells/*.sym)
 
-.PHONY: all netlists logic layout flow density crossings macro typ trim steps test pytest signoff plots clean
+.PHONY: all netlists logic layout flow density crossings macro typ trim trim_corner steps test pytest signoff plots clean
 
 all: netlists logic
 
@@ -70,7 +70,13 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-layout: build/layout/delay_line.gds netlists
+# The checks and the extraction run again only when the drawing, the netlists, the rule script or the line's
+# configuration changed, so that targets run at once in one checkout do not redo them into the same folders.
+layout: build/layout/checked
+
+build/layout/checked: build/layout/delay_line.gds $(netlists) build/cells/delay_line_lvs.spice layout/kit_rules.py \
+  signoff/line.toml
+	rm -f $@
 	rm -rf build/layout/drc
 	$(PYTHON_EXE) $(KIT_DRC) --path=$< --topcell=delay_line --run_dir=build/layout/drc --mp=1 --no_density \
 	  > build/layout/drc.log 2>&1 || { tail -20 build/layout/drc.log; exit 1; }
@@ -79,6 +85,7 @@ layout: build/layout/delay_line.gds netlists
 	@echo "kit DRC: no violations (build/layout/drc.log)"
 	$(PYTHON_EXE) layout/kit_rules.py $< --top delay_line
 	signoff extract signoff/line.toml delay_line
+	touch $@
 
 build/layout/delay_line.gds: layout/delay_line.tcl
 	@mkdir -p $(@D)
@@ -113,10 +120,14 @@ trim_process = $(word 1,$(subst _, ,$(CORNER)))
 trim_vdd = $(subst v,.,$(word 2,$(subst _, ,$(CORNER))))
 trim_temp = $(subst m,-,$(word 3,$(subst _, ,$(CORNER))))
 trim_corner = $(firstword $(filter $(trim_process)_%,tt_1v20_27 ss_1v08_m40 ff_1v32_125))
-trim: all layout
+trim: trim_corner all layout
 	@[ -n "$(trim_corner)" ] || { echo "CORNER=$(CORNER): no sign-off corner has the process $(trim_process)"; exit 1; }
 	@status=0; signoff sim benches/targets.toml trim --corner $(trim_corner) --at vdd=$(trim_vdd) --at temp=$(trim_temp) \
 	  -j 1 --out build/trim || status=$$?; cat build/trim/spec/trim/*/post.log; exit $$status
+
+trim_corner:
+	@echo "$(CORNER)" | grep -Eq '^[a-z]{2}_[0-9]v[0-9]+_m?[0-9]+$$' || { echo "CORNER=$(CORNER): give \
+	PROCESS_<volts>v<decimals>_<temperature> with m for minus, for instance ss_1v20_27 or tt_1v08_m40"; exit 1; }
 
 # CPU against error of the step cap and reltol on the whole macro at typical, against a 1 ps run
 steps: all layout

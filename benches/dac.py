@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Trim DAC bench: floor and tap delay at all 32 codes on the loaded drawn line, and bias settling after code steps.
 
-With --reach it runs only the sweep's two ends, codes 0 and 31, for the trim's reach rows at 27 C and 1.2 V: the
-same deck as the whole sweep at those two codes, each code a transient of its own from its own operating point."""
+With --reach it runs only the floor and the sweep's two ends, codes 0 and 31, for the trim's reach rows at 27 C and
+1.2 V: the same decks as the whole bench's at those two codes, each code a transient of its own from its own
+operating point."""
 import os
 import re
 import resource
@@ -297,19 +298,36 @@ def settle_time(data, final, tolerance):
     return worst
 
 
+def floor_delays(header, netlist, folder, vdd):
+    log = ngspice(folder, "floor", floor_deck(header, netlist, vdd))
+    edges = rows(log, "edges", 2 * (MEASURED + 1))
+    if set(edges) != {99}:
+        fail("floor measures missing")
+    floor, floor_rise, floor_fall = stage_delays(edges[99])
+    print(f"floor_ps = {floor:.3f}")
+    print(f"floor_rise_ps = {floor_rise:.3f}")
+    print(f"floor_fall_ps = {floor_fall:.3f}")
+
+
 def reach(header, netlist, folder, vdd, starve):
-    """Tap delay at the two ends of the code range only."""
+    """The floor, and the tap delay at the two ends of the code range only."""
+    floor_delays(header, netlist, folder, vdd)
     ends = [0, CODES - 1]
     log = ngspice(folder, "sweep", sweep_deck(header, netlist, vdd, starve, codes=ends))
     edges = rows(log, "edges", 2 * (MEASURED + 1))
     if set(edges) != set(ends):
         fail(f"tap delay missing at codes {sorted(set(ends) - set(edges))}")
-    for code in ends:
-        delay, rise, fall = stage_delays(edges[code])
-        print(f"lsb_code{code}_ps = {delay:.3f}")
+    print_ends({code: stage_delays(edges[code]) for code in ends})
+    print_cpu()
+
+
+def print_ends(delays):
+    """Mean, rising-output and falling-output stage delay at codes 0 and 31, from {code: stage_delays(...)}."""
+    for code in [0, CODES - 1]:
+        mean, rise, fall = delays[code]
+        print(f"lsb_code{code}_ps = {mean:.3f}")
         print(f"rise_code{code}_ps = {rise:.3f}")
         print(f"fall_code{code}_ps = {fall:.3f}")
-    print_cpu()
 
 
 def print_cpu():
@@ -339,14 +357,7 @@ def main():
     print(f"bias_power_code16_uw = {-bias[16][2] * vdd * 1e6:.2f}")
 
     # floor
-    log = ngspice(folder, "floor", floor_deck(header, netlist, vdd))
-    edges = rows(log, "edges", 2 * (MEASURED + 1))
-    if set(edges) != {99}:
-        fail("floor measures missing")
-    floor, floor_rise, floor_fall = stage_delays(edges[99])
-    print(f"floor_ps = {floor:.3f}")
-    print(f"floor_rise_ps = {floor_rise:.3f}")
-    print(f"floor_fall_ps = {floor_fall:.3f}")
+    floor_delays(header, netlist, folder, vdd)
 
     # tap delay against code
     log = ngspice(folder, "sweep", sweep_deck(header, netlist, vdd, starve))
@@ -356,10 +367,7 @@ def main():
     delays = {code: stage_delays(values) for code, values in edges.items()}
     delay = {code: values[0] for code, values in delays.items()}
     steps = [delay[code] - delay[code + 1] for code in range(CODES - 1)]
-    for code in [0, CODES - 1]:
-        print(f"lsb_code{code}_ps = {delay[code]:.3f}")
-        print(f"rise_code{code}_ps = {delays[code][1]:.3f}")
-        print(f"fall_code{code}_ps = {delays[code][2]:.3f}")
+    print_ends(delays)
     print(f"step_max_pct = {max(abs(s) for s in steps) / LSB_PS * 100:.3f}")
     print(f"step_min_pct = {min(steps) / LSB_PS * 100:.3f}")
 

@@ -22,8 +22,9 @@ SAMPLES = 20
 PERIOD_TAPS = 32
 
 
-def replay(deck_text, folder, name):
-    """search.run without ngspice: the measures of a deck that the run already simulated, from its log."""
+def replay(deck_text, folder, name, memo=False):
+    """search.run without ngspice: the measures of a deck that the run already simulated, from its log (a log that
+    the run took from the memo holds the record's log whole)."""
     log = Path(folder) / f"{name}.log"
     if not log.is_file():
         raise SystemExit(f"missing {log}")
@@ -67,10 +68,10 @@ def main():
         label = f"sample {index} ({bank} bank)" + (", worst of 20" if index == worst else "")
         top.step(range(len(dnl)), dnl, where="mid", color=colour, label=label)
         bottom.plot(range(len(inl)), inl, marker=".", color=colour, label=label)
-    for axes, limit, name in ((top, 0.5, "DNL (LSB)"), (bottom, 1.0, "INL (LSB)")):
+    for axes, limit, ylabel in ((top, 0.5, "DNL (LSB)"), (bottom, 1.0, "INL (LSB)")):
         axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
         axes.axhline(-limit, color="grey", linestyle="--", linewidth=0.8)
-        axes.set_ylabel(name)
+        axes.set_ylabel(ylabel)
         axes.grid(alpha=0.3)
     top.set_ylim(-0.6, 0.6)
     bottom.set_ylim(-1.1, 1.1)
