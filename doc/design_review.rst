@@ -4,9 +4,10 @@ Design review
 The project's own table of the faults found in the plan (the plan's design review, findings R1 to R10), of the
 cases of the second review of the plan (S1 to S5), of the findings of the drawn line (L1 to L5) and of the review of
 the model and the flow (M1 to M12). Each row names the test or run that covers it and what that run gave.
-"Sign-off run" is ``.ci/run`` on a clean clone of commit 7b54bbc (2026-12-26), the whole ``signoff run`` of both
+"Sign-off run" is ``.ci/run`` on a clean clone of commit 3e00612 (2026-12-26), the whole ``signoff run`` of both
 configurations that CI makes (README, Results), with the drawn line extracted and the other blocks on their
-schematics. The findings of the drawn line name the sign-off run at 539c894, the earlier ``make test`` made before
+schematics; of its figures only the linearity bench's and the model's density differ from the earlier sign-off run
+of 7b54bbc. The findings of the drawn line name the sign-off run at 539c894, the earlier ``make test`` made before
 the supply term's change. "Session run" is a ``signoff sim`` run made while designing, named in the row or in
 Design failures. A row whose run has not been made says so and stands in ``signoff/pending``.
 
@@ -120,8 +121,8 @@ given in the row or in Design failures.
      - high
      - Pair cell with starve devices four times the switches, DAC base of 32 units and a mirror input sized from
        the floor measured on the final cell.
-     - dac bench at its corners and at 27 C, 1.2 V on ss and ff; rows reach_slow_end, reach_fast_end, dac_step;
-       lsb bench (lsb_trimmed) on every process.
+     - dac bench at its corners (dac_step); reach bench (the dac bench's floor and codes 0 and 31) at 27 C, 1.2 V
+       on every process (reach_slow_end, reach_fast_end); lsb bench (lsb_trimmed) on every process.
      - code 31 at 27 C, 1.2 V on ss 55.237 ps (at most 61.5); code 0 on ff at 27 C, 1.2 V 69.989 ps (at least 64); dac_step 2.943 % at worst (ff_1v32_125); lsb_trimmed 60.522 (tt), 62.656 (ss), 61.598 ps (ff); sign-off run, extracted line.
    * - R12
      - The specification names inverter-pair cells and TSPC flip-flops; the first cut had neither.
@@ -137,8 +138,8 @@ given in the row or in Design failures.
      - high
      - Four search cycles a bit, sixteen conversions in 3 ns slots (246 ns in all), lsb_trimmed from the lsb bench,
        one linearity bench, power from idle power and one conversion, shared leaf clock inverters, 7 ps step cap.
-     - Every bench's CPU a run in the README from the sign-off run and the clean-clone run.
-     - Clean-clone run at 95fe060: macro 46.0 to 50.9 minutes a run, lsb 3.5 to 5.7, linearity 6.2 to 12.2, dac 5.1 to 6.0, power 5.7 (those four over their budgets, pending) with the drawn line's 660 transistors; the whole CI 70 min 29 s (README). Clean-clone run at 19cc238, same decks: macro 47.6 to 52.7, lsb 3.2 to 4.8, linearity 7.1 to 14.0, dac 5.8 to 6.2, power 5.9; the whole CI 75 min 46 s (README).
+     - Every bench's CPU a run in the README from the sign-off run and the run before the CPU cut.
+     - Sign-off run (clean clone of 3e00612): macro 55.6 to 59.4 minutes a run, linearity 7.4 to 14.3 a sample (9.9 on average), dac 6.8 to 7.1, lsb 1.5 to 7.4, power 3.2, line 6.7 to 8.6 (linearity, dac, the first lsb runs and line over their budgets, pending) with the drawn line's 660 transistors; the whole CI 74 min 8 s, against 83 min 23 s on the same circuits before the CPU cut (clean-clone run of 128b154, same machine speed; README).
    * - R14
      - Power a third over, and bias current cut without regard to settling.
      - medium
@@ -151,7 +152,7 @@ given in the row or in Design failures.
      - medium
      - The offset comes from the linearity bench, which trims first.
      - linearity bench at every corner and sample (rows offset, offset_mismatch).
-     - offset 0 LSB at each corner; offset_mismatch -0.3898 to 0.2295 LSB over the 20 samples (sign-off run).
+     - offset 0 LSB at each corner; offset_mismatch -0.3902 to 0.2296 LSB over the 20 samples (sign-off run).
    * - R16
      - The sampler's tap load followed its clock phase.
      - medium
@@ -198,14 +199,15 @@ given in the row or in Design failures.
      - The floors had been measured on another cell.
      - high
      - Floors and codes 0 and 31 measured on the final cell before the DAC was sized.
-     - dac bench at 27 C, 1.2 V on every process (floor_ps, lsb_code0_ps, lsb_code31_ps).
+     - reach bench at 27 C, 1.2 V on every process (floor_ps, lsb_code0_ps, lsb_code31_ps); dac bench at the
+       corners (floor_ps).
      - floors on the extracted line, sign-off run: 31.481 ps (tt_1v20_27), 50.021 ps (ss_1v08_m40), 23.027 ps (ff_1v32_125); at 27 C and 1.2 V 38.761 ps (ss), 25.509 ps (ff).
    * - R24
      - The CPU budget was short of the runs it listed.
      - medium
      - Every run budgeted at its real length; the macro's minutes set from its first timed run.
-     - README table of every run's CPU from the sign-off run and the clean-clone run.
-     - Clean-clone run at 95fe060: macro 46.0 to 50.9 minutes a run, lsb 3.5 to 5.7, linearity 6.2 to 12.2, dac 5.1 to 6.0, power 5.7 (those four over their budgets, pending) with the drawn line's 660 transistors; the whole CI 70 min 29 s (README). Clean-clone run at 19cc238, same decks: macro 47.6 to 52.7, lsb 3.2 to 4.8, linearity 7.1 to 14.0, dac 5.8 to 6.2, power 5.9; the whole CI 75 min 46 s (README).
+     - README table of every run's CPU from the sign-off run and the run before the CPU cut.
+     - Sign-off run (clean clone of 3e00612): macro 55.6 to 59.4 minutes a run, linearity 7.4 to 14.3 a sample (9.9 on average), dac 6.8 to 7.1, lsb 1.5 to 7.4, power 3.2, line 6.7 to 8.6 (linearity, dac, the first lsb runs and line over their budgets, pending) with the drawn line's 660 transistors; the whole CI 74 min 8 s, against 83 min 23 s on the same circuits before the CPU cut (clean-clone run of 128b154, same machine speed; README).
    * - R25
      - A trim that cannot converge still passed.
      - medium
@@ -260,11 +262,11 @@ Cases of the second review
    * - S5
      - The DNL bench left out the flip-flops' sampling offsets.
      - ``achtic.sampling`` measures the sampling offset of each of 40 flip-flops under the sample (eight leaves of
-       five, bisection to 1 ps), and the dnl and inl benches subtract it from each tap's threshold.
+       five, bisection to 1.5 ps), and the dnl and inl benches subtract it from each tap's threshold.
      - ``tests/test_sampling.py`` (known offsets through a stand-in simulator); linearity bench.
      - Fixed. The offsets come from flip-flops of the same statistics as the bank's, not the bank's own
        instances; each bank takes its own draw (Design failures, "The stop bank's sampling offsets were the start
-       bank's"). Linearity bench, sign-off run: DNL 0.1553 to 0.3215 LSB over the 20 samples, the start and stop banks' offsets differing in each sample.
+       bank's"). Linearity bench, sign-off run: DNL 0.1644 to 0.3378 LSB over the 20 samples, the start and stop banks' offsets differing in each sample.
 
 Findings of the drawn line
 --------------------------
@@ -285,7 +287,8 @@ Found while drawing and extracting the line. Here "sign-off run" is the sign-off
      - The extracted line was faster than its schematic: code 0 on ff at 27 C, 1.2 V fell from 65.411 to 56.454 ps,
        missing reach_fast_end by 7.5 ps (Design failures, "The drawn line was faster than its schematic").
      - Starve devices 16 um and 8 um in ``delay_cell``, the same ratio in ``delay_half``.
-     - dac bench at 27 C, 1.2 V on every process, on the extracted line; lsb and line benches.
+     - reach bench at 27 C, 1.2 V on every process, on the extracted line (the dac bench there before 3e00612);
+       lsb and line benches.
      - dac bench, sign-off run, extracted line: code 0 on ff at 27 C, 1.2 V 67.358 ps (at least 64), code 31 on ss
        53.175 ps (at most 61.5), dac_step 2.659 % at worst (ff_1v32_125); lsb_trimmed 60.758 to 62.787 ps.
    * - L2
@@ -410,7 +413,7 @@ taken, and ran the logic bench against slipped copies of ``rtl/trim_search.sv`` 
      - low
      - Said with the figure in the datasheet and README; the dnl row is the linearity bench's.
      - density bench, sign-off run.
-     - 0.0603 LSB at 100,000 hits in the sign-off run (counting noise near 0.018 LSB a code).
+     - 0.0573 LSB at 100,000 hits in the sign-off run (counting noise near 0.018 LSB a code).
    * - M10
      - The logic bench's parameter file was typed by hand, with the stop leaves a copy of the start leaves.
      - low

@@ -303,8 +303,9 @@ The sampling bracket moved with the tap inverter
 
 The linearity bench bisects each flip-flop's sampling offset inside a bracket. With the tap inverter every offset
 moved to 30 to 70 ps before the leaf, out of the first cut's bracket, and the bisections stopped at its edge. The
-bracket is now -120 to +8 ps, and the two decks at its ends check that every flip-flop takes the new value at one
-end and keeps the old one at the other, so an offset outside it stops the bench with an error.
+bracket became -120 to +8 ps, and an offset outside it stops the bench with an error: its bisection ends on the
+bracket's edge, which the bench checks. The CPU cut of commit 3e00612 narrowed it to -104 to -8 ps, around the
+offsets of 34.5 to 71.6 ps measured then ("CI ran past 80 minutes on the same decks").
 
 The clock leaf was late after the dummy flip-flops left
 -------------------------------------------------------
@@ -620,7 +621,28 @@ signoff starts clockstop and the three dac runs at 27 C about 69 minutes in. The
 A run at the machine's slower speed therefore passes 80 minutes, while CI's limit is 120.
 
 The cause is the same as for ``bench_cpu_budget``: linearity, dac and power, and in the slower run lsb too, run
-over their budgets a run with the drawn line. Each linearity sample spends about 3.3 minutes on three search decks,
-2 on the line deck and 5 on the two banks' sampling decks. The fix is to cut those benches' CPU with every check
-kept, before any new row is added, and it is not made yet. The figures stand in ``signoff/pending``
-(``bench_cpu_budget``) and in the README (CPU time of the benches).
+over their budgets a run with the drawn line. Each linearity sample spent about 3.3 minutes on three search decks,
+2 on the line deck and 5 on the two banks' sampling decks.
+
+Fix: the CPU was cut with every check and every deck's circuit kept (commit 3e00612):
+
+- the lsb bench ran the same search at 27 C and 1.2 V at each of a process's five points, and the linearity and
+  power runs at the corners ran it again with the same line decks. A memo (``achtic/memo.py``) now keeps each
+  search and line deck's measures under a digest of the deck's text with its included files' texts, the kit's model
+  files and ngspice's version; the first run to need a record runs the deck and the others read it;
+- the sampling decks clock in 1.65 ns in place of 2.2 ns (read from a probe deck's waveforms at ss_1v08_m40, where
+  q took its old level 0.12 ns before the leaf fell and its new one 0.16 to 0.23 ns after the sampling edge), and
+  the bisection takes six decks over a 96 ps bracket in place of seven over 128 ps: 1.5 ps against the 2.5 ps that
+  thresholds need. The mean offsets moved by 3.0 ps at ss_1v08_m40 and 0.25 ps at ff_1v32_125, alike in both banks,
+  and the worst DNL over the 20 samples went from 0.3215 to 0.3378 LSB;
+- the search decks read the word at 3.9 ns in place of 4.4 ns: their last bit left the band between a quarter and
+  three quarters of the supply at 3.24 (tt), 3.63 (ss) and 3.12 ns (ff) at the searched codes, and every searched
+  code stayed the same;
+- the reach rows run a bench of their own, the dac bench's sweep at codes 0 and 31 (0.3 minutes a run), in place of
+  the whole dac bench at 27 C and 1.2 V on each process; codes 0 and 31 gave the same figures to the last digit.
+
+The clean-clone run of 3e00612, at the same machine speed as the run of 128b154 (the macro's own analysis time
+within 1 %), took 74 min 8 s in place of 83 min 23 s, with every row's figure but the linearity bench's and the
+model's density the same. Linearity still runs over its 8 minutes a sample (9.9 on average), dac over its 5 and the
+line configuration's bench over its 5, so ``bench_cpu_budget`` stays pending; the README gives each bench's minutes
+(CPU time of the benches).

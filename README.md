@@ -89,8 +89,8 @@ loads every tap with both banks' sampler inputs and their routes, and finds the 
 most 32 taps. The DAC, the clock input cell and the samplers are the macro's schematics, which `signoff/achtic.toml`
 signs off with the macro; here they come in as included netlists, so the row judges the line's extraction alone.
 LVS compares the layout with `build/cells/delay_line_lvs.spice`, the line's netlist and its pair cell's together.
-In the clean-clone run the configuration gives SIGNOFF PASS (in the sign-off run its bench ran out of time at ff;
-Results). The planted layout fault `tests/faults/vbn_strap_open.patch` (the bias contact loop drawn for vbp
+In the sign-off run the configuration gives SIGNOFF PASS (an earlier run's bench ran out of time at ff; Design
+failures, "The line bench ran out of time"). The planted layout fault `tests/faults/vbn_strap_open.patch` (the bias contact loop drawn for vbp
 only, so no starve NMOS gate reaches the vbn strap) must be caught by LVS.
 
 ## The model and the logic
@@ -185,14 +185,14 @@ curve of tap delay against code. `doc/design_review.rst` names the run behind ev
 and `doc/failures.rst` records each design failure with its cause and fix, and the attempts on rows still missed.
 
 The delay line is its extraction in every transistor figure below, and every other analog block is its schematic.
-"Sign-off run" is `.ci/run` on a clean clone of commit 7b54bbc of 2026-12-26, with an empty HOME: the whole
+"Sign-off run" is `.ci/run` on a clean clone of commit 3e00612 of 2026-12-26, with an empty HOME: the whole
 `signoff run` of `signoff/achtic.toml` and `signoff/line.toml` that CI makes (figures in
-`build/signoff/*/spec/values.csv`). The crossings run (next section) shared the machine with it. There the line
-configuration's bench ran out of its 10 minutes at ff, with 13 runs on the 8 cores; the line bench now starts at the
-process's own code (Design failures, "The line bench ran out of time"), and row lsb_trimmed_line comes from the
-clean-clone run, `.ci/run` on a clean clone of commit 95fe060 with an empty HOME (CPU time of the benches). The
-latest clean-clone run, of commit 19cc238 (the repeated code mended, no circuit or deck changed), gave every figure
-below again, the same to the last digit in `values.csv` of both configurations.
+`build/signoff/*/spec/values.csv`). That commit cut the sign-off's CPU (CPU time of the benches): it changed no
+circuit, and of its bench changes only the sampling decks' shorter clock and coarser bisection move figures. Against
+the clean-clone run of 59688be, the mean sampling offsets moved by 3.0 ps at ss_1v08_m40 and 0.25 ps at ff_1v32_125,
+alike in both banks; the worst DNL over the 20 samples went from 0.3215 to 0.3378 LSB, the worst INL there from
+0.3862 to 0.3843 LSB, the ends of offset_mismatch by under 0.001 LSB, INL at tt from 0.0376 to 0.0294 LSB and the
+model's density DNL from 0.0603 to 0.0573 LSB; every other row's figure is the same to the last digit.
 "Session run" is a `signoff sim` of one bench, named where it is used. The margin is the distance to the nearer
 limit, negative where the row is missed.
 
@@ -204,33 +204,33 @@ limit, negative where the row is missed.
 | lsb_drift | 53.125 to 71.875 ps | 59.895 to 64.810 ps | tt, four points | extracted line | 6.770 ps | lsb | sign-off run |
 | | | 58.680 to 71.195 ps | ss, four points | extracted line | 0.680 ps | lsb | sign-off run |
 | | | 60.063 to 67.940 ps | ff, four points | extracted line | 3.935 ps | lsb | sign-off run |
-| trim_cycles | at most 40 | 25 (code 11) | tt_1v20_27 | extracted line | 15 | macro | sign-off run; macro bench's post.log in the latest clean-clone run |
-| | | 25 (code 14) | ff_1v32_125 | extracted line | 15 | macro | sign-off run; macro bench's post.log in the latest clean-clone run |
-| | | no figure: saturated at code 31, not converged (pending) | ss_1v08_m40 | extracted line | | macro | sign-off run; latest clean-clone run |
+| trim_cycles | at most 40 | 25 (code 11) | tt_1v20_27 | extracted line | 15 | macro | sign-off run, from the macro bench's post.log |
+| | | 25 (code 14) | ff_1v32_125 | extracted line | 15 | macro | sign-off run, from the macro bench's post.log |
+| | | no figure: saturated at code 31, not converged (pending) | ss_1v08_m40 | extracted line | | macro | sign-off run |
 | function_typ | within 1 LSB | 0.700 LSB | tt_1v20_27 | extracted line | 0.300 LSB | macro | sign-off run |
 | function | within 1 LSB | 0.464 LSB | tt_1v20_27 | extracted line | 0.536 LSB | macro | sign-off run |
 | | | 0.484 LSB | ff_1v32_125 | extracted line | 0.516 LSB | macro | sign-off run |
 | | | -0.774 LSB (search saturated at code 31) | ss_1v08_m40 | extracted line | 0.226 LSB | macro | sign-off run |
 | dac_step | at most 3 % | 2.943 % (ff_1v32_125); 2.133 % (tt_1v20_27), 2.070 % (ss_1v08_m40) | each corner | extracted line | 0.057 % | dac | sign-off run |
-| dnl | at most 0.5 LSB | 0.3215 LSB (sample 6); 0.1553 to 0.3215 over the 20 samples | tt_1v20_27, 20 samples | extracted line | 0.179 LSB | linearity | sign-off run |
-| inl | at most 1 LSB | 0.0376 (tt), 0.0634 (ss), 0.0446 LSB (ff); 0.3862 LSB at worst over the 20 samples at tt | each corner | extracted line | 0.937 LSB | linearity | sign-off run |
+| dnl | at most 0.5 LSB | 0.3378 LSB (sample 6); 0.1644 to 0.3378 over the 20 samples | tt_1v20_27, 20 samples | extracted line | 0.162 LSB | linearity | sign-off run |
+| inl | at most 1 LSB | 0.0294 (tt), 0.0634 (ss), 0.0446 LSB (ff); 0.3843 LSB at worst over the 20 samples at tt | each corner | extracted line | 0.937 LSB | linearity | sign-off run |
 | offset | within 1 LSB | 0 LSB at each corner (no mismatch: both banks alike) | each corner | extracted line | 1 LSB | linearity | sign-off run |
-| offset_mismatch | within 1 LSB | -0.3898 to 0.2295 LSB | tt_1v20_27, 20 samples | extracted line | 0.610 LSB | linearity | sign-off run |
+| offset_mismatch | within 1 LSB | -0.3902 to 0.2296 LSB | tt_1v20_27, 20 samples | extracted line | 0.610 LSB | linearity | sign-off run |
 | word_hold | at least 8 ns | 10 ns: no bit flips in the deck's 10 ns window | ff_1v32_125 | extracted line | 2 ns | hold | sign-off run |
 | power | at most 1.2 mW | 1.616 mW at code 11 (line 0.737, banks 0.335, clock 0.260, bias 0.284), unmet (pending) | tt_1v20_27 | extracted line | -0.416 mW | power | sign-off run |
 | model_lsb | within 2 % | -0.056 (tt), -0.114 (ss), 0.245 % (ff), at code 12 | each corner | model against extracted line | 1.755 % | model | sign-off run |
-| model_dnl (stretch) | at most 0.3 LSB | 0.0603 LSB | tt_1v20_27 | model | 0.240 LSB | density | sign-off run |
+| model_dnl (stretch) | at most 0.3 LSB | 0.0573 LSB | tt_1v20_27 | model | 0.243 LSB | density | sign-off run |
 | logic_bench | no failure | 0 failures in 178 checks | none | logic and model | met | logic | sign-off run |
 | logic_reset | no unknown output | 0 of 95 bits | none | logic and model | met | logic | sign-off run |
 | flow_setup | at least 0 ns | 0.085 ns | slow and fast Liberty, 5 % derate | routed logic | 0.085 ns | flow | sign-off run |
 | flow_hold | at least 0 ns | 0.096 ns | slow and fast Liberty, 5 % derate | routed logic | 0.096 ns | flow | sign-off run |
 | flow_route | no violation | 0 | | routed logic | met | flow | sign-off run |
-| reach_slow_end (own) | code 31 at most 61.5 ps | 55.237 (ss), 49.967 (tt), 46.889 ps (ff) | 27 C, 1.2 V, each process | extracted line | 6.263 ps | dac | sign-off run |
-| reach_fast_end (own) | code 0 at least 64 ps | 69.989 (ff), 71.891 (tt), 76.868 ps (ss) | 27 C, 1.2 V, each process | extracted line | 5.989 ps | dac | sign-off run |
+| reach_slow_end (own) | code 31 at most 61.5 ps | 55.237 (ss), 49.967 (tt), 46.889 ps (ff) | 27 C, 1.2 V, each process | extracted line | 6.263 ps | reach | sign-off run |
+| reach_fast_end (own) | code 0 at least 64 ps | 69.989 (ff), 71.891 (tt), 76.868 ps (ss) | 27 C, 1.2 V, each process | extracted line | 5.989 ps | reach | sign-off run |
 | dac_settle (own) | at most 20 ns | 11.032 (tt), 9.343 (ss), 15.260 ns (ff) | each corner | extracted line | 4.740 ns | dac | sign-off run |
 | tap_load (own) | within 2 % | -0.141 % (tt), -0.203 % (ss), -0.060 % (ff) | each corner | schematic sampler | 1.797 % | tap_load | sign-off run |
 | clock_stop, clock_stop_code (own) | error high, code on fuse | error high at search cycle 5, code back on fuse, no gated pulse | tt_1v20_27 | extracted line | met | clockstop | sign-off run |
-| lsb_trimmed_line (line configuration) | 59.375 to 65.625 ps | 60.791 ps (tt, code 11), 61.033 ps (ss, code 18), 61.129 ps (ff, code 8) | 27 C, 1.2 V, each process | extracted line | 1.416 ps | line | clean-clone run |
+| lsb_trimmed_line (line configuration) | 59.375 to 65.625 ps | 60.791 ps (tt, code 11), 61.033 ps (ss, code 18), 61.129 ps (ff, code 8) | 27 C, 1.2 V, each process | extracted line | 1.416 ps | line | sign-off run |
 
 "(own)" marks a row of the project's own configuration. The macro bench also prints, at every corner, the search's
 launches (5, each 8 ns), exactly one gated clk_ref pulse per launch and one logic event per clk_search edge. The
@@ -241,10 +241,10 @@ against at least 8), `tests/faults/dac_bit2_label.patch` by model_lsb (-3.857 to
 
 Function at ss_1v08_m40 is met by 0.226 LSB, with the search saturated at code 31 there (65.265 ps a stage in the
 macro bench and 31 taps a period), so trim_cycles has no figure at that corner ("The slow corner cannot converge" in
-Design failures). The locked limits now carry the row's three attempts as out_of_reach records. In the latest
-clean-clone run signoff 1.6c read each record as a file name and gave the row an error ("there is no file attempt
-1, ...") with no figure in `values.csv`, so the trim_cycles figures above for that run are read from the macro
-bench's own `post.log` at each corner; the pending row starts with `tool:` and says so.
+Design failures). The locked limits now carry the row's three attempts as out_of_reach records. In the sign-off
+run signoff 1.6c read each record as a file name and gave the row an error ("there is no file attempt 1, ...") with
+no figure in `values.csv`, so the trim_cycles figures above are read from the macro bench's own `post.log` at each
+corner; the pending row starts with `tool:` and says so.
 
 ## Crossings
 
@@ -332,14 +332,14 @@ Python packages of `requirements.txt` with pip. The last line of `signoff run` i
 | target | what it does |
 |---|---|
 | `make` | netlists every schematic into `build/cells/` with xschem and compiles the trim logic for d_cosim |
-| `make layout` | draws the line in Magic, the kit's DRC, `layout/kit_rules.py`, LVS and extraction (The drawn line) |
+| `make layout` | draws the line in Magic, the kit's DRC, `layout/kit_rules.py`, LVS and extraction (The drawn line); the checks and the extraction run again only when the drawing, the netlists, the rule script or `signoff/line.toml` changed, so user targets run at once in one checkout do not redo them into the same folders |
 | `make test` | `make`, `make layout`, pytest, and `signoff run` of `signoff/achtic.toml` and `signoff/line.toml` at once, `-j 8` each |
 | `make crossings` | the crossings run, outside CI (Crossings) |
 | `make pytest` | the unit tests of the decoder, extraction, search, sampling offsets, wave reader and logic |
 | `make signoff` | the whole sign-off of both configurations alone |
 | `make macro CORNER=tt_1v20_27` | the macro bench at one corner through `signoff sim`: trim, words, conversions |
 | `make typ` | the whole macro at typical, within 10 minutes: a short search finds the code, then start and stop 1.3 ns apart; prints both words, their decoded taps, the counter's captures and the interval (`benches/typ.py`) |
-| `make trim CORNER=ss_1v20_27` | the logic's own search in d_cosim on transistors, on that process at that supply and temperature, stopped once done rises: each trial's word and count, the code, the period in taps and how long the run took (`benches/trim.sp`) |
+| `make trim CORNER=ss_1v20_27` | the logic's own search in d_cosim on transistors, on that process at that supply and temperature, stopped once done rises: each trial's word and count, the code, the period in taps and how long the run took (`benches/trim.sp`); CORNER takes the form PROCESS_<volts>v<decimals>_<temperature>, m for minus, and any other form stops with a message that says so |
 | `make steps` | the table of CPU against error of the step cap and reltol, against a 1 ps run |
 | `make density` | the model's code-density histogram at typical: block runs for its parameters, then 100,000 random start events; prints DNL and INL |
 | `make flow` | the trim logic through the kit's OpenROAD flow into `build/flow`, then its slack at the slow and fast corners and the routing violations |
@@ -356,42 +356,50 @@ code 7, 32 taps a period, as the macro bench gave then. Neither has been run on 
 
 ## CPU time of the benches
 
-Minutes a run in two runs, one ngspice thread a run, against the plan's CPU budget a run at the loaded rate. In the
-sign-off run (clean clone of 7b54bbc, Results) the crossings run shared the machine, two runs at a time beside the
-sign-off's 8 and 3, so its minutes read high; it took 90 min 47 s from start to verdict. The clean-clone run is
-`.ci/run` on a fresh clone of commit 19cc238 with an empty HOME and nothing else on the machine. It took 75 min 46 s
-from start to exit, ended SIGNOFF OPEN for `signoff/achtic.toml` (every failure in `signoff/pending`) and
-SIGNOFF PASS for `signoff/line.toml`, and its `values.csv` files equal the sign-off run's. The clean-clone run of
-95fe060, with the same circuits and decks, took 70 min 29 s, with these minutes a run: macro 48.6 (tt), 50.9 (ff)
-and 46.0 (ss), linearity 6.2 to 12.2 (9.3 on average), lsb 3.5 to 5.7 (4.4 on average), dac 5.1 to 6.0, power 5.7,
-clockstop 6.7, hold 3.9, line 4.1 to 6.8. The clean-clone run of 128b154, again with the same circuits and decks,
-took 83 min 23 s, past the project's 80 minutes: the machine ran slower, so the macro's own ngspice analysis time
-rose to 58.4 (tt), 59.6 (ff) and 55.3 (ss), linearity to 7.0 to 17.5 (11.3 on average), lsb 4.1 to 7.1, dac 5.5 to
-7.0, power 5.5, clockstop 7.2, hold 4.2, line 5.6 to 8.5. The same decks thus move by 10 to 16 % between runs on an
-otherwise idle machine, and at the slower speed CI passes 80 minutes (Design failures, "CI ran past 80 minutes on
-the same decks"; pending, `bench_cpu_budget`). For the macro and
-the stopped-clock deck the figure is ngspice's own analysis time from the run's log; for the other benches it is
-the time from a run's first file to its last, which is close to CPU time with one thread a run. The model, density,
-logic and flow benches have no budget in the plan.
+Minutes a run, one ngspice thread a run, against the plan's CPU budget a run at the loaded rate, in two clean-clone
+runs of `.ci/run` (a fresh clone, an empty HOME, nothing else on the machine) at the same machine speed: the
+sign-off run (commit 3e00612, Results), which took 74 min 8 s from start to exit, and the run of commit 128b154
+before the CPU cut, which took 83 min 23 s on the same circuits. The machine's speed moves the same decks by 10 to
+16 % between runs (the macro's own analysis time was 47.6 to 52.7 minutes a run in the clean-clone run of 19cc238,
+75 min 46 s in all); both runs here are at the slower speed, the macro's analysis time within 1 % of each other.
+For the macro and the stopped-clock deck the figure is ngspice's own analysis time from the run's log; for the
+other benches it is the time from a run's first file to its last, which is close to CPU time with one thread a run
+on a loaded machine, and for lsb includes the wait for another run's record (below). The model, density, logic,
+flow and reach benches have no budget in the plan.
 
-| bench | runs | sign-off run | clean-clone run | budget | within |
+| bench | runs | sign-off run (3e00612) | before the cut (128b154) | budget | within |
 |---|---|---|---|---|---|
-| macro | 3 | 62.7 (tt), 64.2 (ff), 61.4 (ss) | 51.6 (tt), 52.7 (ff), 47.6 (ss) | 60 | yes in the clean-clone run |
-| clockstop | 1 | 8.1 | 7.7 | 15 | yes |
-| lsb | 15 | 4.5 to 7.3, 5.7 on average | 3.2 to 4.8, 3.9 on average | 5 | in this run; 5.7 at most in the run of 95fe060 (pending, `bench_cpu_budget`) |
-| linearity | 23 | 9.1 to 15.8, 12.4 on average | 7.1 to 14.0, 10.5 on average | 8 | no (pending, `bench_cpu_budget`) |
-| dac | 6 | 5.8 to 7.4 | 5.8 to 6.2 | 5 | no (pending, `bench_cpu_budget`) |
-| power | 1 | 7.4 | 5.9 | 5 | no (pending, `bench_cpu_budget`) |
-| hold | 1 | 5.3 | 4.4 | 5 | yes in the clean-clone run |
-| tap_load | 3 | 0.2 to 0.3 | 0.2 | 5 | yes |
-| model | 3 | 3.4 to 4.2 | 3.0 to 3.2 | none | |
-| density | 1 | 4.9 | 4.3 | none | |
-| flow | 1 | 2.3 | 1.7 | none | |
+| macro | 3 | 58.5 (tt), 59.4 (ff), 55.6 (ss) | 58.4 (tt), 59.6 (ff), 55.3 (ss) | 60 | yes |
+| clockstop | 1 | 6.8 | 7.2 | 15 | yes |
+| lsb | 15 | 1.5 to 2.8 for the ten runs that read the search from the memo; 6.9 to 7.4 for the five that started first, on 11 runs sharing the 8 cores, two of which waited for the typical search | 4.1 to 7.1 | 5 | not for the first five (pending, `bench_cpu_budget`) |
+| linearity | 23 | 7.4 to 14.3 for the 20 samples, 9.9 on average; 2.3 to 2.5 at the corners | 7.0 to 17.5, 11.3 on average | 8 | no (pending, `bench_cpu_budget`) |
+| dac | 3 | 6.8 to 7.1 of ngspice CPU time, which the bench prints; 9.3 to 9.5 from first file to last | 5.5 to 7.0 (6 runs) | 5 | no (pending, `bench_cpu_budget`) |
+| reach | 3 | 0.3 | in dac | none | |
+| power | 1 | 3.2 | 5.5 | 5 | yes |
+| hold | 1 | 4.0 | 4.2 | 5 | yes |
+| tap_load | 3 | 0.2 | 0.2 | 5 | yes |
+| model | 3 | 2.5 to 2.8 | 2.6 to 3.0 | none | |
+| density | 1 | 2.1 | 3.9 | none | |
+| flow | 1 | 1.4 | 1.6 | none | |
 | logic | 1 | under 0.1 | under 0.1 | none | |
-| line (line configuration) | 3 | ff ran out of its 10 minutes | 4.0 to 5.6 | 5 | no (pending, `bench_cpu_budget`) |
+| line (line configuration) | 3 | 6.7 to 8.6 | 5.6 to 8.5 | 5 | no (pending, `bench_cpu_budget`) |
+
+The sign-off's spec phase took 66.8 minutes and its faults 6.1. The cut kept every check and every deck's circuit
+(Design failures, "CI ran past 80 minutes on the same decks"):
+
+- a memo (`achtic/memo.py`) keeps the measures of each search and line deck, keyed by the deck's text with its
+  included files' texts, the kit's model files and ngspice's version, so a deck that several runs simulate alike
+  runs once: the five lsb points of a process share one search at 27 C and 1.2 V, and the linearity and power runs
+  at the corners read the lsb runs' searches and line decks. `make signoff` starts it empty;
+- the sampling decks clock their flip-flops in 1.65 ns in place of 2.2 ns, and the bisection takes six decks over
+  a 96 ps bracket (1.5 ps) in place of seven over 128 ps (1 ps), against the 2.5 ps that thresholds need;
+- the search decks read the word at 3.9 ns in place of 4.4 ns, 0.27 ns after its last bit settled on the slow
+  process;
+- the reach rows have a bench of their own, the dac bench's sweep at codes 0 and 31 only, in place of the whole dac
+  bench at 27 C and 1.2 V on each process.
 
 The drawn line costs every bench that holds it: Magic's extraction has 660 transistors, one a finger, where the
 schematic had 176 (Design failures, "The drawn line was faster than its schematic"), so a macro deck simulates about
-a sixth more devices. The dac bench times the whole drawn line on two edges a code, and the searches start at the
-process's own code. The linearity bench's twenty samples trim to codes 7 to 15, so most of their searches still walk
-three or four decks (Design failures, "The benches grew with the drawn line").
+a sixth more devices. The linearity bench's twenty samples trim to codes 7 to 15, so their searches walk two to five
+decks (69 in all), and the dac bench sweeps 32 codes on the whole drawn line (Design failures, "The benches grew with
+the drawn line").
