@@ -154,7 +154,7 @@ Figures
 -------
 
 Every row of the specification and of the project's own configuration, with the nearer limit's margin (negative
-where the row is missed). "Sign-off run" is ``.ci/run`` on a clean clone of commit 7b54bbc (2026-12-26, README,
+where the row is missed). "Sign-off run" is ``.ci/run`` on a clean clone of commit 3e00612 (2026-12-26, README,
 Results). The analog blocks other than the line are their schematics in every row.
 
 .. list-table::

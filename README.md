@@ -157,7 +157,7 @@ violations left after detailed routing. Both corners are timed on the flow's own
 | model_lsb | within 2 % | -0.056 % (59.719 against 59.753 ps), tt_1v20_27 | each corner | model against extracted line | model | sign-off run |
 | | | -0.114 % (72.933 against 73.016 ps), ss_1v08_m40 | | | model | sign-off run |
 | | | 0.245 % (62.775 against 62.621 ps), ff_1v32_125 | | | model | sign-off run |
-| model_dnl (stretch) | at most 0.3 LSB | 0.0603 LSB, INL 0.0726 LSB, at the model's code 9 | tt_1v20_27 | model | density | sign-off run |
+| model_dnl (stretch) | at most 0.3 LSB | 0.0573 LSB, INL 0.0723 LSB, at the model's code 9 | tt_1v20_27 | model | density | sign-off run |
 | logic_bench | no failure | 0 failures in 178 checks | none | logic and model | logic | sign-off run |
 | logic_reset | no unknown output | 0 of 95 bits | none | logic and model | logic | sign-off run |
 | flow_setup | at least 0 | 0.085 ns (launch at slow, from the clk_search pin) | slow and fast Liberty, 5 % derate | routed logic | flow | sign-off run |
