@@ -431,7 +431,9 @@ The sign-off of ``signoff/achtic.toml`` ends SIGNOFF OPEN, not PASS: every row t
   so in the sign-off run the row is an error and its figures at tt and ff come from the macro bench's own log;
 - the banks' flip-flops are transmission-gate flip-flops, not the TSPC flip-flops that the specification names;
 - three benches run over the plan's CPU budget a run (linearity, dac and the line configuration's bench), and
-  the first lsb runs did while they shared the cores with the line configuration (README, CPU time of the benches).
+  the first lsb runs did while they shared the cores with the line configuration; the macro holds its 60 minutes
+  a run only at the faster machine speeds met, and on a machine 29 % slower took 72.5 to 74.7 minutes and made
+  the clean-clone run of fa75fd6 take 99 min 42 s (README, CPU time of the benches).
 
 The banks, trees, DAC and launch cells are not drawn, so their wiring is estimated (1 fF a bank on each tap's
 route). The model's figures are from the model and its block runs, not from a layout. The logic's flow is timed on

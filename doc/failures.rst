@@ -646,3 +646,24 @@ within 1 %), took 74 min 8 s in place of 83 min 23 s, with every row's figure bu
 model's density the same. Linearity still runs over its 8 minutes a sample (9.9 on average), dac over its 5 and the
 line configuration's bench over its 5, so ``bench_cpu_budget`` stays pending; the README gives each bench's minutes
 (CPU time of the benches).
+
+The macro ran past its time-out on a slower machine
+---------------------------------------------------
+
+A clean-clone run of ``.ci/run`` at commit fa75fd6, whose decks and circuits are those of 3e00612 but for the reach
+bench's floor deck, ended red after 99 min 42 s: signoff stopped the macro at ff_1v32_125 at its 75-minute time-out,
+so row function had no figure there. Every figure that did come out equals the run of 3e00612 to the last digit
+(values.csv), so the cause is the machine, not the design: ngspice's own analysis time of the macro decks was 72.5
+(ss) and 74.7 minutes (tt) against 55.6 and 58.5 in the run of 3e00612, 29 % slower. The faults took 10.0 minutes
+in place of 6.1. Across the clean-clone runs the same macro deck has taken 47.6 to 74.7 minutes of analysis, so a
+75-minute time-out sat inside the spread of the machine's speed, against the plan's rule that each bench's minutes
+sit above its measured time.
+
+Fix: the macro's time-out is 100 minutes, above the longest run measured (``signoff/achtic.toml``). No limit and no
+check moved: a run that passes the time-out still fails. The macro is then over its 60-minute budget a run on the
+slower machine, and a CI run there takes near 100 minutes, past the project's 80 though inside CI's 120; that
+stays in the pending row ``bench_cpu_budget``. The macro deck is one transient of the whole macro through its search
+(about 196 ns, set by the 125 MHz search clock and four-cycle bits) and its sixteen conversions, so its lever is the
+devices it simulates: Magic's extraction gives the drawn line one device a finger (660 where the schematic had 176),
+which costs the macro's decks 25 to 30 % of their CPU, and the project's own extraction with parallel fingers merged
+belongs with the drawn sampling core.

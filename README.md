@@ -369,7 +369,7 @@ flow and reach benches have no budget in the plan.
 
 | bench | runs | sign-off run (3e00612) | before the cut (128b154) | budget | within |
 |---|---|---|---|---|---|
-| macro | 3 | 58.5 (tt), 59.4 (ff), 55.6 (ss) | 58.4 (tt), 59.6 (ff), 55.3 (ss) | 60 | yes |
+| macro | 3 | 58.5 (tt), 59.4 (ff), 55.6 (ss) | 58.4 (tt), 59.6 (ff), 55.3 (ss) | 60 | yes at this speed; not on a machine 29 % slower (below) |
 | clockstop | 1 | 6.8 | 7.2 | 15 | yes |
 | lsb | 15 | 1.5 to 2.8 for the ten runs that read the search from the memo; 6.9 to 7.4 for the five that started first, on 11 runs sharing the 8 cores, two of which waited for the typical search | 4.1 to 7.1 | 5 | not for the first five (pending, `bench_cpu_budget`) |
 | linearity | 23 | 7.4 to 14.3 for the 20 samples, 9.9 on average; 2.3 to 2.5 at the corners | 7.0 to 17.5, 11.3 on average | 8 | no (pending, `bench_cpu_budget`) |
@@ -384,7 +384,12 @@ flow and reach benches have no budget in the plan.
 | logic | 1 | under 0.1 | under 0.1 | none | |
 | line (line configuration) | 3 | 6.7 to 8.6 | 5.6 to 8.5 | 5 | no (pending, `bench_cpu_budget`) |
 
-The sign-off's spec phase took 66.8 minutes and its faults 6.1. The cut kept every check and every deck's circuit
+The sign-off's spec phase took 66.8 minutes and its faults 6.1. A later clean-clone run of commit fa75fd6, on the
+same decks but for the reach bench's floor deck, met a machine 29 % slower: the macro's analysis took 72.5 (ss) and
+74.7 minutes (tt), signoff stopped the ff run at its 75-minute time-out, and the run ended red after 99 min 42 s with
+every figure that came out equal to the sign-off run's. The macro's time-out is now 100 minutes, above the longest
+run measured; on such a machine the macro is over its budget and CI takes near 100 minutes, past the project's 80
+(pending, `bench_cpu_budget`; Design failures, "The macro ran past its time-out on a slower machine"). The cut kept every check and every deck's circuit
 (Design failures, "CI ran past 80 minutes on the same decks"):
 
 - a memo (`achtic/memo.py`) keeps the measures of each search and line deck, keyed by the deck's text with its
