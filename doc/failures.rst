@@ -667,3 +667,11 @@ stays in the pending row ``bench_cpu_budget``. The macro deck is one transient o
 devices it simulates: Magic's extraction gives the drawn line one device a finger (660 where the schematic had 176),
 which costs the macro's decks 25 to 30 % of their CPU, and the project's own extraction with parallel fingers merged
 belongs with the drawn sampling core.
+
+The clean-clone run of that fix (commit dfe3ced) on the same slower machine finished the macro (72.0 to 77.5 minutes
+of analysis, ff above the old time-out) and signed off as before, 22 of 24 spec items and 3 of 3 faults, but the line
+configuration then ended red after 103 min 16 s in all: signoff stopped its line bench at ss_1v08_m40 and
+ff_1v32_125 at the bench's 10-minute time-out. Both configurations run at once, so the line's three runs share the 8
+cores with the macro's eight; each walked three decks of 3.1 to 3.5 minutes of analysis (codes 15, 18 and 19 at ss,
+7, 9 and 8 at ff), past 10 minutes of wall clock. The line bench's time-out is now 20 minutes, room for five such
+decks (``signoff/line.toml``); it is still over its 5-minute budget a run, as ``bench_cpu_budget`` says.
