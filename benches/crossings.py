@@ -19,7 +19,7 @@ LIMITS = ["signoff/achtic.limits.toml", "signoff/achtic.toml"]
 # the longest first, so that the short ones fill in behind them
 BENCHES = ["clockstop", "lsb", "hold", "dac", "tap_load"]
 SKIPPED = {
-    "macro": "the whole macro with its trim, 48 to 75 CPU minutes a run in the clean-clone runs",
+    "macro": "the whole macro with its trim, 48 to 78 CPU minutes a run in the clean-clone runs",
     "linearity": "23 runs of 7 to 14 CPU minutes at sign-off",
     "power": "the whole macro with a search, and its row is set at typical alone",
 }
