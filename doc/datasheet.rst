@@ -432,8 +432,8 @@ The sign-off of ``signoff/achtic.toml`` ends SIGNOFF OPEN, not PASS: every row t
 - the banks' flip-flops are transmission-gate flip-flops, not the TSPC flip-flops that the specification names;
 - three benches run over the plan's CPU budget a run (linearity, dac and the line configuration's bench), and
   the first lsb runs did while they shared the cores with the line configuration; the macro holds its 60 minutes
-  a run only at the faster machine speeds met, and on a machine 29 % slower took 72.5 to 74.7 minutes and made
-  the clean-clone run of fa75fd6 take 99 min 42 s (README, CPU time of the benches).
+  a run only at the faster machine speeds met, and on a machine 29 % slower took 72.0 to 77.5 minutes and made
+  a clean-clone run take about 100 minutes (README, CPU time of the benches).
 
 The banks, trees, DAC and launch cells are not drawn, so their wiring is estimated (1 fF a bank on each tap's
 route). The model's figures are from the model and its block runs, not from a layout. The logic's flow is timed on

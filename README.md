@@ -390,10 +390,12 @@ same decks but for the reach bench's floor deck, met a machine 29 % slower: the 
 every figure that came out equal to the sign-off run's. The macro's time-out is now 100 minutes, above the longest
 run measured; on such a machine the macro is over its budget and CI takes near 100 minutes, past the project's 80
 (pending, `bench_cpu_budget`; Design failures, "The macro ran past its time-out on a slower machine"). The
-clean-clone run of dfe3ced on the same machine signed the macro's configuration off as before (22 of 24 spec items,
-3 of 3 faults) but stopped the line configuration's runs at ss and ff at their 10-minute time-out, three decks of
-3.1 to 3.5 minutes each while they shared the cores with the macro's runs; that time-out is now 20 minutes. The cut kept every check and every deck's circuit
-(Design failures, "CI ran past 80 minutes on the same decks"):
+clean-clone run of dfe3ced on the same machine (the macro 72.0 to 77.5 minutes) signed the macro's configuration off
+as before (22 of 24 spec items, 3 of 3 faults) but stopped the line configuration's runs at ss and ff at their
+10-minute time-out, three decks of 3.1 to 3.5 minutes each while they shared the cores with the macro's runs; that
+time-out is now 20 minutes, and the line configuration alone on a clean clone of 2c1824a signed off in 7 min 27 s.
+
+The cut kept every check and every deck's circuit (Design failures, "CI ran past 80 minutes on the same decks"):
 
 - a memo (`achtic/memo.py`) keeps the measures of each search and line deck, keyed by the deck's text with its
   included files' texts, the kit's model files and ngspice's version, so a deck that several runs simulate alike
