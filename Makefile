@@ -65,7 +65,8 @@ signoff: all layout
 	done; exit $$status
 
 # the drawn line: Magic draws it, the kit's KLayout DRC on one thread, the project's own LU.b and wide-line
-# spacing check, then LVS and extraction (capacitance only) through signoff
+# spacing check, then LVS and Magic's extraction (capacitance only) through signoff, its parallel fingers merged into
+# the netlist that the benches simulate (layout/merge_fingers.py), and signoff's match of that netlist
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -75,7 +76,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 layout: build/layout/checked
 
 build/layout/checked: build/layout/delay_line.gds $(netlists) build/cells/delay_line_lvs.spice layout/kit_rules.py \
-  signoff/line.toml
+  layout/merge_fingers.py signoff/line.toml
 	rm -f $@
 	rm -rf build/layout/drc
 	$(PYTHON_EXE) $(KIT_DRC) --path=$< --topcell=delay_line --run_dir=build/layout/drc --mp=1 --no_density \
@@ -84,6 +85,9 @@ build/layout/checked: build/layout/delay_line.gds $(netlists) build/cells/delay_
 	  echo "kit DRC did not pass: build/layout/drc.log"; exit 1; }
 	@echo "kit DRC: no violations (build/layout/drc.log)"
 	$(PYTHON_EXE) layout/kit_rules.py $< --top delay_line
+	signoff extract -D merged= --to build/layout/magic signoff/line.toml delay_line
+	$(PYTHON) layout/merge_fingers.py build/layout/magic/delay_line.spice > build/layout/delay_line_merged.spice.new
+	mv build/layout/delay_line_merged.spice.new build/layout/delay_line_merged.spice
 	signoff extract signoff/line.toml delay_line
 	touch $@
 

@@ -28,7 +28,7 @@ def header(folder, reltol):
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     lines = [f"* tt_1v20_27 reltol {reltol:g}"] + [f".lib {models / name.split()[0]} {name.split()[1]}"
                                                   for name in MODELS]
-    lines += [f".option method=gear reltol={reltol:g} klu itl1=1000", ".temp 27", ".param vdd=1.2"]
+    lines += [f".option method=gear reltol={reltol:g} klu itl1=100", ".temp 27", ".param vdd=1.2"]
     path = folder / f"header_{reltol:g}.spice"
     path.write_text("\n".join(lines) + "\n")
     return path

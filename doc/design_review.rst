@@ -294,11 +294,15 @@ Found while drawing and extracting the line. Here "sign-off run" is the sign-off
    * - L2
      - Magic writes each finger as a transistor, 660 for the line's 176, so every macro deck simulates more
        devices; fingers merged back into ng devices ran 5 % faster in the kit's model.
-     - The benches simulate Magic's netlist as signoff writes it; the dac bench times the drawn line on two
-       edges a code.
-     - Scratch decks of the line and of one device (Design failures); CPU of every bench in the sign-off run.
-     - Sign-off run: macro 51.8 to 55.5 minutes a run; linearity, lsb, dac and power over their budgets
-       (``bench_cpu_budget`` in the pending list).
+     - The benches simulate Magic's netlist with each group of parallel fingers written as one finger with the
+       multiplier m (``layout/merge_fingers.py``), which keeps Magic's junctions and every capacitance; the ng
+       merge was dropped. The dac bench times the drawn line on two edges a code.
+     - Scratch copies of the sign-off's line, search and macro decks at typical, Magic's netlist against the
+       merged one (Design failures, "CI ran past 80 minutes at the hand-in"); signoff's match of the merged
+       netlist against the schematic; CPU of every bench in the sign-off run.
+     - Scratch decks: the same DC point and the same crossing at every tap to the last digit, at a 7 ps and a
+       2 ps step cap; a line deck 113 s in place of 133, the macro's first 30 ns 482 s in place of 532. Match:
+       176 devices and 46 ports. Benches still over their budgets stay in ``bench_cpu_budget``.
    * - L3
      - The wire estimate on each tap (2 fF) also stood for the route into both banks, which the drawn line does not
        hold.

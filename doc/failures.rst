@@ -675,3 +675,36 @@ ff_1v32_125 at the bench's 10-minute time-out. Both configurations run at once, 
 cores with the macro's eight; each walked three decks of 3.1 to 3.5 minutes of analysis (codes 15, 18 and 19 at ss,
 7, 9 and 8 at ff), past 10 minutes of wall clock. The line bench's time-out is now 20 minutes, room for five such
 decks (``signoff/line.toml``); it is still over its 5-minute budget a run, as ``bench_cpu_budget`` says.
+
+CI ran past 80 minutes at the hand-in
+-------------------------------------
+
+The hand-in's own CI run of commit 4165606 passed, but took 5163 s (86 minutes), past the project's 80; the one
+before, of 92f51ed, took 4479 s. The sign-off is CPU-bound (about 530 CPU minutes on 8 cores in the clean-clone run
+of 3e00612), so a machine 15 to 30 % slower than that run's moves the whole CI by as much. Two causes of CPU that
+no figure needed were found by reading ngspice's ``rusage all`` in scratch copies of the sign-off's own decks:
+
+- every deck of the drawn line simulated Magic's netlist, one device a finger: 660 devices where the line has 176.
+  The finger merge that was tried before wrote each group as one device with the kit's finger count ng and the
+  junctions summed, and gave a line 4 % faster than Magic's fingers (design record L2), so it was dropped;
+- the sign-off options set ``itl1=1000``. Every deck whose direct Newton iteration for the DC point fails (all the
+  search, line, sampling and dac decks, where gmin stepping then finds the point) spent 1000 iterations before it
+  gave up: in a search deck 1552 DC iterations and 34 s of model evaluation where 652 and 15 s do, a third of the
+  deck's CPU, and in a sampling deck 1257 where 357 do.
+
+Fix, with no circuit, check or deck's analysis changed:
+
+- ``layout/merge_fingers.py`` merges each group of parallel fingers (one model, width, length, gate, bulk and pair
+  of nets) into one finger with the multiplier m, its junctions the mean of the fingers' on each net, so that m
+  times them is what Magic extracted; every capacitance line is kept. ``make layout`` has signoff write Magic's
+  extraction, merges it, and the configurations sign off on the merged netlist (``extracted``), which signoff
+  matches against the schematic (176 devices and 46 ports) and whose wiring is Magic's 475.8 fF. In scratch
+  copies of the sign-off's decks at typical, the merged line gave the same DC point to the last printed digit and
+  the same crossing at every tap to the last digit of ``meas``, at the 7 ps step cap and at a 2 ps cap with reltol
+  1e-4; a line deck took 113 s in place of 133, a search deck 71 s in place of 78.5, and the first 30 ns of the
+  macro deck 482 s in place of 532;
+- ``itl1=100``, ngspice's own default, in both configurations' options. The DC point of a search deck and of the
+  lsb line deck at ff, the line configuration's deck, the dac bench's sweep, floor and settling decks, a sampling
+  deck, the macro, clockstop, hold (at tt and ff) and tap_load decks came out the same in every node to the last
+  digit with 100 as with 1000, but for the dac settling deck, 1e-11 apart; the DC points took 0.5 to 0.9 of their
+  time less.

@@ -43,7 +43,7 @@ name beside each, which each file names), `spice/achtic.spice` (the macro), `rtl
   vdd from the mirror input, so the starving current rises as the supply falls and holds the LSB across supply (row
   lsb_drift). The two diodes keep the term's share of iref small, so the passive corner moves the trim little.
 - `delay_line` is drawn by `layout/delay_line.tcl` (next section); its schematic `spice/delay_line.spice` is what
-  LVS compares against, and the benches read its extraction.
+  LVS compares against, and the benches read its extraction with the parallel fingers merged.
 - `tg_dff` samples a tap through a small inverter, so the tap load does not depend on the clock phase; its clock
   phases come from the tree leaf that it shares with four others.
 
@@ -72,8 +72,12 @@ of each stage is its Metal1 output bar, labelled in the top cell. The row is 264
 
 The script writes `build/layout/delay_line.gds`. The target then runs the kit's KLayout DRC on one thread (no
 density rules, since the line is not a finished tile), the project's own check of LU.b and the wide-line spacing
-rules (`layout/kit_rules.py`), and `signoff extract signoff/line.toml delay_line`, which matches the layout against
-`spice/delay_line.spice` with netgen and writes the extracted netlist (capacitance only). `doc/layout.png`, drawn
+rules (`layout/kit_rules.py`), and `signoff extract`, which matches the layout against `spice/delay_line.spice` with
+netgen and writes Magic's extracted netlist (capacitance only). Magic writes one device a finger;
+`layout/merge_fingers.py` writes each group of parallel fingers as one finger with the multiplier m and keeps every
+capacitance, and the configurations sign off on that netlist (`extracted`), which signoff matches against the
+schematic again. It gives the same DC point and the same crossing at every tap as Magic's fingers, for about a tenth
+less CPU a macro deck (Design failures, "CI ran past 80 minutes at the hand-in"). `doc/layout.png`, drawn
 from the GDS by `doc/plot_layout.py`, shows the input end of the row.
 
 | step | tool | result (session run of `make layout`) |
@@ -82,6 +86,7 @@ from the GDS by `doc/plot_layout.py`, shows the input end of the row.
 | LU.b and wide-line spacing | `layout/kit_rules.py` | farthest N+ from a tie 6.35 um; no violation |
 | LVS | Magic and netgen through `signoff extract` | circuits match uniquely |
 | extraction | Magic, capacitance only | 660 transistors (one a finger), 2.7 fF of wiring a tap |
+| fingers merged | `layout/merge_fingers.py` | 176 devices with m, 475.8 fF of wiring in all; signoff's match: 176 devices and 46 ports |
 
 `signoff/line.toml` signs the line off alone (kind analog): DRC, LVS, the extraction, and row lsb_trimmed_line from
 the line bench (`benches/line.py`), which feeds the drawn line from the DAC through the macro's clock input cell,
@@ -332,7 +337,7 @@ Python packages of `requirements.txt` with pip. The last line of `signoff run` i
 | target | what it does |
 |---|---|
 | `make` | netlists every schematic into `build/cells/` with xschem and compiles the trim logic for d_cosim |
-| `make layout` | draws the line in Magic, the kit's DRC, `layout/kit_rules.py`, LVS and extraction (The drawn line); the checks and the extraction run again only when the drawing, the netlists, the rule script or `signoff/line.toml` changed, so user targets run at once in one checkout do not redo them into the same folders |
+| `make layout` | draws the line in Magic, the kit's DRC, `layout/kit_rules.py`, LVS, Magic's extraction and its fingers merged (The drawn line); the checks and the extraction run again only when the drawing, the netlists, the rule script, the merge script or `signoff/line.toml` changed, so user targets run at once in one checkout do not redo them into the same folders |
 | `make test` | `make`, `make layout`, pytest, and `signoff run` of `signoff/achtic.toml` and `signoff/line.toml` at once, `-j 8` each |
 | `make crossings` | the crossings run, outside CI (Crossings) |
 | `make pytest` | the unit tests of the decoder, extraction, search, sampling offsets, wave reader and logic |
