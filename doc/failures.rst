@@ -702,9 +702,14 @@ Fix, with no circuit, check or deck's analysis changed:
   copies of the sign-off's decks at typical, the merged line gave the same DC point to the last printed digit and
   the same crossing at every tap to the last digit of ``meas``, at the 7 ps step cap and at a 2 ps cap with reltol
   1e-4; a line deck took 113 s in place of 133, a search deck 71 s in place of 78.5, and the first 30 ns of the
-  macro deck 482 s in place of 532;
+  macro deck 482 s in place of 532. Under the kit's mismatch model a merged group takes one draw, as a schematic
+  device with ng fingers does: its threshold draw has the spread of its fingers' mean, while its width and length
+  draws are one finger's, so the length term (2 nm on 130 nm in the kit's parameters) spreads a group's current
+  up to the square root of m times more than independent fingers would. The figures of the twenty linearity
+  samples therefore come from other dies than before; the nominal runs are unchanged (linearity at typical, a
+  scratch run of this commit: lsb 60.522 ps and INL 0.0294 LSB, as in the sign-off run of 3e00612);
 - ``itl1=100``, ngspice's own default, in both configurations' options. The DC point of a search deck and of the
   lsb line deck at ff, the line configuration's deck, the dac bench's sweep, floor and settling decks, a sampling
   deck, the macro, clockstop, hold (at tt and ff) and tap_load decks came out the same in every node to the last
-  digit with 100 as with 1000, but for the dac settling deck, 1e-11 apart; the DC points took 0.5 to 0.9 of their
-  time less.
+  digit with 100 as with 1000, but for the dac settling deck, 1e-11 apart. Where the direct iteration failed, the
+  DC point took about half its time: 20 s in place of 41 to 47 for a macro-sized deck.
