@@ -4,10 +4,10 @@ Design review
 The project's own table of the faults found in the plan (the plan's design review, findings R1 to R10), of the
 cases of the second review of the plan (S1 to S5), of the findings of the drawn line (L1 to L5) and of the review of
 the model and the flow (M1 to M12). Each row names the test or run that covers it and what that run gave.
-"Sign-off run" is ``.ci/run`` on a clean clone of commit 3e00612 (2026-12-26), the whole ``signoff run`` of both
-configurations that CI makes (README, Results), with the drawn line extracted and the other blocks on their
-schematics; of its figures only the linearity bench's and the model's density differ from the earlier sign-off run
-of 7b54bbc. The findings of the drawn line name the sign-off run at 539c894, the earlier ``make test`` made before
+"Sign-off run" is ``.ci/run`` on a clean clone of commit 54fe898 (2026-12-27), the whole ``signoff run`` of both
+configurations that CI makes (README, Results), with the drawn line extracted, its parallel fingers merged, and the
+other blocks on their schematics; of its figures only the three rows over the 20 mismatch samples (dnl, the
+samples' worst INL, offset_mismatch) differ from the clean-clone run of 3e00612. The findings of the drawn line name the sign-off run at 539c894, the earlier ``make test`` made before
 the supply term's change. "Session run" is a ``signoff sim`` run made while designing, named in the row or in
 Design failures. A row whose run has not been made says so and stands in ``signoff/pending``.
 
@@ -139,7 +139,7 @@ given in the row or in Design failures.
      - Four search cycles a bit, sixteen conversions in 3 ns slots (246 ns in all), lsb_trimmed from the lsb bench,
        one linearity bench, power from idle power and one conversion, shared leaf clock inverters, 7 ps step cap.
      - Every bench's CPU a run in the README from the sign-off run and the run before the CPU cut.
-     - Sign-off run (clean clone of 3e00612): macro 55.6 to 59.4 minutes a run, linearity 7.4 to 14.3 a sample (9.9 on average), dac 6.8 to 7.1, lsb 1.5 to 7.4, power 3.2, line 6.7 to 8.6 (linearity, dac, the first lsb runs and line over their budgets, pending) with the drawn line's 660 transistors; the whole CI 74 min 8 s, against 83 min 23 s on the same circuits before the CPU cut (clean-clone run of 128b154, same machine speed; README).
+     - Sign-off run (clean clone of 54fe898, on a machine that ran the decks of 3e00612 in 99.7 to 103.3 minutes): macro 65.3 to 72.0 minutes a run, linearity 10.5 to 14.7 a sample (12.0 on average), dac 4.0 to 4.6, lsb 2.2 to 6.7, power 4.5, hold 6.2, line 5.1 to 7.7 (macro, linearity, hold, the first lsb runs and line over their budgets there, pending); the whole CI 86 min 27 s. Clean-clone run of 3e00612 on a faster machine: macro 55.6 to 59.4, the whole CI 74 min 8 s (README).
    * - R14
      - Power a third over, and bias current cut without regard to settling.
      - medium
@@ -152,7 +152,7 @@ given in the row or in Design failures.
      - medium
      - The offset comes from the linearity bench, which trims first.
      - linearity bench at every corner and sample (rows offset, offset_mismatch).
-     - offset 0 LSB at each corner; offset_mismatch -0.3902 to 0.2296 LSB over the 20 samples (sign-off run).
+     - offset 0 LSB at each corner; offset_mismatch -0.2587 to 0.2187 LSB over the 20 samples (sign-off run).
    * - R16
      - The sampler's tap load followed its clock phase.
      - medium
@@ -207,7 +207,7 @@ given in the row or in Design failures.
      - medium
      - Every run budgeted at its real length; the macro's minutes set from its first timed run.
      - README table of every run's CPU from the sign-off run and the run before the CPU cut.
-     - Sign-off run (clean clone of 3e00612): macro 55.6 to 59.4 minutes a run, linearity 7.4 to 14.3 a sample (9.9 on average), dac 6.8 to 7.1, lsb 1.5 to 7.4, power 3.2, line 6.7 to 8.6 (linearity, dac, the first lsb runs and line over their budgets, pending) with the drawn line's 660 transistors; the whole CI 74 min 8 s, against 83 min 23 s on the same circuits before the CPU cut (clean-clone run of 128b154, same machine speed; README).
+     - Sign-off run (clean clone of 54fe898, on a machine that ran the decks of 3e00612 in 99.7 to 103.3 minutes): macro 65.3 to 72.0 minutes a run, linearity 10.5 to 14.7 a sample (12.0 on average), dac 4.0 to 4.6, lsb 2.2 to 6.7, power 4.5, hold 6.2, line 5.1 to 7.7 (macro, linearity, hold, the first lsb runs and line over their budgets there, pending); the whole CI 86 min 27 s. Clean-clone run of 3e00612 on a faster machine: macro 55.6 to 59.4, the whole CI 74 min 8 s (README).
    * - R25
      - A trim that cannot converge still passed.
      - medium
@@ -266,7 +266,7 @@ Cases of the second review
      - ``tests/test_sampling.py`` (known offsets through a stand-in simulator); linearity bench.
      - Fixed. The offsets come from flip-flops of the same statistics as the bank's, not the bank's own
        instances; each bank takes its own draw (Design failures, "The stop bank's sampling offsets were the start
-       bank's"). Linearity bench, sign-off run: DNL 0.1644 to 0.3378 LSB over the 20 samples, the start and stop banks' offsets differing in each sample.
+       bank's"). Linearity bench, sign-off run: DNL 0.1807 to 0.3271 LSB over the 20 samples, the start and stop banks' offsets differing in each sample.
 
 Findings of the drawn line
 --------------------------

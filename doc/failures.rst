@@ -713,3 +713,18 @@ Fix, with no circuit, check or deck's analysis changed:
   deck, the macro, clockstop, hold (at tt and ff) and tap_load decks came out the same in every node to the last
   digit with 100 as with 1000, but for the dac settling deck, 1e-11 apart. Where the direct iteration failed, the
   DC point took about half its time: 20 s in place of 41 to 47 for a macro-sized deck.
+
+The clean-clone run of 54fe898 (the sign-off run) ended with exit 0 after 86 min 27 s: SIGNOFF OPEN for the macro's
+configuration with 22 of 24 spec items and 3 of 3 faults, as before, and SIGNOFF PASS for the line's. Every figure
+is the same to the last digit as in the run of 3e00612 but the three rows over the mismatch samples (dnl 0.3271 LSB
+at worst in place of 0.3378, the samples' worst INL 0.3933 in place of 0.3843, offset_mismatch -0.2587 to 0.2187 in
+place of -0.3902 to 0.2296). The machine was the slower one that ran the decks of 3e00612 in 99.7 and 103.3 minutes
+(runs of fa75fd6 and dfe3ced): there the macro took 65.3 to 72.0 minutes of analysis against 72.0 to 77.5, the dac
+bench 4.0 to 4.6 minutes against 9.3 to 9.5 on the faster machine, and the line configuration's runs 5.1 to 7.7.
+It is not yet within 80 minutes on this machine. The spec phase took 78.5 minutes and ended with clockstop, which
+signoff starts after the locked rows' benches, once the 23 linearity runs (10.5 to 14.7 minutes a sample with eight
+runs sharing the cores) had left their cores; the macro's three runs ended 5 to 12 minutes before it. On this
+machine the macro deck alone is near 80 minutes with the build and the faults, so the remaining lever is the
+macro's own deck: its 196 ns search is set by the 125 MHz search clock and four-cycle bits, and its CPU by the
+banks' flip-flops, which the drawn sampling core and its own extraction take up. ``bench_cpu_budget`` stays
+pending with these figures.

@@ -190,15 +190,15 @@ curve of tap delay against code. `doc/design_review.rst` names the run behind ev
 and `doc/failures.rst` records each design failure with its cause and fix, and the attempts on rows still missed.
 
 The delay line is its extraction in every transistor figure below, and every other analog block is its schematic.
-"Sign-off run" is `.ci/run` on a clean clone of commit 3e00612 of 2026-12-26, with an empty HOME: the whole
+"Sign-off run" is `.ci/run` on a clean clone of commit 54fe898 of 2026-12-27, with an empty HOME: the whole
 `signoff run` of `signoff/achtic.toml` and `signoff/line.toml` that CI makes (figures in
-`build/signoff/*/spec/values.csv`). That commit cut the sign-off's CPU (CPU time of the benches): it changed no
-circuit, and of its bench changes only the sampling decks' shorter clock and coarser bisection move figures. Against
-the clean-clone run of 59688be, the mean sampling offsets moved by 3.0 ps at ss_1v08_m40 and 0.25 ps at ff_1v32_125,
-alike in both banks; the worst DNL over the 20 samples went from 0.3215 to 0.3378 LSB, the worst INL there from
-0.3862 to 0.3843 LSB, the ends of offset_mismatch by under 0.001 LSB, INL at tt from 0.0376 to 0.0294 LSB and the
-model's density DNL from 0.0603 to 0.0573 LSB; every other row's figure is the same to the last digit.
-"Session run" is a `signoff sim` of one bench, named where it is used. The margin is the distance to the nearer
+`build/signoff/*/spec/values.csv`), which ended with exit 0 after 86 min 27 s. That commit has the benches simulate
+the drawn line with its parallel fingers merged and the DC point take ngspice's default 100 direct iterations (CPU
+time of the benches); it changed no circuit, check or deck's analysis. Against the clean-clone run of 3e00612, every
+row's figure is the same to the last digit but the three rows over the 20 mismatch samples (dnl, the worst INL of
+the samples, offset_mismatch): a merged group of fingers takes one mismatch draw where each finger took its own, so
+the samples are other dies (Design failures, "CI ran past 80 minutes at the hand-in"). The faults are caught with
+the same figures. "Session run" is a `signoff sim` of one bench, named where it is used. The margin is the distance to the nearer
 limit, negative where the row is missed.
 
 | row | limit | figure | corner | view | margin | bench | run |
@@ -217,10 +217,10 @@ limit, negative where the row is missed.
 | | | 0.484 LSB | ff_1v32_125 | extracted line | 0.516 LSB | macro | sign-off run |
 | | | -0.774 LSB (search saturated at code 31) | ss_1v08_m40 | extracted line | 0.226 LSB | macro | sign-off run |
 | dac_step | at most 3 % | 2.943 % (ff_1v32_125); 2.133 % (tt_1v20_27), 2.070 % (ss_1v08_m40) | each corner | extracted line | 0.057 % | dac | sign-off run |
-| dnl | at most 0.5 LSB | 0.3378 LSB (sample 6); 0.1644 to 0.3378 over the 20 samples | tt_1v20_27, 20 samples | extracted line | 0.162 LSB | linearity | sign-off run |
-| inl | at most 1 LSB | 0.0294 (tt), 0.0634 (ss), 0.0446 LSB (ff); 0.3843 LSB at worst over the 20 samples at tt | each corner | extracted line | 0.937 LSB | linearity | sign-off run |
+| dnl | at most 0.5 LSB | 0.3271 LSB (sample 12); 0.1807 to 0.3271 over the 20 samples | tt_1v20_27, 20 samples | extracted line | 0.173 LSB | linearity | sign-off run |
+| inl | at most 1 LSB | 0.0294 (tt), 0.0634 (ss), 0.0446 LSB (ff); 0.3933 LSB at worst over the 20 samples at tt | each corner | extracted line | 0.937 LSB | linearity | sign-off run |
 | offset | within 1 LSB | 0 LSB at each corner (no mismatch: both banks alike) | each corner | extracted line | 1 LSB | linearity | sign-off run |
-| offset_mismatch | within 1 LSB | -0.3902 to 0.2296 LSB | tt_1v20_27, 20 samples | extracted line | 0.610 LSB | linearity | sign-off run |
+| offset_mismatch | within 1 LSB | -0.2587 to 0.2187 LSB | tt_1v20_27, 20 samples | extracted line | 0.741 LSB | linearity | sign-off run |
 | word_hold | at least 8 ns | 10 ns: no bit flips in the deck's 10 ns window | ff_1v32_125 | extracted line | 2 ns | hold | sign-off run |
 | power | at most 1.2 mW | 1.616 mW at code 11 (line 0.737, banks 0.335, clock 0.260, bias 0.284), unmet (pending) | tt_1v20_27 | extracted line | -0.416 mW | power | sign-off run |
 | model_lsb | within 2 % | -0.056 (tt), -0.114 (ss), 0.245 % (ff), at code 12 | each corner | model against extracted line | 1.755 % | model | sign-off run |
@@ -361,46 +361,54 @@ code 7, 32 taps a period, as the macro bench gave then. Neither has been run on 
 
 ## CPU time of the benches
 
-Minutes a run, one ngspice thread a run, against the plan's CPU budget a run at the loaded rate, in two clean-clone
-runs of `.ci/run` (a fresh clone, an empty HOME, nothing else on the machine) at the same machine speed: the
-sign-off run (commit 3e00612, Results), which took 74 min 8 s from start to exit, and the run of commit 128b154
-before the CPU cut, which took 83 min 23 s on the same circuits. The machine's speed moves the same decks by 10 to
-16 % between runs (the macro's own analysis time was 47.6 to 52.7 minutes a run in the clean-clone run of 19cc238,
-75 min 46 s in all); both runs here are at the slower speed, the macro's analysis time within 1 % of each other.
-For the macro and the stopped-clock deck the figure is ngspice's own analysis time from the run's log; for the
-other benches it is the time from a run's first file to its last, which is close to CPU time with one thread a run
-on a loaded machine, and for lsb includes the wait for another run's record (below). The model, density, logic,
-flow and reach benches have no budget in the plan.
+Minutes a run, one ngspice thread a run, against the plan's CPU budget a run at the loaded rate, in clean-clone runs
+of `.ci/run` (a fresh clone, an empty HOME, nothing else on the machine): the sign-off run (commit 54fe898,
+Results), which took 86 min 27 s from start to exit, and the run of commit 3e00612, which took 74 min 8 s on a
+faster machine. The machine's speed moves the same decks by 10 to 30 % between runs: the same decks as 3e00612's
+took 99 min 42 s and 103 min 16 s in the clean-clone runs of fa75fd6 and dfe3ced on this machine, and CI's own run
+at the hand-in of 4165606, on those decks again, took 86 min 3 s (5163 s). For the macro the figure is ngspice's
+own analysis time from the run's log; for the other benches it is the time from a run's first file to its last,
+which is close to CPU time with one thread a run on a loaded machine, and for lsb includes the wait for another
+run's record (below). The model, density, logic, flow and reach benches have no budget in the plan.
 
-| bench | runs | sign-off run (3e00612) | before the cut (128b154) | budget | within |
+| bench | runs | sign-off run (54fe898) | run of 3e00612 (faster machine) | budget | within |
 |---|---|---|---|---|---|
-| macro | 3 | 58.5 (tt), 59.4 (ff), 55.6 (ss) | 58.4 (tt), 59.6 (ff), 55.3 (ss) | 60 | yes at this speed; not on a machine 29 % slower (below) |
-| clockstop | 1 | 6.8 | 7.2 | 15 | yes |
-| lsb | 15 | 1.5 to 2.8 for the ten runs that read the search from the memo; 6.9 to 7.4 for the five that started first, on 11 runs sharing the 8 cores, two of which waited for the typical search | 4.1 to 7.1 | 5 | not for the first five (pending, `bench_cpu_budget`) |
-| linearity | 23 | 7.4 to 14.3 for the 20 samples, 9.9 on average; 2.3 to 2.5 at the corners | 7.0 to 17.5, 11.3 on average | 8 | no (pending, `bench_cpu_budget`) |
-| dac | 3 | 6.8 to 7.1 of ngspice CPU time, which the bench prints; 9.3 to 9.5 from first file to last | 5.5 to 7.0 (6 runs) | 5 | no (pending, `bench_cpu_budget`) |
-| reach | 3 | 0.3 | in dac | none | |
-| power | 1 | 3.2 | 5.5 | 5 | yes |
-| hold | 1 | 4.0 | 4.2 | 5 | yes |
-| tap_load | 3 | 0.2 | 0.2 | 5 | yes |
-| model | 3 | 2.5 to 2.8 | 2.6 to 3.0 | none | |
-| density | 1 | 2.1 | 3.9 | none | |
-| flow | 1 | 1.4 | 1.6 | none | |
+| macro | 3 | 69.4 (tt), 72.0 (ff), 65.3 (ss) | 58.5 (tt), 59.4 (ff), 55.6 (ss) | 60 | no on this machine (pending, `bench_cpu_budget`) |
+| clockstop | 1 | 10.8, the last run of the spec phase | 6.8 | 15 | yes |
+| lsb | 15 | 2.2 to 6.7, 3.7 on average | 1.5 to 7.4 | 5 | not for the first runs (pending, `bench_cpu_budget`) |
+| linearity | 23 | 10.5 to 14.7 for the 20 samples, 12.0 on average; 3.2 to 3.4 at the corners | 7.4 to 14.3, 9.9 on average; 2.3 to 2.5 | 8 | no (pending, `bench_cpu_budget`) |
+| dac | 3 | 4.0 to 4.6 | 9.3 to 9.5 | 5 | yes |
+| reach | 3 | 0.4 | 0.3 | none | |
+| power | 1 | 4.5 | 3.2 | 5 | yes |
+| hold | 1 | 6.2 | 4.0 | 5 | no (pending, `bench_cpu_budget`) |
+| tap_load | 3 | 0.3 to 0.4 | 0.2 | 5 | yes |
+| model | 3 | 2.9 to 3.2 | 2.5 to 2.8 | none | |
+| density | 1 | 3.1 | 2.1 | none | |
+| flow | 1 | 2.7 | 1.4 | none | |
 | logic | 1 | under 0.1 | under 0.1 | none | |
-| line (line configuration) | 3 | 6.7 to 8.6 | 5.6 to 8.5 | 5 | no (pending, `bench_cpu_budget`) |
+| line (line configuration) | 3 | 5.1 to 7.7 | 6.7 to 8.6 | 5 | no (pending, `bench_cpu_budget`) |
 
-The sign-off's spec phase took 66.8 minutes and its faults 6.1. A later clean-clone run of commit fa75fd6, on the
-same decks but for the reach bench's floor deck, met a machine 29 % slower: the macro's analysis took 72.5 (ss) and
-74.7 minutes (tt), signoff stopped the ff run at its 75-minute time-out, and the run ended red after 99 min 42 s with
-every figure that came out equal to the sign-off run's. The macro's time-out is now 100 minutes, above the longest
-run measured; on such a machine the macro is over its budget and CI takes near 100 minutes, past the project's 80
-(pending, `bench_cpu_budget`; Design failures, "The macro ran past its time-out on a slower machine"). The
-clean-clone run of dfe3ced on the same machine (the macro 72.0 to 77.5 minutes) signed the macro's configuration off
-as before (22 of 24 spec items, 3 of 3 faults) but stopped the line configuration's runs at ss and ff at their
-10-minute time-out, three decks of 3.1 to 3.5 minutes each while they shared the cores with the macro's runs; that
-time-out is now 20 minutes, and the line configuration alone on a clean clone of 2c1824a signed off in 7 min 27 s.
+In the sign-off run the spec phase took 78.5 minutes and the faults 6.6 (393 s, all three at once). The three macro
+runs started first and ended 66.8 to 73.5 minutes in; the 23 linearity runs held five cores from 11 minutes in to 65,
+so clockstop, which signoff starts after the rows of the locked limits, ran last and ended the spec phase. On this
+machine the macro alone, one deck of the whole macro through its search and sixteen conversions, takes near the
+project's 80 minutes, so CI here stays past 80 (pending, `bench_cpu_budget`); CI's machine ran the previous decks in
+86 of the 99.7 to 103.3 minutes they took here.
 
-The cut kept every check and every deck's circuit (Design failures, "CI ran past 80 minutes on the same decks"):
+Two cuts of commit 718bb5c changed no circuit, check or deck's analysis (Design failures, "CI ran past 80 minutes at
+the hand-in"), measured in scratch copies of the sign-off's own decks on one machine:
+
+- the benches simulate the drawn line with each group of parallel fingers written as one finger with the multiplier
+  m (`layout/merge_fingers.py`): 176 devices in place of Magic's 660, the same DC point and the same crossing at
+  every tap to the last digit; a line deck 113 s in place of 133, a search deck 71 s in place of 78.5 and the
+  macro's first 30 ns 482 s in place of 532;
+- the DC point takes ngspice's default of 100 direct Newton iterations in place of 1000 before gmin stepping: every
+  kind of deck gave the same DC point, and where the direct iteration failed, which it did in the search, line,
+  sampling and dac decks, the DC point took about half its time (a search deck's 34 s of model evaluation in the
+  DC point became 15 s, a sampling deck went from 27.2 to 18.7 s).
+
+The earlier cut of commit 3e00612 kept every check and every deck's circuit (Design failures, "CI ran past 80
+minutes on the same decks"):
 
 - a memo (`achtic/memo.py`) keeps the measures of each search and line deck, keyed by the deck's text with its
   included files' texts, the kit's model files and ngspice's version, so a deck that several runs simulate alike
@@ -413,8 +421,6 @@ The cut kept every check and every deck's circuit (Design failures, "CI ran past
 - the reach rows have a bench of their own, the dac bench's sweep at codes 0 and 31 only, in place of the whole dac
   bench at 27 C and 1.2 V on each process.
 
-The drawn line costs every bench that holds it: Magic's extraction has 660 transistors, one a finger, where the
-schematic had 176 (Design failures, "The drawn line was faster than its schematic"), so a macro deck simulates about
-a sixth more devices. The linearity bench's twenty samples trim to codes 7 to 15, so their searches walk two to five
-decks (69 in all), and the dac bench sweeps 32 codes on the whole drawn line (Design failures, "The benches grew with
-the drawn line").
+The linearity bench's twenty samples trim to codes 7 to 15 in the sign-off run, so their searches walk two to six
+decks (71 in all), and the dac bench sweeps 32 codes on the whole drawn line (Design failures, "The benches grew
+with the drawn line").
