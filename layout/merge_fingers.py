@@ -8,7 +8,7 @@ each of the two nets, and ps and pd likewise, so that m times them is the juncti
 source and drain of a finger may be either way round. m multiplies every current and charge of the kit's model, so
 the merged line keeps the same DC point and the same capacitance as Magic's fingers. The kit's finger count ng is not
 used: ng fingers with their junctions given as sums gave a line 4 % faster than Magic's fingers (Design failures,
-"Merging the drawn line's fingers"). A finger whose source and drain are one net, or one that already carries ng or m,
+"CI ran past 80 minutes at the hand-in"). A finger whose source and drain are one net, or one that already carries ng or m,
 is copied as it is, as is every other line (the capacitances, the ports), so the netlist keeps all of Magic's
 capacitance.
 
@@ -19,7 +19,6 @@ import re
 import sys
 
 DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:lv|hv)_[np]mos)\s+(.*)$", re.I)
-JUNCTION = ("as", "ad", "ps", "pd")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
