@@ -205,9 +205,9 @@ def word_of(values, vdd):
 FIRST_CODE = 5
 TAPS_PER_CODE = 0.36
 # Where the process is known, the first deck runs at the code that the lsb bench searched on it at 27 C and 1.2 V
-# with the two-diode supply term (11 on tt, 15 on ss, 7 on ff, session runs). That code counts 32 taps and points to
+# with the 36-unit DAC base (9 on tt, 13 on ss, 5 on ff, session runs). That code counts 32 taps and points to
 # the next code, which breaks the criterion, so two decks decide where a walk from code 5 takes four or more.
-FIRST_CODES = {"tt": 11, "ss": 15, "ff": 7}
+FIRST_CODES = {"tt": 9, "ss": 13, "ff": 5}
 
 
 def first_code(process=None):

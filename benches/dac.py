@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Trim DAC bench: floor and tap delay at all 32 codes on the loaded drawn line, and bias settling after code steps.
+"""Trim DAC bench: floor and tap delay at all 32 codes on the loaded drawn line, the step between neighbouring codes
+with the whole loaded line running and its bias settled, and bias settling after code steps.
 
 With --reach it runs only the floor and the sweep's two ends, codes 0 and 31, for the trim's reach rows at 27 C and
 1.2 V: the same decks as the whole bench's at those two codes, each code a transient of its own from its own
@@ -31,9 +32,23 @@ SETTLE_STEP_NS = 1.0
 SETTLE_STOP_NS = 41.0
 CLOCK_PERIOD_NS = 2.0
 RUN_NS = 2.2
-# the search decks' step cap and reltol, for the sweep only
+# the search decks' step cap and reltol, for the sweep and the settled deck
 STEP_PS = search.STEP_PS
 RELTOL = search.RELTOL
+
+# Settled steps: codes 0 and 1 and both sides of every carry, in one transient of the whole loaded line. The first
+# code starts from its DC point, whose bias takes a kick once the line starts to run and recovers with a time
+# constant near 3.5 ns at ff, 125 C, 1.32 V; each later code is held until the bias has settled again.
+SETTLED_CODES = (16, 15, 8, 7, 4, 3, 2, 1, 0)
+SETTLED_SPAN = 32
+FIRST_SETTLE_NS = 18.0
+SETTLE_BASE_NS = 10.0
+SETTLE_PER_CODE_NS = 0.6
+# an edge needs this long from the clock source to tap 32 at code 0 on the slow corner
+SPAN_NS = 4.0
+# the mean tap delay of the two measured periods may differ by this much, in percent of 62.5 ps; at ff, 125 C,
+# 1.32 V the slowest codes still moved 0.03 ps a period, and neighbouring codes move alike
+DRIFT_MAX_PCT = 0.1
 
 
 def fail(message):
@@ -155,6 +170,93 @@ def segment(vdd, bias_p, bias_n):
             lines.append(f"xroute_{bank}_{tap} {tap} 0 cparasitic C={ROUTE_FF}f")
             lines.append(f"xff_{bank}_{tap} {tap} 0 vdd 0 q_{bank}_{tap} vdd 0 tg_dff")
     return lines
+
+
+def loaded_line(vdd, bias_p, bias_n):
+    """The drawn line with both banks' flip-flop inputs and their routes on every tap, clocks held low, and the
+    launch paths' starve devices as a static load."""
+    lines = line_instance("clk", bias_p, bias_n)
+    for tap in range(40):
+        for bank in ["start", "stop"]:
+            lines.append(f"xroute_{bank}_{tap} tap{tap} 0 cparasitic C={ROUTE_FF}f")
+            lines.append(f"xff_{bank}_{tap} tap{tap} 0 vdd 0 q_{bank}_{tap} vdd 0 tg_dff")
+    return lines
+
+
+def settled_schedule():
+    """(code, start, falling-edge index of the first measured period, end) of each held code, in ns. The clock
+    falls at 0.2 ns and every 2 ns after; the two measured periods start at falling edges n - 1 and n, and the
+    code is held until the later period's rising edge has left tap SETTLED_SPAN."""
+    schedule = []
+    start, previous = 0.0, None
+    for code in SETTLED_CODES:
+        settle = FIRST_SETTLE_NS if previous is None else SETTLE_BASE_NS + SETTLE_PER_CODE_NS * abs(code - previous)
+        first = int(-(-(start + settle - 0.2) // CLOCK_PERIOD_NS)) + 1
+        end = 0.2 + CLOCK_PERIOD_NS * first + CLOCK_PERIOD_NS / 2 + 0.05 + SPAN_NS
+        schedule.append((code, start, first, end))
+        start, previous = end, code
+    return schedule
+
+
+def settled_deck(header, netlist, vdd, starve):
+    lines = deck_head("trim dac steps with the loaded line running", header, netlist, vdd)
+    lines += dac_instance()
+    schedule = settled_schedule()
+    for i in range(5):
+        points = [f"0 {bits(schedule[0][0], vdd)[i]}"]
+        for (previous, *_), (code, start, _, _) in zip(schedule, schedule[1:]):
+            points += [f"{start:.3f}n {bits(previous, vdd)[i]}", f"{start + 0.05:.3f}n {bits(code, vdd)[i]}"]
+        lines.append(f"vcode{i} code{i}_source 0 pwl({' '.join(points)})")
+        lines.append(f"rcode{i} code{i}_source code{i} 50")
+    lines += [f"vclk clk_source 0 pulse({vdd} 0 0.2n 50p 50p {CLOCK_PERIOD_NS / 2 - 0.05}n {CLOCK_PERIOD_NS}n)",
+              "rclk clk_source clk 50"]
+    lines += loaded_line(vdd, "vbp", "vbn")
+    lines += lumped_load(starve, LOAD_CELLS - LINE_CELLS)
+    far = f"tap{SETTLED_SPAN}"
+    lines += [".control", "set num_threads=1", f"save tap0 {far}", f"option reltol={RELTOL:g}",
+              f"tran {STEP_PS}p {schedule[-1][3]:.3f}n 0 {STEP_PS}p"]
+    half = vdd / 2
+    for code, _, first, _ in schedule:
+        # each period's mean tap delay is taken in ngspice, since an echoed time keeps six digits
+        values = []
+        for index in (first, first + 1):
+            # even taps rise on a falling clock edge
+            for direction in ("rise", "fall"):
+                for tap in ("tap0", far):
+                    lines.append(f"meas tran {direction}_{tap}_{index} when v({tap})={half} {direction}={index}")
+            lines.append(f"let period_{index} = ((rise_{far}_{index} - rise_tap0_{index}) + (fall_{far}_{index} - "
+                         f"fall_tap0_{index})) / {2 * SETTLED_SPAN}")
+            values.append(f"$&period_{index}")
+        values += [f"$&rise_{far}_{first + 1}", f"$&fall_{far}_{first + 1}"]
+        lines.append(f"echo settled {code} {' '.join(values)}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def settled_delays(log):
+    """Mean tap delay in ps of each held code's last measured period, checked against the period before it and
+    against the code's own hold."""
+    table = rows(log, "settled", 4)
+    if set(table) != set(SETTLED_CODES):
+        fail(f"settled delay missing at codes {sorted(set(SETTLED_CODES) - set(table))}")
+    delays = {}
+    for code, _, _, end in settled_schedule():
+        earlier, later, rise_far, fall_far = table[code]
+        if max(rise_far, fall_far) >= end * 1e-9:
+            fail(f"code {code}: the measured edge left tap {SETTLED_SPAN} after the code changed")
+        periods = [earlier * 1e12, later * 1e12]
+        if abs(periods[1] - periods[0]) > DRIFT_MAX_PCT / 100 * LSB_PS:
+            fail(f"code {code}: the tap delay still moves {periods[1] - periods[0]:.4f} ps a period")
+        delays[code] = periods[1]
+    return delays
+
+
+def neighbour_steps(delays):
+    """{code: delay at code less delay at code + 1} for every code whose next code was measured too."""
+    steps = {code: delays[code] - delays[code + 1] for code in sorted(delays) if code + 1 in delays}
+    if not steps:
+        fail("no two neighbouring codes were measured")
+    return steps
 
 
 def edge_measures(vdd, label):
@@ -368,8 +470,16 @@ def main():
     delay = {code: values[0] for code, values in delays.items()}
     steps = [delay[code] - delay[code + 1] for code in range(CODES - 1)]
     print_ends(delays)
-    print(f"step_max_pct = {max(abs(s) for s in steps) / LSB_PS * 100:.3f}")
-    print(f"step_min_pct = {min(steps) / LSB_PS * 100:.3f}")
+
+    # neighbouring codes with the whole loaded line running, bias settled
+    log = ngspice(folder, "settled", settled_deck(header, netlist, vdd, starve))
+    settled = settled_delays(log)
+    settled_steps = list(neighbour_steps(settled).values())
+    for code in sorted(settled):
+        print(f"settled_code{code}_ps = {settled[code]:.3f}")
+    print(f"step_settled_max_pct = {max(abs(s) for s in settled_steps) / LSB_PS * 100:.3f}")
+    print(f"step_max_pct = {max(abs(s) for s in steps + settled_steps) / LSB_PS * 100:.3f}")
+    print(f"step_min_pct = {min(steps + settled_steps) / LSB_PS * 100:.3f}")
 
     # settling with the whole line load
     tolerance = {name: 0.25 * abs(bias[16][k] - bias[15][k]) for k, name in enumerate(["vbp", "vbn"])}

@@ -14,7 +14,7 @@ TABLE_CODES = (0, 8, 16, 24, 31)
 COMPARE_CODE = 12
 # Two leaves' flip-flops: five on falling taps and five on rising taps.
 APERTURE_FLIP_FLOPS = 10
-DAC_BASE_UNITS = 32
+DAC_BASE_UNITS = 36
 # The launch path's starved and fractional stages put the trim sample k + 1/2 stages past stage 0's input, k = 4.
 LAUNCH_STAGES = 4.5
 

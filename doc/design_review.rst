@@ -2,8 +2,8 @@ Design review
 =============
 
 The project's own table of the faults found in the plan (the plan's design review, findings R1 to R10), of the
-cases of the second review of the plan (S1 to S5), of the findings of the drawn line (L1 to L5) and of the review of
-the model and the flow (M1 to M12). Each row names the test or run that covers it and what that run gave.
+cases of the second review of the plan (S1 to S5), of the findings of the drawn line (L1 to L5), of the review of
+the model and the flow (M1 to M12) and of the findings after the sign-off (D1). Each row names the test or run that covers it and what that run gave.
 "Sign-off run" is ``.ci/run`` on a clean clone of commit 54fe898 (2026-12-27), the whole ``signoff run`` of both
 configurations that CI makes (README, Results), with the drawn line extracted, its parallel fingers merged, and the
 other blocks on their schematics; of its figures only the three rows over the 20 mismatch samples (dnl, the
@@ -436,3 +436,23 @@ taken, and ran the logic bench against slipped copies of ``rtl/trim_search.sv`` 
      - None: benches share no results, so each makes its own block runs at its corner (about 3 CPU minutes).
      - CPU table (README).
      - Kept.
+
+Findings after the sign-off
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 22 18 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - D1
+     - Bias settled under the running line: code 0 to 1 stepped 3.025 % at ff_1v32_125.
+     - medium
+     - Settled deck; DAC base 36 units, mirror units four times larger.
+     - dac bench, dac_step_settled
+     - 2.440 % at ff_1v32_125 (session run).

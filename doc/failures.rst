@@ -728,3 +728,37 @@ machine the macro deck alone is near 80 minutes with the build and the faults, s
 macro's own deck: its 196 ns search is set by the 125 MHz search clock and four-cycle bits, and its CPU by the
 banks' flip-flops, which the drawn sampling core and its own extraction take up. ``bench_cpu_budget`` stays
 pending with these figures.
+
+The DAC step passed 3 % once the bias settled
+---------------------------------------------
+
+The dac bench timed the first two clock edges after each code's DC point, on a segment of three loaded pairs. When
+the line starts to run, its internal nodes leave their static levels and kick vbp and vbn through the starve gates,
+and the bias diodes take about 20 ns to bring them back to the DC values, which the running line then keeps. During
+that time the line runs fast. At ff_1v32_125 and code 0 the first edges read 78.1 ps a stage and the settled line
+80.6 ps, and the settled step from code 0 to 1 was 3.025 % of 62.5 ps where the sweep had given 2.943 % (session
+run of the settled deck below on the 32-unit DAC). With the nominal step 0.057 % under the limit there was no room
+for that, nor for mismatch.
+
+The dac bench now also runs a settled deck: the whole drawn line with both banks' flip-flops and routes on every
+tap and the launch paths' starve load, the clock running, codes 16, 15, 8, 7, 4, 3, 2, 1 and 0 held in turn in one
+transient until the tap delay of two successive periods agrees within 0.1 % of 62.5 ps. Row dac_step takes the
+larger of the sweep's and the settled steps, and the project's row dac_step_settled keeps the settled case.
+
+In bias_dac the base branch went from 32 to 36 units and the mirror input from 6 to 6.35 units, so the current at
+code 0 rises by 6 % (code 0 on ff at 27 C, 1.2 V 66.69 ps, against 64 ps for row reach_fast_end), the current at
+code 31 stays, and one code moves the current by 1/36 in place of 1/32. Every mirror unit is 1.4/2.8 um in place of
+0.7/1.4 um, four times the area, for the bit weights. The settled step is then 2.440 % at ff_1v32_125, 1.860 % at
+tt_1v20_27 and 1.747 % at ss_1v08_m40, dac_settle 16.51 ns at ff, and code 31 at ss_1v08_m40 gives 64.639 ps
+(64.704 before). In five samples of the kit's mismatch model at ff_1v32_125 the settled step lay between 2.21 and
+2.37 % (session runs ``signoff sim signoff/achtic.toml dac --corner ff_1v32_125 --samples 5``; every figure here is
+from the extracted line, the DAC and samplers as schematics).
+
+Two designs were tried before. Bit units of 1.4/3.0 um, a ratio meant as 0.93 of the base unit, carried 1.15 base
+units on ff, so the step grew. At 1.4/3.7 um the unit was 0.97 of a base unit on ff and 1.09 on ss: a bit of
+another length or finger width than the base does not hold its ratio across the processes, so every mirror unit
+now has one geometry and the input alone differs in finger width, which scales every branch alike.
+
+The settled deck costs 810 to 840 CPU seconds a run (session runs at the three corners, eight runs at once), over
+the plan's 5 minutes for the dac bench; its rate is set by the 80 flip-flops on the taps, the sampler that the
+banks' next design replaces, and it stays in ``bench_cpu_budget``.

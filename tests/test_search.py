@@ -87,7 +87,7 @@ def test_prediction_moves_down_for_a_fast_line_and_up_for_a_slow_one():
 
 def test_first_code_of_the_process_takes_two_decks():
     from achtic.search import first_code, predicted_code, walk
-    lines = {"tt": counts_from(28.94, 0.36), "ss": counts_from(28.7, 0.28), "ff": counts_from(29.79, 0.43)}
+    lines = {"tt": counts_from(29.84, 0.34), "ss": counts_from(29.52, 0.26), "ff": counts_from(30.9, 0.4)}
     for process, count in lines.items():
         asked = []
 
@@ -113,7 +113,7 @@ def test_first_code_keeps_the_msb_first_result():
 def test_first_code_reads_the_process(monkeypatch):
     from achtic.search import FIRST_CODE, first_code
     monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
-    assert first_code() == 15
+    assert first_code() == 13
     monkeypatch.setenv("SIGNOFF_PROCESS", "fs")
     assert first_code() == FIRST_CODE
     monkeypatch.delenv("SIGNOFF_PROCESS")
