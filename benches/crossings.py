@@ -89,7 +89,8 @@ def parse_log(text, bench, crossing):
             if figures is not None:
                 raise CrossingError(f"two figure lines for {bench} at {crossing}")
             figures = {}
-            for item in match.group(1).split(", "):
+            # signoff sim cuts a long line short with "and N more"; the rows below still give those figures
+            for item in re.sub(r" and \d+ more$", "", match.group(1)).split(", "):
                 name, _, value = item.partition("=")
                 # a figure printed more than once comes as its least and greatest value, 1.2..3.4
                 try:
@@ -171,6 +172,10 @@ def table(out, points, bench_rows, benches):
             expected |= set(figures)
         for crossing, (figures, verdicts, cpu_s) in results.items():
             cpu[f"{bench}.{crossing}"] = (cpu_s, line_view(out / "runs" / f"{bench}.{crossing}"))
+            # a figure cut from a long figure line is still printed on its row's line
+            for row in bench_rows.get(bench, []):
+                if row["figure"] not in figures and row["name"] in verdicts:
+                    figures[row["figure"]] = (verdicts[row["name"]][2],)
             for name in sorted(expected - set(figures)):
                 errors.append(f"{bench} at {crossing}: figure {name} missing")
                 lines.append(f"| {bench} | {crossing} | {name} | missing | | | |")

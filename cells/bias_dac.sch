@@ -14,19 +14,19 @@ C {opin.sym} -600 -60 0 0 {name=p7 lab=vbp sim_pinnumber=7}
 C {opin.sym} -600 -20 0 0 {name=p8 lab=vbn sim_pinnumber=8}
 C {iopin.sym} -600 20 0 0 {name=p9 lab=vdd sim_pinnumber=9}
 C {iopin.sym} -600 60 0 0 {name=p10 lab=vss sim_pinnumber=10}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MCI l=0.3u w=8.894u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MCI l=0.3u w=6.353u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 -70 0 0 {name=l2 sig_type=std_logic lab=nin}
 C {lab_pin.sym} -20 -100 0 0 {name=l3 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {cascode, same width, short L} 140 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI l=2.8u w=8.894u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI l=2.0u w=6.353u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 sig_type=std_logic lab=nin}
 C {lab_pin.sym} 20 30 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {6.35 units (six fingers of 1.48 um) carry what the two-diode supply term leaves of iref, about 11.3 uA at 1.2 V, so the 36-unit base puts code 0 on ff at 27 C, 1.2 V near 67 ps (reach_fast_end); the wider fingers scale every branch alike} 140 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MNQ l=2.8u w=4.2u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6.35 units (six fingers of 1.06 um) carry what the two-diode supply term leaves of iref, about 11.3 uA at 1.2 V, so the 36-unit base puts code 0 on ff at 27 C, 1.2 V near 67 ps (reach_fast_end); the wider fingers scale every branch alike} 140 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MNQ l=2.0u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l9 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1020 330 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 300 0 0 {name=l11 sig_type=std_logic lab=iref}
@@ -50,20 +50,20 @@ C {lab_pin.sym} 20 330 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 300 0 0 {name=l23 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 20 300 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {weak diode sets vcas one overdrive above the unit Vgs} 140 290 0 0 0.2 0.2 {}
-T {Each bit steers its current to vbp or to vdd. No branch ever stops, so nothing kicks vcas or the mirror gate.} 2000 -400 0 0 0.2 0.2 {}
+T {Each bit steers its current to vbp or to vdd, and no branch ever stops. Where vbp sits near 0.35 V (ss, 125 C, 1.08 V) a bit steered to vbp takes its cascode out of saturation and kicks vcas through it, which sets the cascode and mirror widths.} 2000 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -200 0 0 {name=MSB l=0.13u w=18u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 0 {name=l25 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2020 -170 0 0 {name=l26 sig_type=std_logic lab=sB}
 C {lab_pin.sym} 1980 -200 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 -200 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {switch, always on, matches the bits} 2140 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=MCB l=0.3u w=50.4u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=MCB l=0.3u w=36u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -130 0 0 {name=l29 sig_type=std_logic lab=sB}
 C {lab_pin.sym} 2020 -70 0 0 {name=l30 sig_type=std_logic lab=nB}
 C {lab_pin.sym} 1980 -100 0 0 {name=l31 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 2020 -100 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {cascode, same width, short L} 2140 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MNB l=2.8u w=50.4u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MNB l=2.0u w=36u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l33 sig_type=std_logic lab=nB}
 C {lab_pin.sym} 2020 30 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 0 0 0 {name=l35 sig_type=std_logic lab=iref}
@@ -81,18 +81,18 @@ C {lab_pin.sym} 3520 -170 0 0 {name=l42 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 3480 -200 0 0 {name=l43 sig_type=std_logic lab=cb0}
 C {lab_pin.sym} 3520 -200 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {to vdd, 1 finger} 3640 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -100 0 0 {name=MC0 l=0.3u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -100 0 0 {name=MC0 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -130 0 0 {name=l45 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 3020 -70 0 0 {name=l46 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 2980 -100 0 0 {name=l47 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 3020 -100 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {cascode, same width, short L} 3140 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=MN0 l=2.8u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=MN0 l=2.0u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 0 {name=l49 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 3020 30 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2980 0 0 0 {name=l51 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 3020 0 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {bit 0, 1 unit; every mirror unit is 1.4/2.8 um, for the area that a bit's share of the step needs under mismatch} 3140 -10 0 0 0.2 0.2 {}
+T {bit 0, 1 unit; every mirror unit is 1.0/2.0 um: twice the area of 0.7/1.4 for the bit weights, and its cascode narrow enough that vcas recovers from a 16-code step within 17 ns at ss, 125 C, 1.08 V} 3140 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -200 0 0 {name=MS1 l=0.13u w=1.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 -230 0 0 {name=l53 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 4020 -170 0 0 {name=l54 sig_type=std_logic lab=s1}
@@ -105,13 +105,13 @@ C {lab_pin.sym} 4520 -170 0 0 {name=l58 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 4480 -200 0 0 {name=l59 sig_type=std_logic lab=cb1}
 C {lab_pin.sym} 4520 -200 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {to vdd, 2 fingers} 4640 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -100 0 0 {name=MC1 l=0.3u w=2.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -100 0 0 {name=MC1 l=0.3u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 -130 0 0 {name=l61 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 4020 -70 0 0 {name=l62 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 3980 -100 0 0 {name=l63 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 4020 -100 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {cascode, same width, short L} 4140 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=MN1 l=2.8u w=2.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=MN1 l=2.0u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 -30 0 0 {name=l65 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 4020 30 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3980 0 0 0 {name=l67 sig_type=std_logic lab=iref}
@@ -129,13 +129,13 @@ C {lab_pin.sym} 5520 -170 0 0 {name=l74 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 5480 -200 0 0 {name=l75 sig_type=std_logic lab=cb2}
 C {lab_pin.sym} 5520 -200 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {to vdd, 4 fingers} 5640 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -100 0 0 {name=MC2 l=0.3u w=5.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -100 0 0 {name=MC2 l=0.3u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5020 -130 0 0 {name=l77 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 5020 -70 0 0 {name=l78 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 4980 -100 0 0 {name=l79 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 5020 -100 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {cascode, same width, short L} 5140 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 0 0 0 {name=MN2 l=2.8u w=5.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 0 0 0 {name=MN2 l=2.0u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5020 -30 0 0 {name=l81 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 5020 30 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4980 0 0 0 {name=l83 sig_type=std_logic lab=iref}
@@ -153,13 +153,13 @@ C {lab_pin.sym} 6520 -170 0 0 {name=l90 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 6480 -200 0 0 {name=l91 sig_type=std_logic lab=cb3}
 C {lab_pin.sym} 6520 -200 0 0 {name=l92 sig_type=std_logic lab=vss}
 T {to vdd, 8 fingers} 6640 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -100 0 0 {name=MC3 l=0.3u w=11.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -100 0 0 {name=MC3 l=0.3u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6020 -130 0 0 {name=l93 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 6020 -70 0 0 {name=l94 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 5980 -100 0 0 {name=l95 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 6020 -100 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {cascode, same width, short L} 6140 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 0 0 0 {name=MN3 l=2.8u w=11.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 0 0 0 {name=MN3 l=2.0u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6020 -30 0 0 {name=l97 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 6020 30 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5980 0 0 0 {name=l99 sig_type=std_logic lab=iref}
@@ -177,13 +177,13 @@ C {lab_pin.sym} 7520 -170 0 0 {name=l106 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 7480 -200 0 0 {name=l107 sig_type=std_logic lab=cb4}
 C {lab_pin.sym} 7520 -200 0 0 {name=l108 sig_type=std_logic lab=vss}
 T {to vdd, 16 fingers} 7640 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7000 -100 0 0 {name=MC4 l=0.3u w=22.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 -100 0 0 {name=MC4 l=0.3u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7020 -130 0 0 {name=l109 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 7020 -70 0 0 {name=l110 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 6980 -100 0 0 {name=l111 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 7020 -100 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {cascode, same width, short L} 7140 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7000 0 0 0 {name=MN4 l=2.8u w=22.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 0 0 0 {name=MN4 l=2.0u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7020 -30 0 0 {name=l113 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 7020 30 0 0 {name=l114 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6980 0 0 0 {name=l115 sig_type=std_logic lab=iref}

@@ -132,3 +132,22 @@ def test_a_range_is_judged_at_its_worse_end(tmp_path):
     errors, misses = crossings.table(tmp_path, POINTS, ROWS, ["tap_load"])
     assert errors == []
     assert "| -1.5..2.1194 | tap_load: -2 to 2 % | -0.1194 | miss |" in (tmp_path / "table.md").read_text()
+
+
+def test_a_line_cut_short_keeps_its_printed_figures():
+    text = case("met").replace("delay_change_pct=-0.13921", "delay_change_pct=-0.13921 and 2 more")
+    figures, verdicts, _ = crossings.parse_log(text, "tap_load", "ss_cold_high")
+    assert figures["delay_change_pct"] == pytest.approx((-0.13921,))
+    assert verdicts["tap_load"][0] == "met"
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_log(text.replace(" and 2 more", " and more"), "tap_load", "ss_cold_high")
+
+
+def test_a_row_figure_cut_from_the_line_comes_from_its_row(tmp_path):
+    logs(tmp_path, "met", "missed")
+    text = case("missed").replace(", delay_change_pct=2.1194", " and 1 more")
+    assert "delay_change_pct" not in text.splitlines()[1]
+    (tmp_path / "logs" / "tap_load.ss_hot_low.log").write_text(text)
+    errors, misses = crossings.table(tmp_path, POINTS, ROWS, ["tap_load"])
+    assert errors == []
+    assert misses == ["tap_load:ss_hot_low:tap_load = 2.1194 % (-2 to 2, schematic)"]
