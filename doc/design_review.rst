@@ -4,10 +4,9 @@ Design review
 The project's own table of the faults found in the plan (the plan's design review, findings R1 to R10), of the
 cases of the second review of the plan (S1 to S5), of the findings of the drawn line (L1 to L5), of the review of
 the model and the flow (M1 to M12) and of the findings after the sign-off (D1). Each row names the test or run that covers it and what that run gave.
-"Sign-off run" is ``.ci/run`` on a clean clone of commit 54fe898 (2026-12-27), the whole ``signoff run`` of both
-configurations that CI makes (README, Results), with the drawn line extracted, its parallel fingers merged, and the
-other blocks on their schematics; of its figures only the three rows over the 20 mismatch samples (dnl, the
-samples' worst INL, offset_mismatch) differ from the clean-clone run of 3e00612. The findings of the drawn line name the sign-off run at 539c894, the earlier ``make test`` made before
+"Sign-off run" is ``.ci/run`` on a clean clone of commit f4c6d22 (2026-12-27), the whole ``signoff run`` of both
+configurations that CI makes (README, Results), with the drawn line extracted, its parallel fingers merged, the DAC
+on its 36-unit base with 1.0/2.0 um mirror units and the other blocks on their schematics. The findings of the drawn line name the sign-off run at 539c894, the earlier ``make test`` made before
 the supply term's change. "Session run" is a ``signoff sim`` run made while designing, named in the row or in
 Design failures. A row whose run has not been made says so and stands in ``signoff/pending``.
 
@@ -33,7 +32,7 @@ Findings of the plan's review
      - Trim-mode core run at code 10 (session run); macro bench's trim word at every corner; decoder tests
        ``test_falling_edge_is_not_taken_for_rising``, ``test_inverted_word_moves_edge_by_half_period``,
        ``test_reversed_edge_in_the_trim_window_fails``.
-     - Decoder tests pass. Macro bench, sign-off run, extracted line: the search's words hold the first rising transition in tap 4 at tt and ff and tap 3 at ss, with counts of 29 to 34 taps, e.g. ``1111100000000000000001111111111111111000`` at tt, code 11, count 32; the searched code meets the criterion at tt (code 11) and ff (code 14).
+     - Decoder tests pass. Macro bench, sign-off run, extracted line: the search's words hold the first rising transition in tap 4 at tt and ff and tap 3 at ss, with counts of 29 to 34 taps, e.g. ``1111100000000000000001111111111111111000`` at tt, code 9, count 32; the searched code meets the criterion at tt (code 9) and ff (code 12).
    * - R2
      - The word's reference edge and the chip's counter were not aligned: 19 % of start phases decoded a period off.
      - high
@@ -42,21 +41,21 @@ Findings of the plan's review
      - Macro bench, eight phases across the period with N - M from clk_count; decoder tests
        ``test_capture_choice_at_the_boundaries``, ``test_coarse_count_recovers_the_edge_on_a_trimmed_line``,
        ``test_event_just_after_a_clock_edge``.
-     - Decoder tests pass. Macro bench, sign-off run, extracted line: function 0.464 LSB (tt), 0.484 LSB (ff), -0.774 LSB (ss, search saturated); function_typ 0.700 LSB at tt.
+     - Decoder tests pass. Macro bench, sign-off run, extracted line: function 0.432 LSB (tt), 0.495 LSB (ff), -0.768 LSB (ss, search saturated); function_typ 0.700 LSB at tt.
    * - R3
      - The bias could not settle in three search cycles.
      - high
      - Starve devices near 0.8 um2 at minimum length; bias diodes for a time constant under 5 ns.
      - dac bench: vbp, vbn and the tap delay after code steps 0 to 16 and 16 to 15 at every corner; row
        trim_cycles.
-     - dac bench, sign-off run (row dac_settle, at most 20 ns): 11.032 ns (tt), 9.343 ns (ss), 15.260 ns (ff), inside the 24 ns that the search waits; trim_cycles 25 at tt and ff.
+     - dac bench, sign-off run (row dac_settle, at most 20 ns): 11.466 ns (tt), 10.224 ns (ss), 15.760 ns (ff), inside the 24 ns that the search waits; trim_cycles 25 at tt and ff.
    * - R4
      - The searched code was lost on leaving trim mode.
      - high
      - A search that ends without error keeps its code until reset or a new search; the mux select is busy.
      - Logic bench (``tests/rtl/tb_trim_search.sv`` through ``test_logic_bench``): code held after done, fuse after
        reset; macro bench prints the code at each conversion.
-     - Logic bench passes. Macro bench, sign-off run: every conversion at each corner runs at the searched code (11 at tt, 14 at ff, 31 at ss).
+     - Logic bench passes. Macro bench, sign-off run: every conversion at each corner runs at the searched code (9 at tt, 12 at ff, 31 at ss).
    * - R5
      - adc_bridge's unknown band gave two clock events per edge.
      - high
@@ -76,13 +75,13 @@ Findings of the plan's review
      - medium
      - Starving near 70 %, base branch near 40, saturated flag at codes 0 and 31.
      - dac bench: LSB at codes 0 and 31 at every corner.
-     - Fixed with the pair cell and the DAC sized from its floor (R11, R23, L1). dac bench, sign-off run, extracted line: codes 0 and 31 give 71.891 and 49.967 ps at tt_1v20_27, 84.326 and 64.704 ps at ss_1v08_m40, 79.120 and 49.929 ps at ff_1v32_125; at 27 C and 1.2 V 76.868 and 55.237 ps (ss), 69.989 and 46.889 ps (ff).
+     - Fixed with the pair cell and the DAC sized from its floor (R11, R23, L1). dac bench, sign-off run, extracted line: codes 0 and 31 give 68.990 and 49.714 ps at tt_1v20_27, 81.883 and 64.661 ps at ss_1v08_m40, 74.802 and 49.385 ps at ff_1v32_125; at 27 C and 1.2 V 74.169 and 55.100 ps (ss), 66.787 and 46.502 ps (ff).
    * - R8
      - Supply drift left no margin at full starving.
      - medium
      - About 70 % starving, so the inverter's own drive cancels half of the supply term.
      - drift bench at its 12 points, with the searched code and code plus one; row lsb_drift.
-     - lsb bench, sign-off run (row lsb_drift, 53.125 to 71.875 ps): 59.895 to 64.810 ps (tt, code 11), 58.680 to 71.195 ps (ss, code 15), 60.063 to 67.940 ps (ff, code 7): met.
+     - lsb bench, sign-off run (row lsb_drift, 53.125 to 71.875 ps): 60.102 to 65.065 ps (tt, code 9), 59.184 to 71.650 ps (ss, code 13), 59.951 to 67.620 ps (ff, code 5): met.
    * - R9
      - The macro bench's CPU time.
      - medium
@@ -97,7 +96,7 @@ Findings of the plan's review
      - low
      - Every term in the budget; the power bench prints each group.
      - power bench at typical, by group.
-     - power bench, sign-off run: 1.616 mW at code 11 (line 0.737, banks 0.335, clock 0.260, bias 0.284 mW); unmet, pending.
+     - power bench, sign-off run: 1.6165 mW at code 9 (line 0.737, banks 0.335, clock 0.260, bias 0.284 mW); unmet, pending.
 
 Findings of the review of the first cut
 ---------------------------------------
@@ -119,11 +118,11 @@ given in the row or in Design failures.
    * - R11
      - The trim range covered the typical process only.
      - high
-     - Pair cell with starve devices four times the switches, DAC base of 32 units and a mirror input sized from
+     - Pair cell with starve devices four times the switches, DAC base of 36 units and a mirror input sized from
        the floor measured on the final cell.
      - dac bench at its corners (dac_step); reach bench (the dac bench's floor and codes 0 and 31) at 27 C, 1.2 V
        on every process (reach_slow_end, reach_fast_end); lsb bench (lsb_trimmed) on every process.
-     - code 31 at 27 C, 1.2 V on ss 55.237 ps (at most 61.5); code 0 on ff at 27 C, 1.2 V 69.989 ps (at least 64); dac_step 2.943 % at worst (ff_1v32_125); lsb_trimmed 60.522 (tt), 62.656 (ss), 61.598 ps (ff); sign-off run, extracted line.
+     - code 31 at 27 C, 1.2 V on ss 55.100 ps (at most 61.5); code 0 on ff at 27 C, 1.2 V 66.787 ps (at least 64); dac_step 2.447 % at worst (ff_1v32_125, bias settled); lsb_trimmed 60.685 (tt), 63.067 (ss), 61.446 ps (ff); sign-off run, extracted line.
    * - R12
      - The specification names inverter-pair cells and TSPC flip-flops; the first cut had neither.
      - high
@@ -139,20 +138,20 @@ given in the row or in Design failures.
      - Four search cycles a bit, sixteen conversions in 3 ns slots (246 ns in all), lsb_trimmed from the lsb bench,
        one linearity bench, power from idle power and one conversion, shared leaf clock inverters, 7 ps step cap.
      - Every bench's CPU a run in the README from the sign-off run and the run before the CPU cut.
-     - Sign-off run (clean clone of 54fe898, on a machine that ran the decks of 3e00612 in 99.7 to 103.3 minutes): macro 65.3 to 72.0 minutes a run, linearity 10.5 to 14.7 a sample (12.0 on average), dac 4.0 to 4.6, lsb 2.2 to 6.7, power 4.5, hold 6.2, line 5.1 to 7.7 (macro, linearity, hold, the first lsb runs and line over their budgets there, pending); the whole CI 86 min 27 s. Clean-clone run of 3e00612 on a faster machine: macro 55.6 to 59.4, the whole CI 74 min 8 s (README).
+     - Sign-off run: macro 31.9 to 34.6 minutes a run, linearity 5.4 to 7.6 a sample, dac 13.0 to 13.8 (its settled deck, over its budget, pending), lsb 1.0 to 3.1, power 2.4, hold 3.1, line 2.1 to 4.2; the whole CI 46 min 55 s. Clean-clone run of 54fe898 on a slower machine: macro 65.3 to 72.0, linearity 10.5 to 14.7, the whole CI 86 min 27 s (README).
    * - R14
      - Power a third over, and bias current cut without regard to settling.
      - medium
      - Bias diodes sized for settling first (diodes 1.25 times wider, now with a 6-unit mirror input behind the two-diode supply term); the power bench searches its
        code and prints each group.
      - dac bench settling at every corner (row dac_settle); power bench.
-     - settling 15.260 ns at worst (ff_1v32_125); bias 269 uW at code 16 at tt; power 1.616 mW (pending); sign-off run.
+     - settling 15.760 ns at worst (ff_1v32_125); bias 273 uW at code 16 at tt; power 1.6165 mW (pending); sign-off run.
    * - R15
      - The offset deck had no figure at ff.
      - medium
      - The offset comes from the linearity bench, which trims first.
      - linearity bench at every corner and sample (rows offset, offset_mismatch).
-     - offset 0 LSB at each corner; offset_mismatch -0.2587 to 0.2187 LSB over the 20 samples (sign-off run).
+     - offset 0 LSB at each corner; offset_mismatch -0.2590 to 0.2183 LSB over the 20 samples (sign-off run).
    * - R16
      - The sampler's tap load followed its clock phase.
      - medium
@@ -188,26 +187,26 @@ given in the row or in Design failures.
      - medium
      - function judges a conversion in the run's own LSB; function_typ keeps the nominal decode at typical.
      - macro bench prints interval_error_lsb and interval_error_own_lsb at every corner.
-     - interval_error_lsb and interval_error_own_lsb: 0.700 and 0.464 LSB at tt, 0.700 and 0.484 LSB at ff, -0.800 and -0.774 LSB at ss (sign-off run).
+     - interval_error_lsb and interval_error_own_lsb: 0.700 and 0.432 LSB at tt, 0.700 and 0.495 LSB at ff, -0.800 and -0.768 LSB at ss (sign-off run).
    * - R22
      - Power and drift pull against each other.
      - high
      - Three recorded attempts (Design failures, "Power against drift and reach: three attempts").
      - power bench and lsb bench on the final cell.
-     - three attempts: 1.539, 1.802 and 1.701 mW; lsb_drift met on every process with the last; with the drawn line, the narrower starve devices and the two-diode supply term 1.616 mW (sign-off run); power stays pending.
+     - three attempts: 1.539, 1.802 and 1.701 mW; lsb_drift met on every process with the last; with the drawn line, the narrower starve devices, the two-diode supply term and the 36-unit DAC base 1.6165 mW (sign-off run); power stays pending.
    * - R23
      - The floors had been measured on another cell.
      - high
      - Floors and codes 0 and 31 measured on the final cell before the DAC was sized.
      - reach bench at 27 C, 1.2 V on every process (floor_ps, lsb_code0_ps, lsb_code31_ps); dac bench at the
        corners (floor_ps).
-     - floors on the extracted line, sign-off run: 31.481 ps (tt_1v20_27), 50.021 ps (ss_1v08_m40), 23.027 ps (ff_1v32_125); at 27 C and 1.2 V 38.761 ps (ss), 25.509 ps (ff).
+     - floors on the extracted line, sign-off run: 31.481 ps (tt_1v20_27), 50.020 ps (ss_1v08_m40), 23.021 ps (ff_1v32_125); at 27 C and 1.2 V 38.763 ps (ss), 25.501 ps (ff).
    * - R24
      - The CPU budget was short of the runs it listed.
      - medium
      - Every run budgeted at its real length; the macro's minutes set from its first timed run.
      - README table of every run's CPU from the sign-off run and the run before the CPU cut.
-     - Sign-off run (clean clone of 54fe898, on a machine that ran the decks of 3e00612 in 99.7 to 103.3 minutes): macro 65.3 to 72.0 minutes a run, linearity 10.5 to 14.7 a sample (12.0 on average), dac 4.0 to 4.6, lsb 2.2 to 6.7, power 4.5, hold 6.2, line 5.1 to 7.7 (macro, linearity, hold, the first lsb runs and line over their budgets there, pending); the whole CI 86 min 27 s. Clean-clone run of 3e00612 on a faster machine: macro 55.6 to 59.4, the whole CI 74 min 8 s (README).
+     - Sign-off run: macro 31.9 to 34.6 minutes a run, linearity 5.4 to 7.6 a sample, dac 13.0 to 13.8 (its settled deck, over its budget, pending), lsb 1.0 to 3.1, power 2.4, hold 3.1, line 2.1 to 4.2; the whole CI 46 min 55 s. Clean-clone run of 54fe898 on a slower machine: macro 65.3 to 72.0, linearity 10.5 to 14.7, the whole CI 86 min 27 s (README).
    * - R25
      - A trim that cannot converge still passed.
      - medium
@@ -221,7 +220,7 @@ given in the row or in Design failures.
      - bias_dac takes a current that grows with vdd from its mirror input (rppd resistor and two NMOS diodes), so the
        starving current rises as vdd falls.
      - lsb bench at its 15 points with the compensated bias; power bench.
-     - lsb_drift met on every process (row R8); power bench 1.616 mW (pending); sign-off run.
+     - lsb_drift met on every process (row R8); power bench 1.6165 mW (pending); sign-off run.
 
 Cases of the second review
 --------------------------
@@ -252,7 +251,7 @@ Cases of the second review
      - The search read the start word while the flip-flops sampled again.
      - The launch cell passes one clk_ref pulse per launch (one-shot), so the word is steady before the read.
      - Macro bench prints gated pulses per launch.
-     - Fixed in the circuit; macro bench, sign-off run: one gated pulse per launch at every corner, the word steady at least 5.029 ns before its read. The logic's SDC gives launch its 1 ns from the clk_search pin (M5), and the flow meets it with 0.085 ns at the slow corner.
+     - Fixed in the circuit; macro bench, sign-off run: one gated pulse per launch at every corner, the word steady at least 5.006 ns before its read. The logic's SDC gives launch its 1 ns from the clk_search pin (M5), and the flow meets it with 0.085 ns at the slow corner.
    * - S4
      - The counter saw the pin edge while the word was sampled a tree delay later.
      - Ports ev_start and ev_stop bring out a buffered leaf edge of each tree; the counter's event and the bench's
@@ -266,7 +265,7 @@ Cases of the second review
      - ``tests/test_sampling.py`` (known offsets through a stand-in simulator); linearity bench.
      - Fixed. The offsets come from flip-flops of the same statistics as the bank's, not the bank's own
        instances; each bank takes its own draw (Design failures, "The stop bank's sampling offsets were the start
-       bank's"). Linearity bench, sign-off run: DNL 0.1807 to 0.3271 LSB over the 20 samples, the start and stop banks' offsets differing in each sample.
+       bank's"). Linearity bench, sign-off run: DNL 0.1810 to 0.3271 LSB over the 20 samples, the start and stop banks' offsets differing in each sample.
 
 Findings of the drawn line
 --------------------------
@@ -394,15 +393,15 @@ taken, and ran the logic bench against slipped copies of ``rtl/trim_search.sv`` 
        (``tests/faults/dac_bit2_label.patch``), and the cell slips are left to the rows that measure them (lsb,
        dnl, word_hold).
      - Faults check (model_lsb under the DAC slip).
-     - The DAC slip moves model_lsb to -3.857 % to -5.984 % at the three corners (at most 2 %), sign-off run.
+     - The DAC slip moves model_lsb to -3.499 % to -5.436 % at the three corners (at most 2 %), sign-off run.
    * - M7
      - ``launch_stages`` (4.5) and the DAC's base units (32) are constants of the bench, not block runs, so the model
-       trims below the transistors at typical (9 against 11 in the sign-off run).
+       trims below the transistors at typical (7 against 9 in the sign-off run).
      - low
      - None yet: only the macro bench measures where the first transition lies inside its tap (0.73 of a tap past
        tap 4 at typical), and benches share no results. The difference is stated with the model's figures.
      - Logic bench and macro bench at typical.
-     - Model code 9, transistors code 11 at typical in the sign-off run (README, The model and the logic).
+     - Model code 7, transistors code 9 at typical in the sign-off run (README, The model and the logic).
    * - M8
      - ``clock_in_ps`` is measured at code 12 and holds the input dummy pair's two starved stages, so at code 0 the
        model's line runs 22 ps (0.35 LSB) early against clk_ref and the pins, and 18 ps late at code 31.
@@ -417,7 +416,7 @@ taken, and ran the logic bench against slipped copies of ``rtl/trim_search.sv`` 
      - low
      - Said with the figure in the datasheet and README; the dnl row is the linearity bench's.
      - density bench, sign-off run.
-     - 0.0573 LSB at 100,000 hits in the sign-off run (counting noise near 0.018 LSB a code).
+     - 0.0541 LSB at 100,000 hits in the sign-off run (counting noise near 0.018 LSB a code).
    * - M10
      - The logic bench's parameter file was typed by hand, with the stop leaves a copy of the start leaves.
      - low
@@ -453,6 +452,6 @@ Findings after the sign-off
    * - D1
      - Bias settled under the running line: code 0 to 1 stepped 3.025 % at ff_1v32_125.
      - medium
-     - Settled deck; DAC base 36 units, mirror units four times larger.
+     - Settled deck; DAC base 36 units, mirror units of twice the area.
      - dac bench, dac_step_settled
-     - 2.440 % at ff_1v32_125 (session run).
+     - 2.447 % at ff_1v32_125, 1.850 % at tt, 1.760 % at ss (sign-off run); 2.22 to 2.44 % in five mismatch samples at ff, at most 2.248 % and 16.174 ns at the crossings (session runs).

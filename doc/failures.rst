@@ -714,7 +714,7 @@ Fix, with no circuit, check or deck's analysis changed:
   digit with 100 as with 1000, but for the dac settling deck, 1e-11 apart. Where the direct iteration failed, the
   DC point took about half its time: 20 s in place of 41 to 47 for a macro-sized deck.
 
-The clean-clone run of 54fe898 (the sign-off run) ended with exit 0 after 86 min 27 s: SIGNOFF OPEN for the macro's
+The clean-clone run of 54fe898 ended with exit 0 after 86 min 27 s: SIGNOFF OPEN for the macro's
 configuration with 22 of 24 spec items and 3 of 3 faults, as before, and SIGNOFF PASS for the line's. Every figure
 is the same to the last digit as in the run of 3e00612 but the three rows over the mismatch samples (dnl 0.3271 LSB
 at worst in place of 0.3378, the samples' worst INL 0.3933 in place of 0.3843, offset_mismatch -0.2587 to 0.2187 in
@@ -746,18 +746,23 @@ transient until the tap delay of two successive periods agrees within 0.1 % of 6
 larger of the sweep's and the settled steps, and the project's row dac_step_settled keeps the settled case.
 
 In bias_dac the base branch went from 32 to 36 units and the mirror input from 6 to 6.35 units, so the current at
-code 0 rises by 6 % (code 0 on ff at 27 C, 1.2 V 66.69 ps, against 64 ps for row reach_fast_end), the current at
-code 31 stays, and one code moves the current by 1/36 in place of 1/32. Every mirror unit is 1.4/2.8 um in place of
-0.7/1.4 um, four times the area, for the bit weights. The settled step is then 2.440 % at ff_1v32_125, 1.860 % at
-tt_1v20_27 and 1.747 % at ss_1v08_m40, dac_settle 16.51 ns at ff, and code 31 at ss_1v08_m40 gives 64.639 ps
-(64.704 before). In five samples of the kit's mismatch model at ff_1v32_125 the settled step lay between 2.21 and
-2.37 % (session runs ``signoff sim signoff/achtic.toml dac --corner ff_1v32_125 --samples 5``; every figure here is
-from the extracted line, the DAC and samplers as schematics).
+code 0 rises by 6 % (code 0 on ff at 27 C, 1.2 V 66.787 ps, against 64 ps for row reach_fast_end), the current at
+code 31 stays, and one code moves the current by 1/36 in place of 1/32. Every mirror unit is 1.0/2.0 um in place of
+0.7/1.4 um, twice the area, for the bit weights. In session runs the settled step is then 2.447 % at ff_1v32_125,
+2.223 to 2.437 % in five samples of the kit's mismatch model there (``signoff sim signoff/achtic.toml dac --corner
+ff_1v32_125 --samples 5``), and at most 2.248 % at the crossings of the specification's ranges (ff_cold_high),
+with dac_settle at most 16.174 ns (ss_hot_low); every figure here is from the extracted line with the DAC and
+samplers as schematics.
 
-Two designs were tried before. Bit units of 1.4/3.0 um, a ratio meant as 0.93 of the base unit, carried 1.15 base
-units on ff, so the step grew. At 1.4/3.7 um the unit was 0.97 of a base unit on ff and 1.09 on ss: a bit of
-another length or finger width than the base does not hold its ratio across the processes, so every mirror unit
-now has one geometry and the input alone differs in finger width, which scales every branch alike.
+Three designs were tried on the way. Bit units of 1.4/3.0 um, a ratio meant as 0.93 of the base unit, carried 1.15
+base units on ff, so the step grew. At 1.4/3.7 um the unit was about 0.97 of a base unit on ff and 1.09 on ss: a bit
+of another length or finger width than the base does not hold its ratio across the processes, so every mirror unit
+now has one geometry and the input alone differs in finger width, which scales every branch alike. Units of 1.4/2.8
+um, four times the area, gave a settled step of 2.440 % at ff_1v32_125 in a clean-clone run of 2fe4cf3, but the
+crossings run then found dac_settle at 21.401 ns at ss_hot_low (ss, 1.08 V, 125 C), past 20 ns. There vbp sits near
+0.35 V, so a bit steered to vbp takes its cascode out of saturation, its drain node drops by about 0.18 V and kicks
+vcas through the cascode (33 mV for bit 4), and the weak vcas diode restores it slowly. The 1.0 um cascodes couple
+less: the settling decks alone give 16.174 ns there, and 13.164 ns with 0.7/1.4 um units.
 
 The settled deck costs 810 to 840 CPU seconds a run (session runs at the three corners, eight runs at once), over
 the plan's 5 minutes for the dac bench; its rate is set by the 80 flip-flops on the taps, the sampler that the

@@ -38,10 +38,12 @@ name beside each, which each file names), `spice/achtic.spice` (the macro), `rtl
 
 - `delay_cell` is the specification's pair: two starved inverters in series with both outputs tapped. The taps
   alternate in polarity and the banks read odd taps inverted.
-- `bias_dac` mirrors iref into a base branch of 32 units and five binary bits, cascoded, into a PMOS diode (vbp) and
+- `bias_dac` mirrors iref into a base branch of 36 units and five binary bits, cascoded, into a PMOS diode (vbp) and
   an NMOS diode (vbn). A supply term, an rppd resistor over two stacked NMOS diodes, takes a current that grows with
   vdd from the mirror input, so the starving current rises as the supply falls and holds the LSB across supply (row
   lsb_drift). The two diodes keep the term's share of iref small, so the passive corner moves the trim little.
+  Every mirror unit has one geometry (1.0/2.0 um), so the bit weights hold on every process, and one code moves
+  the current by at most 1/36, which keeps the step between codes under 3 % of the LSB with the line running.
 - `delay_line` is drawn by `layout/delay_line.tcl` (next section); its schematic `spice/delay_line.spice` is what
   LVS compares against, and the benches read its extraction with the parallel fingers merged.
 - `tg_dff` samples a tap through a small inverter, so the tap load does not depend on the clock phase; its clock
@@ -53,7 +55,7 @@ Where the design departs from the plan or the specification, and why:
   flip-flops. Three attempts at TSPC are recorded in `doc/failures.rst`; the item stays in `signoff/pending`
   (`tspc_bank`).
 - The command benches' search (lsb, linearity, power) runs a first deck at the code that the lsb bench searched on
-  the same process at 27 C and 1.2 V (11 on tt, 15 on ss, 7 on ff, code 5 on any other), then walks one code at a
+  the same process at 27 C and 1.2 V (9 on tt, 13 on ss, 5 on ff, code 5 on any other), then walks one code at a
   time from the code that the first count points to, rather than trying one code a bit MSB first. The count grows
   with the code, so both find the same code (`tests/test_search.py` compares them over many count curves). Where the
   first code is right the walk takes two decks against the bit search's five, which the plan's CPU budget asks for.
@@ -103,7 +105,7 @@ only, so no starve NMOS gate reaches the vbn strap) must be caught by LVS.
 `model/achtic_model.sv` is a real-number model of the macro as the logic sees it, event-driven in Icarus. A clk_ref
 edge enters stage 0 after `clock_in_ps` and runs down the 40 inverting stages. Each stage takes its delay for a
 rising or a falling output at the present code, and between the table codes the model interpolates linearly in
-1 / (32 + code), which is exact for the starved inverter's t = t0 + k / (32 + code) with the DAC's 32 base units. A
+1 / (36 + code), which is exact for the starved inverter's t = t0 + k / (36 + code) with the DAC's 36 base units. A
 start or stop edge reaches leaf L of its tree after that leaf's arrival, and the flip-flop on tap i (leaf i / 5)
 takes the tap's new level when the tap crossed earlier than the leaf's time plus the flip-flop's sampling offset
 for that direction. The words hold the clock's own polarity, as the banks give them. In trim mode the clock gate
@@ -159,18 +161,18 @@ violations left after detailed routing. Both corners are timed on the flow's own
 
 | row | limit | figure | corner | view | bench | run |
 |---|---|---|---|---|---|---|
-| model_lsb | within 2 % | -0.056 % (59.719 against 59.753 ps), tt_1v20_27 | each corner | model against extracted line | model | sign-off run |
-| | | -0.114 % (72.933 against 73.016 ps), ss_1v08_m40 | | | model | sign-off run |
-| | | 0.245 % (62.775 against 62.621 ps), ff_1v32_125 | | | model | sign-off run |
-| model_dnl (stretch) | at most 0.3 LSB | 0.0573 LSB, INL 0.0723 LSB, at the model's code 9 | tt_1v20_27 | model | density | sign-off run |
+| model_lsb | within 2 % | -0.077 % (58.536 against 58.581 ps), tt_1v20_27 | each corner | model against extracted line | model | sign-off run |
+| | | -0.107 % (72.138 against 72.215 ps), ss_1v08_m40 | | | model | sign-off run |
+| | | 0.208 % (60.948 against 60.822 ps), ff_1v32_125 | | | model | sign-off run |
+| model_dnl (stretch) | at most 0.3 LSB | 0.0541 LSB, INL 0.0798 LSB, at the model's code 7 | tt_1v20_27 | model | density | sign-off run |
 | logic_bench | no failure | 0 failures in 178 checks | none | logic and model | logic | sign-off run |
 | logic_reset | no unknown output | 0 of 95 bits | none | logic and model | logic | sign-off run |
 | flow_setup | at least 0 | 0.085 ns (launch at slow, from the clk_search pin) | slow and fast Liberty, 5 % derate | routed logic | flow | sign-off run |
 | flow_hold | at least 0 | 0.096 ns (fuse to code at fast) | slow and fast Liberty, 5 % derate | routed logic | flow | sign-off run |
 | flow_route | no violation | 0 after detailed routing (496 cells, 5,715 um2) | | routed logic | flow | sign-off run |
 
-"Sign-off run" is the run named in Results. The model's trim differs from the transistors' at typical (code 9
-against 11). The model places the first transition of a trim launch at the plan's 4.5 stages, while in the macro
+"Sign-off run" is the run named in Results. The model's trim differs from the transistors' at typical (code 7
+against 9). The model places the first transition of a trim launch at the plan's 4.5 stages, while in the macro
 bench the transistors put it about one stage later, so the model counts one tap more at the same code and keeps a
 lower one. The LSB that model_lsb compares does not depend on it.
 
@@ -190,66 +192,64 @@ curve of tap delay against code. `doc/design_review.rst` names the run behind ev
 and `doc/failures.rst` records each design failure with its cause and fix, and the attempts on rows still missed.
 
 The delay line is its extraction in every transistor figure below, and every other analog block is its schematic.
-"Sign-off run" is `.ci/run` on a clean clone of commit 54fe898 of 2026-12-27, with an empty HOME: the whole
+"Sign-off run" is `.ci/run` on a clean clone of commit f4c6d22 of 2026-12-27, with an empty HOME: the whole
 `signoff run` of `signoff/achtic.toml` and `signoff/line.toml` that CI makes (figures in
-`build/signoff/*/spec/values.csv`), which ended with exit 0 after 86 min 27 s. That commit has the benches simulate
-the drawn line with its parallel fingers merged and the DC point take ngspice's default 100 direct iterations (CPU
-time of the benches); it changed no circuit, check or deck's analysis. Against the clean-clone run of 3e00612, every
-row's figure is the same to the last digit but the three rows over the 20 mismatch samples (dnl, the worst INL of
-the samples, offset_mismatch): a merged group of fingers takes one mismatch draw where each finger took its own, so
-the samples are other dies (Design failures, "CI ran past 80 minutes at the hand-in"). The faults are caught with
-the same figures. "Session run" is a `signoff sim` of one bench, named where it is used. The margin is the distance to the nearer
-limit, negative where the row is missed.
+`build/signoff/*/spec/values.csv`), which ended with exit 0 after 46 min 55 s. That commit holds the DAC with a
+36-unit base and 1.0/2.0 um mirror units and the dac bench's settled deck (Design failures, "The DAC step passed 3 % once the bias settled"), so
+every trim code and every transistor figure differs from the earlier runs, and the twenty mismatch samples are other
+dies. "Session run" is a `signoff sim` of one bench, named where it is used. The margin is the distance to the
+nearer limit, negative where the row is missed.
 
 | row | limit | figure | corner | view | margin | bench | run |
 |---|---|---|---|---|---|---|---|
-| lsb_trimmed | 59.375 to 65.625 ps | 60.522 ps (code 11) | tt, 27 C, 1.2 V | extracted line | 1.147 ps | lsb | sign-off run |
-| | | 62.656 ps (code 15) | ss, 27 C, 1.2 V | extracted line | 2.969 ps | lsb | sign-off run |
-| | | 61.598 ps (code 7) | ff, 27 C, 1.2 V | extracted line | 2.223 ps | lsb | sign-off run |
-| lsb_drift | 53.125 to 71.875 ps | 59.895 to 64.810 ps | tt, four points | extracted line | 6.770 ps | lsb | sign-off run |
-| | | 58.680 to 71.195 ps | ss, four points | extracted line | 0.680 ps | lsb | sign-off run |
-| | | 60.063 to 67.940 ps | ff, four points | extracted line | 3.935 ps | lsb | sign-off run |
-| trim_cycles | at most 40 | 25 (code 11) | tt_1v20_27 | extracted line | 15 | macro | sign-off run, from the macro bench's post.log |
-| | | 25 (code 14) | ff_1v32_125 | extracted line | 15 | macro | sign-off run, from the macro bench's post.log |
-| | | no figure: saturated at code 31, not converged (pending) | ss_1v08_m40 | extracted line | | macro | sign-off run |
+| lsb_trimmed | 59.375 to 65.625 ps | 60.685 ps (code 9) | tt, 27 C, 1.2 V | extracted line | 1.310 ps | lsb | sign-off run |
+| | | 63.067 ps (code 13) | ss, 27 C, 1.2 V | extracted line | 2.558 ps | lsb | sign-off run |
+| | | 61.446 ps (code 5) | ff, 27 C, 1.2 V | extracted line | 2.071 ps | lsb | sign-off run |
+| lsb_drift | 53.125 to 71.875 ps | 60.102 to 65.065 ps | tt, four points | extracted line | 6.810 ps | lsb | sign-off run |
+| | | 59.184 to 71.650 ps | ss, four points | extracted line | 0.225 ps | lsb | sign-off run |
+| | | 59.951 to 67.620 ps | ff, four points | extracted line | 4.255 ps | lsb | sign-off run |
+| trim_cycles | at most 40 | 25 (code 9) | tt_1v20_27 | extracted line | 15 | macro | sign-off run |
+| | | 25 (code 12) | ff_1v32_125 | extracted line | 15 | macro | sign-off run |
+| | | no figure: saturated at code 31, not converged (pending, out of reach) | ss_1v08_m40 | extracted line | | macro | sign-off run |
 | function_typ | within 1 LSB | 0.700 LSB | tt_1v20_27 | extracted line | 0.300 LSB | macro | sign-off run |
-| function | within 1 LSB | 0.464 LSB | tt_1v20_27 | extracted line | 0.536 LSB | macro | sign-off run |
-| | | 0.484 LSB | ff_1v32_125 | extracted line | 0.516 LSB | macro | sign-off run |
-| | | -0.774 LSB (search saturated at code 31) | ss_1v08_m40 | extracted line | 0.226 LSB | macro | sign-off run |
-| dac_step | at most 3 % | 2.943 % (ff_1v32_125); 2.133 % (tt_1v20_27), 2.070 % (ss_1v08_m40) | each corner | extracted line | 0.057 % | dac | sign-off run |
-| dnl | at most 0.5 LSB | 0.3271 LSB (sample 12); 0.1807 to 0.3271 over the 20 samples | tt_1v20_27, 20 samples | extracted line | 0.173 LSB | linearity | sign-off run |
-| inl | at most 1 LSB | 0.0294 (tt), 0.0634 (ss), 0.0446 LSB (ff); 0.3933 LSB at worst over the 20 samples at tt | each corner | extracted line | 0.937 LSB | linearity | sign-off run |
+| function | within 1 LSB | 0.432 LSB | tt_1v20_27 | extracted line | 0.568 LSB | macro | sign-off run |
+| | | 0.495 LSB | ff_1v32_125 | extracted line | 0.505 LSB | macro | sign-off run |
+| | | -0.768 LSB (search saturated at code 31) | ss_1v08_m40 | extracted line | 0.232 LSB | macro | sign-off run |
+| dac_step | at most 3 % | 2.447 % (ff_1v32_125); 1.850 % (tt_1v20_27), 1.760 % (ss_1v08_m40), with the bias settled | each corner | extracted line | 0.553 % | dac | sign-off run |
+| dnl | at most 0.5 LSB | 0.3271 LSB (sample 12); 0.1810 to 0.3271 over the 20 samples | tt_1v20_27, 20 samples | extracted line | 0.173 LSB | linearity | sign-off run |
+| inl | at most 1 LSB | 0.0304 (tt), 0.0637 (ss), 0.0452 LSB (ff); 0.3937 LSB at worst over the 20 samples at tt | each corner | extracted line | 0.936 LSB | linearity | sign-off run |
 | offset | within 1 LSB | 0 LSB at each corner (no mismatch: both banks alike) | each corner | extracted line | 1 LSB | linearity | sign-off run |
-| offset_mismatch | within 1 LSB | -0.2587 to 0.2187 LSB | tt_1v20_27, 20 samples | extracted line | 0.741 LSB | linearity | sign-off run |
+| offset_mismatch | within 1 LSB | -0.2590 to 0.2183 LSB | tt_1v20_27, 20 samples | extracted line | 0.741 LSB | linearity | sign-off run |
 | word_hold | at least 8 ns | 10 ns: no bit flips in the deck's 10 ns window | ff_1v32_125 | extracted line | 2 ns | hold | sign-off run |
-| power | at most 1.2 mW | 1.616 mW at code 11 (line 0.737, banks 0.335, clock 0.260, bias 0.284), unmet (pending) | tt_1v20_27 | extracted line | -0.416 mW | power | sign-off run |
-| model_lsb | within 2 % | -0.056 (tt), -0.114 (ss), 0.245 % (ff), at code 12 | each corner | model against extracted line | 1.755 % | model | sign-off run |
-| model_dnl (stretch) | at most 0.3 LSB | 0.0573 LSB | tt_1v20_27 | model | 0.243 LSB | density | sign-off run |
+| power | at most 1.2 mW | 1.6165 mW at code 9 (line 0.737, banks 0.335, clock 0.260, bias 0.284), unmet (pending) | tt_1v20_27 | extracted line | -0.4165 mW | power | sign-off run |
+| model_lsb | within 2 % | -0.077 (tt), -0.107 (ss), 0.208 % (ff), at code 12 | each corner | model against extracted line | 1.792 % | model | sign-off run |
+| model_dnl (stretch) | at most 0.3 LSB | 0.0541 LSB | tt_1v20_27 | model | 0.246 LSB | density | sign-off run |
 | logic_bench | no failure | 0 failures in 178 checks | none | logic and model | met | logic | sign-off run |
 | logic_reset | no unknown output | 0 of 95 bits | none | logic and model | met | logic | sign-off run |
 | flow_setup | at least 0 ns | 0.085 ns | slow and fast Liberty, 5 % derate | routed logic | 0.085 ns | flow | sign-off run |
 | flow_hold | at least 0 ns | 0.096 ns | slow and fast Liberty, 5 % derate | routed logic | 0.096 ns | flow | sign-off run |
 | flow_route | no violation | 0 | | routed logic | met | flow | sign-off run |
-| reach_slow_end (own) | code 31 at most 61.5 ps | 55.237 (ss), 49.967 (tt), 46.889 ps (ff) | 27 C, 1.2 V, each process | extracted line | 6.263 ps | reach | sign-off run |
-| reach_fast_end (own) | code 0 at least 64 ps | 69.989 (ff), 71.891 (tt), 76.868 ps (ss) | 27 C, 1.2 V, each process | extracted line | 5.989 ps | reach | sign-off run |
-| dac_settle (own) | at most 20 ns | 11.032 (tt), 9.343 (ss), 15.260 ns (ff) | each corner | extracted line | 4.740 ns | dac | sign-off run |
+| reach_slow_end (own) | code 31 at most 61.5 ps | 55.100 (ss), 49.714 (tt), 46.502 ps (ff) | 27 C, 1.2 V, each process | extracted line | 6.400 ps | reach | sign-off run |
+| reach_fast_end (own) | code 0 at least 64 ps | 66.787 (ff), 68.990 (tt), 74.169 ps (ss) | 27 C, 1.2 V, each process | extracted line | 2.787 ps | reach | sign-off run |
+| dac_step_settled (own) | at most 3 % | 2.447 % (ff_1v32_125), 1.850 % (tt_1v20_27), 1.760 % (ss_1v08_m40) | each corner | extracted line | 0.553 % | dac | sign-off run |
+| dac_settle (own) | at most 20 ns | 11.466 (tt), 10.224 (ss), 15.760 ns (ff) | each corner | extracted line | 4.240 ns | dac | sign-off run |
 | tap_load (own) | within 2 % | -0.141 % (tt), -0.203 % (ss), -0.060 % (ff) | each corner | schematic sampler | 1.797 % | tap_load | sign-off run |
 | clock_stop, clock_stop_code (own) | error high, code on fuse | error high at search cycle 5, code back on fuse, no gated pulse | tt_1v20_27 | extracted line | met | clockstop | sign-off run |
-| lsb_trimmed_line (line configuration) | 59.375 to 65.625 ps | 60.791 ps (tt, code 11), 61.033 ps (ss, code 18), 61.129 ps (ff, code 8) | 27 C, 1.2 V, each process | extracted line | 1.416 ps | line | sign-off run |
+| lsb_trimmed_line (line configuration) | 59.375 to 65.625 ps | 60.957 ps (tt, code 9), 60.935 ps (ss, code 17), 61.021 ps (ff, code 6) | 27 C, 1.2 V, each process | extracted line | 1.560 ps | line | sign-off run |
 
 "(own)" marks a row of the project's own configuration. The macro bench also prints, at every corner, the search's
 launches (5, each 8 ns), exactly one gated clk_ref pulse per launch and one logic event per clk_search edge. The
-planted faults are caught in the sign-off run: `tests/faults/slave_switch_phase.patch` by word_hold (4.043 ns
-against at least 8), `tests/faults/dac_bit2_label.patch` by model_lsb (-3.857 to -5.984 % at the three corners),
+planted faults are caught in the sign-off run: `tests/faults/slave_switch_phase.patch` by word_hold (4.038 ns
+against at least 8), `tests/faults/dac_bit2_label.patch` by model_lsb (-3.499 to -5.436 % at the three corners),
 `tests/faults/trim_keeps_below_32.patch` by logic_bench (2 failures) and the layout fault
 `tests/faults/vbn_strap_open.patch` by LVS (44 starve NMOS gates off vbn).
 
-Function at ss_1v08_m40 is met by 0.226 LSB, with the search saturated at code 31 there (65.265 ps a stage in the
+Function at ss_1v08_m40 is met by 0.232 LSB, with the search saturated at code 31 there (65.223 ps a stage in the
 macro bench and 31 taps a period), so trim_cycles has no figure at that corner ("The slow corner cannot converge" in
-Design failures). The locked limits now carry the row's three attempts as out_of_reach records. In the sign-off
-run signoff 1.6c read each record as a file name and gave the row an error ("there is no file attempt 1, ...") with
-no figure in `values.csv`, so the trim_cycles figures above are read from the macro bench's own `post.log` at each
-corner; the pending row starts with `tool:` and says so.
+Design failures). The row stays unmet there and out of reach, with its three attempt records (Trim convergence at
+ss_1v08_m40, attempts 1 to 3), which the locked limits name. lsb_drift on ss keeps 0.225 ps at -40 C and 1.08 V: the ss trim at 27 C and 1.2 V
+kept code 13 at 63.067 ps, near the slow end of the trim's residual, and the line at that corner runs about 1.136
+times its 27 C delay.
 
 ## Crossings
 
@@ -277,28 +277,32 @@ another did not. The benches are dac (the DAC's reach at codes 0 and 31, dac_ste
 passives, then the LSB at the crossing) and clockstop (the trim logic's witness path in the whole macro). The macro,
 linearity and power benches were not run, because each takes the whole macro for 5 to 40 CPU minutes a run.
 
-The figures come from the crossings run of 2026-12-26 at commit 7b54bbc, with the two-diode supply term in bias_dac,
-the drawn line's extraction (660 transistors, capacitance only) and every other block from its schematic. tap_load
-has no line. The margin is the distance to the nearer limit, taken over the six crossings. Row lsb_trimmed is set at
+The dac and lsb rows come from the crossings run of 2026-12-27 at commit f4c6d22, with the 36-unit DAC base and
+the settled deck, on the drawn line's extraction with its fingers merged; the tap_load, word_hold and clock_stop
+rows come from the crossings run of 2026-12-26 at commit 7b54bbc, on the 32-unit DAC, and were not run again, since
+their blocks (the sampler, a bank holding its word, the trim logic's witness path) do not depend on the DAC's
+steps. Every other block is its schematic, and tap_load has no line. The margin is the distance to the nearer limit, taken over the six crossings. Row lsb_trimmed is set at
 27 C and 1.2 V, so the lsb bench's figure at a crossing is judged by lsb_drift alone.
 
 | row | limit | ss_cold_high | ss_hot_low | ff_hot_low | ff_cold_high | ss_mos_bcs | ff_mos_wcs | least margin | result |
 |---|---|---|---|---|---|---|---|---|---|
-| dac_step | at most 3 % of 62.5 ps | 2.32 | 1.826 | 1.854 | 2.514 | 2.164 | 2.341 | 0.486 | met at every crossing |
-| dac_settle | at most 20 ns | 9.83 | 13.06 | 13.257 | 11.85 | 9.393 | 13.713 | 6.287 | met at every crossing |
+| dac_step | at most 3 % of 62.5 ps | 2.06 | 1.577 | 1.548 | 2.248 | 1.848 | 2.028 | 0.752 | met at every crossing |
+| dac_step_settled | at most 3 % of 62.5 ps | 2.06 | 1.577 | 1.548 | 2.248 | 1.848 | 2.028 | 0.752 | met at every crossing |
+| dac_settle | at most 20 ns | 10.023 | 16.174 | 14.2 | 11.905 | 10.174 | 14.27 | 3.826 | met at every crossing |
 | tap_load | -2 to 2 % | -0.13921 | -0.16675 | -0.11473 | -0.098962 | -0.22406 | -0.044679 | 1.776 | met at every crossing |
 | word_hold | at least 8 ns | 10 | 10 | 10 | 10 | 10 | 10 | 2 | met at every crossing |
-| lsb_drift | 53.125 to 71.875 ps | 58.68 | 70.058 | 60.063 | 64.539 | 67.723 | 64.423 | 1.817 | met at every crossing |
+| lsb_drift | 53.125 to 71.875 ps | 59.184 | 70.259 | 59.951 | 64.347 | 67.822 | 64.026 | 1.616 | met at every crossing |
 | clock_stop | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | flag | met at every crossing |
 | clock_stop_code | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | flag | met at every crossing |
-| reach_fast_end | at least 64 ps | 74.402 | 81.709 | 67.066 | 74.263 | 85.028 | 68.903 | 3.066 | not judged (row at 27 C, 1.2 V) |
-| reach_slow_end | at most 61.5 ps | 50.084 | 64.109 | 48.216 | 47.564 | 64.463 | 44.992 | -2.963 | not judged (row at 27 C, 1.2 V) |
-| trim code (lsb bench, 27 C, 1.2 V) | | 15 | 15 | 7 | 7 | 22 | 3 | | no row |
+| reach_fast_end | at least 64 ps | 71.53 | 79.246 | 64.442 | 70.61 | 82.457 | 65.552 | 0.442 | not judged (row at 27 C, 1.2 V) |
+| reach_slow_end | at most 61.5 ps | 49.955 | 63.905 | 47.928 | 47.107 | 64.403 | 44.615 | -2.903 | not judged (row at 27 C, 1.2 V) |
+| trim code (lsb bench, 27 C, 1.2 V) | | 13 | 13 | 5 | 5 | 21 | 1 | | no row |
 
 Rows set at 27 C and 1.2 V are not judged at a crossing. The trim runs there, and reach_fast_end and
 reach_slow_end at a crossing only show how far the line moves with supply and temperature, so the dac bench's
-64.109 ps (ss_hot_low) and 64.463 ps (ss_mos_bcs) at code 31 are no misses. Every row holds at every crossing, and
-the trim finds a code at all six. The clockstop bench gives the same result at all six: error high at search cycle
+63.905 ps (ss_hot_low) and 64.403 ps (ss_mos_bcs) at code 31 are no misses. Every row holds at every crossing, and
+the trim finds a code at all six. At ff_mos_wcs it keeps code 1, one code above the end of the range, where the
+32-unit base kept code 3: the base's 6 % more current at code 0 is spent there. The clockstop bench gives the same result at all six: error high at search cycle
 5, the code back on the fuse word and no gated clk_ref pulse.
 
 The crossings run of 2026-12-25, on the one-diode supply term, found one crossing that broke the trim. At
@@ -308,15 +312,15 @@ bcs). The supply term's current then depended on the rppd sheet resistance nearl
 "The passive corner moved the trim"). With the two-diode term the same crossing trims to code 3, code 0 gives 30
 taps, and on ss the passive corner moves the code by 7 (15 with wcs, 22 with bcs).
 
-CPU minutes a run, from each run's log (the run's own CPU time with ngspice; two runs at once, beside the sign-off
-run's own):
+CPU minutes a run, from each run's log (the run's own CPU time with ngspice): dac and lsb from the run of f4c6d22,
+six runs at once, the others from the run of 7b54bbc, two runs at once beside the sign-off run's own:
 
 | bench | ss_cold_high | ss_hot_low | ff_hot_low | ff_cold_high | ss_mos_bcs | ff_mos_wcs |
 |---|---|---|---|---|---|---|
 | clockstop | 9.2 | 8.0 | 7.8 | 8.3 | 7.1 | 7.7 |
-| lsb | 3.6 | 3.2 | 3.7 | 3.7 | 6.2 | 6.3 |
+| lsb | 1.1 | 2.3 | 2.4 | 1.1 | 4.3 | 3.7 |
 | hold | 4.6 | 4.2 | 4.2 | 4.8 | 3.8 | 4.3 |
-| dac | 6.5 | 6.0 | 5.6 | 5.7 | 6.5 | 5.7 |
+| dac | 15.3 | 12.8 | 13.7 | 15.5 | 13.8 | 14.6 |
 | tap_load | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
 
 ## Setup and test
@@ -362,38 +366,38 @@ code 7, 32 taps a period, as the macro bench gave then. Neither has been run on 
 ## CPU time of the benches
 
 Minutes a run, one ngspice thread a run, against the plan's CPU budget a run at the loaded rate, in clean-clone runs
-of `.ci/run` (a fresh clone, an empty HOME, nothing else on the machine): the sign-off run (commit 54fe898,
-Results), which took 86 min 27 s from start to exit, and the run of commit 3e00612, which took 74 min 8 s on a
-faster machine. The machine's speed moves the same decks by 10 to 30 % between runs: the same decks as 3e00612's
-took 99 min 42 s and 103 min 16 s in the clean-clone runs of fa75fd6 and dfe3ced on this machine, and CI's own run
-at the hand-in of 4165606, on those decks again, took 86 min 3 s (5163 s). For the macro the figure is ngspice's
-own analysis time from the run's log; for the other benches it is the time from a run's first file to its last,
-which is close to CPU time with one thread a run on a loaded machine, and for lsb includes the wait for another
-run's record (below). The model, density, logic, flow and reach benches have no budget in the plan.
+of `.ci/run` (a fresh clone, an empty HOME, nothing else on the machine): the sign-off run (commit f4c6d22,
+Results), which took 46 min 55 s from start to exit, and the run of commit 54fe898, which took 86 min 27 s on a
+slower machine with the 32-unit DAC and no settled deck. The machine's speed moves the same decks by a factor of up
+to two between runs: the macro deck took 65.3 to 72.0 minutes of analysis in the run of 54fe898 and 31.9 to 34.6
+in the sign-off run. For the macro the figure is ngspice's own analysis time from the run's log; for the other
+benches it is the time from a run's first file to its last, which is close to CPU time with one thread a run on a
+loaded machine, and for lsb includes the wait for another run's record (below). The model, density, logic, flow
+and reach benches have no budget in the plan.
 
-| bench | runs | sign-off run (54fe898) | run of 3e00612 (faster machine) | budget | within |
+| bench | runs | sign-off run (f4c6d22) | run of 54fe898 (slower machine) | budget | within |
 |---|---|---|---|---|---|
-| macro | 3 | 69.4 (tt), 72.0 (ff), 65.3 (ss) | 58.5 (tt), 59.4 (ff), 55.6 (ss) | 60 | no on this machine (pending, `bench_cpu_budget`) |
-| clockstop | 1 | 10.8, the last run of the spec phase | 6.8 | 15 | yes |
-| lsb | 15 | 2.2 to 6.7, 3.7 on average | 1.5 to 7.4 | 5 | not for the first runs (pending, `bench_cpu_budget`) |
-| linearity | 23 | 10.5 to 14.7 for the 20 samples, 12.0 on average; 3.2 to 3.4 at the corners | 7.4 to 14.3, 9.9 on average; 2.3 to 2.5 | 8 | no (pending, `bench_cpu_budget`) |
-| dac | 3 | 4.0 to 4.6 | 9.3 to 9.5 | 5 | yes |
-| reach | 3 | 0.4 | 0.3 | none | |
-| power | 1 | 4.5 | 3.2 | 5 | yes |
-| hold | 1 | 6.2 | 4.0 | 5 | no (pending, `bench_cpu_budget`) |
-| tap_load | 3 | 0.3 to 0.4 | 0.2 | 5 | yes |
-| model | 3 | 2.9 to 3.2 | 2.5 to 2.8 | none | |
-| density | 1 | 3.1 | 2.1 | none | |
-| flow | 1 | 2.7 | 1.4 | none | |
+| macro | 3 | 34.6 (tt), 34.3 (ff), 31.9 (ss) | 69.4 (tt), 72.0 (ff), 65.3 (ss) | 60 | yes on this machine, not on the slower one (pending, `bench_cpu_budget`) |
+| clockstop | 1 | 5.3 | 10.8 | 15 | yes |
+| lsb | 15 | 1.0 to 3.1, 1.7 on average | 2.2 to 6.7 | 5 | yes on this machine |
+| linearity | 23 | 5.4 to 7.6 for the 20 samples, 6.0 on average; 1.6 at the corners | 10.5 to 14.7; 3.2 to 3.4 | 8 | yes on this machine |
+| dac | 3 | 13.0 to 13.8 (ngspice CPU 12.9 to 13.8, most of it the settled deck) | 4.0 to 4.6, no settled deck | 5 | no (pending, `bench_cpu_budget`) |
+| reach | 3 | 0.2 | 0.4 | none | |
+| power | 1 | 2.4 | 4.5 | 5 | yes |
+| hold | 1 | 3.1 | 6.2 | 5 | yes on this machine |
+| tap_load | 3 | 0.2 | 0.3 to 0.4 | 5 | yes |
+| model | 3 | 1.6 to 1.7 | 2.9 to 3.2 | none | |
+| density | 1 | 1.7 | 3.1 | none | |
+| flow | 1 | 1.5 | 2.7 | none | |
 | logic | 1 | under 0.1 | under 0.1 | none | |
-| line (line configuration) | 3 | 5.1 to 7.7 | 6.7 to 8.6 | 5 | no (pending, `bench_cpu_budget`) |
+| line (line configuration) | 3 | 2.1 to 4.2 | 5.1 to 7.7 | 5 | yes on this machine |
 
-In the sign-off run the spec phase took 78.5 minutes and the faults 6.6 (393 s, all three at once). The three macro
-runs started first and ended 66.8 to 73.5 minutes in; the 23 linearity runs held five cores from 11 minutes in to 65,
-so clockstop, which signoff starts after the rows of the locked limits, ran last and ended the spec phase. On this
-machine the macro alone, one deck of the whole macro through its search and sixteen conversions, takes near the
-project's 80 minutes, so CI here stays past 80 (pending, `bench_cpu_budget`); CI's machine ran the previous decks in
-86 of the 99.7 to 103.3 minutes they took here.
+The runs of the sign-off run add up to 321 minutes, the longest being the macro's 34.7 at tt. The spec phase of
+the macro's configuration took 42.9 minutes and its faults 3.3 (198 s, all three at once); the line configuration's
+runs shared the cores and its spec took 250 s. The dac bench's settled deck holds the whole loaded line for 175 ns
+(Design failures, "The DAC step passed 3 % once the bias settled"), so the dac bench is now about three times its
+budget on any machine; its rate is set by the banks' 80 flip-flops on the taps. On the slower machine of the run of
+54fe898 the macro alone took near 80 minutes with the build and the faults, so `bench_cpu_budget` stays pending.
 
 Two cuts of commit 718bb5c changed no circuit, check or deck's analysis (Design failures, "CI ran past 80 minutes at
 the hand-in"), measured in scratch copies of the sign-off's own decks on one machine:
