@@ -450,8 +450,8 @@ Findings after the sign-off
      - test or run
      - result
    * - D1
-     - Bias settled under the running line: code 0 to 1 stepped 3.025 % at ff_1v32_125.
+     - Settled under the running line, code 0 to 1 stepped 3.025 % at ff_1v32_125.
      - medium
-     - Settled deck; DAC base 36 units, mirror units of twice the area.
-     - dac bench, dac_step_settled
-     - 2.447 % at ff_1v32_125, 1.850 % at tt, 1.760 % at ss (sign-off run); 2.22 to 2.44 % in five mismatch samples at ff, at most 2.248 % and 16.174 ns at the crossings (session runs).
+     - Settled deck; 36-unit base, mirror units of twice the area.
+     - dac bench
+     - 2.447 % at worst (sign-off run); at most 2.44 % in five mismatch samples (session run).
