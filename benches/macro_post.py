@@ -20,7 +20,8 @@ WORDS = [f"code{bit}" for bit in (4, 3, 2, 1, 0)] + [f"events{bit}" for bit in r
 SEARCH_PERIOD = 8e-9
 NOMINAL_LSB = 62.5e-12
 APPLIED = 1.3e-9
-# each word is read before its own bank's next event; at ss_1v08_m40 a bit still moves 1.4 ns after its event
+# each word is read before its own bank's next event; in the sign-off run at ss_1v08_m40 a bit still moved
+# 1.98 ns after its pin, 0.90 ns after its event
 READ_AFTER = 2.4e-9
 # slots of macro.sp: k and k + 2 of each pair differ by half a nominal LSB of phase
 PAIRS = [(0, 2), (1, 3), (4, 6), (5, 7), (8, 10), (9, 11), (12, 14), (13, 15)]

@@ -28,7 +28,7 @@ C {lab_pin.sym} 20 -50 0 0 {name=l_MI2_t lab=dn}
 C {lab_pin.sym} -20 -20 0 0 {name=l_MI2_g lab=d}
 C {lab_pin.sym} 20 10 0 0 {name=l_MI2_u lab=vss}
 C {lab_pin.sym} 20 -20 0 0 {name=l_MI2_b lab=vss}
-T {PMOS 2.7 times N: dn rises through the master switch more slowly than it falls, and 0.4 um decides rising and falling taps within 1.6 ps (tt), 0.9 ps (ss) and 6 ps (ff); 0.35 um and 0.45 um split them by 14 and 10 ps on ss} 40 -70 0 0 0.15 0.15 {}
+T {PMOS 2.7 times N: dn rises through the master switch more slowly than it falls, and 0.4 um decides rising and falling taps within 1.6 ps (tt), 0.9 ps (ss) and 6 ps (ff) when driven through 1 kohm with 80 ps edges, not the line's own taps; 0.35 um and 0.45 um split them by 14 and 10 ps on ss} 40 -70 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 110 0 0 {name=MS1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 80 0 0 {name=l_MS1_t lab=dn}
 C {lab_pin.sym} -20 110 0 0 {name=l_MS1_g lab=ckb}

@@ -57,7 +57,10 @@ Pins
      - bit that trim_search inverts before each launch
    * - ts[39:0], tp[39:0]
      - out
-     - start and stop thermometer words, each bit loaded by one standard-cell input
+     - start and stop thermometer words, each bit loaded by one standard-cell input; read each word at least 2.4 ns
+       after its start or stop pin (the macro bench's read time). They are not settled at ev_start or ev_stop: in
+       the sign-off run's macro waveforms at ss_1v08_m40 a bit lay between 10 and 90 % of the supply up to
+       1.98 ns after its pin, 0.90 ns after its event
    * - tw
      - out
      - witness bit as sampled by the start tree
@@ -66,7 +69,8 @@ Pins
      - buffered clock at the input of stage 0, for the chip's counter
    * - ev_start, ev_stop
      - out
-     - buffered leaf edge of the start and the stop tree, the event at which the counter captures
+     - buffered leaf edge of the start and the stop tree, the event at which the counter captures; 0.49 ns (ff) to
+       1.08 ns (ss) after its pin (macro, sign-off run), before the word settles
 
 The trim search has clk_search (125 MHz, rising at falling edges of clk_ref), rst_n, start_trim, fuse[4:0], ts and
 tw in, and code[4:0], busy, launch, witness, done, error and saturated out. After reset the code follows fuse. A
@@ -110,8 +114,14 @@ stop        ``1111111111100000000000000000111111111111``    10    3, 3 (tap 8 to
 ==========  ==============================================  ====  ==============================
 
 The interval is (3 - 2) x 2 ns + (10 - 22) LSB, which is 1.250 ns with the nominal 62.5 ps and 1.270 ns with the
-run's own tap delay of 60.83 ps, against the 1.300 ns applied: -0.80 and -0.49 LSB, within the one LSB that a
-single conversion's quantization allows.
+run's own tap delay of 60.83 ps, against the 1.300 ns applied: -0.80 and -0.49 LSB.
+
+A conversion whose start or stop falls where the period wraps can err by more than one LSB with the nominal
+62.5 ps. The kept code's period spans more than 32 taps (32.66 at typical in the macro bench, 61.232 ps a stage), so
+tap 32 of one period and tap 0 of the next decode to the same time, and that output value is about 1.7 taps wide.
+In the sign-off run the macro bench at typical read a 1.3 ns conversion, start at tap 0 and stop at tap 22,
+1.200 LSB too long with 62.5 ps (0.769 LSB in the run's own LSB). The function figures (Figures) are the worst
+mean of two conversions half a nominal LSB apart in phase, not a bound on one conversion.
 
 Trim
 ----
@@ -223,14 +233,16 @@ Results). The analog blocks other than the line are their schematics in every ro
      - macro, sign-off run
    * - function_typ
      - within 1 LSB
-     - 0.700 LSB, decoded with 62.5 ps
+     - 0.700 LSB, decoded with 62.5 ps, the worst mean of two conversions half an LSB apart in phase (one
+       conversion at the period's wrap 1.200 LSB)
      - 0.300 LSB
      - tt_1v20_27
      - extracted line
      - macro, sign-off run
    * - function
      - within 1 LSB
-     - 0.432 LSB (tt), 0.495 LSB (ff), -0.768 LSB (ss, search saturated), in the run's own LSB
+     - 0.432 LSB (tt), 0.495 LSB (ff), -0.768 LSB (ss, search saturated), in the run's own LSB, each the worst
+       mean of two conversions half an LSB apart in phase
      - 0.232 LSB
      - each corner
      - extracted line
@@ -251,7 +263,9 @@ Results). The analog blocks other than the line are their schematics in every ro
      - linearity, sign-off run
    * - inl
      - at most 1 LSB
-     - 0.0304 (tt), 0.0637 (ss), 0.0452 LSB (ff); 0.3937 LSB at worst over the 20 samples
+     - 0.0304 (tt), 0.0637 (ss), 0.0452 LSB (ff); 0.3937 LSB at worst over the 20 samples. The sampling offsets
+       come from taps driven through 1 kohm with 80 ps edges, which leave out most of the split between rising
+       and falling taps that the line's own taps give at ss_1v08_m40, so the ss figure, and perhaps the ff one, is low
      - 0.936 LSB
      - each corner
      - extracted line

@@ -455,3 +455,9 @@ Findings after the sign-off
      - Settled deck; 36-unit base, mirror units of twice the area.
      - dac bench
      - 2.447 % at worst (sign-off run); at most 2.44 % in five mismatch samples (session run).
+   * - D2
+     - Datasheet bounded one conversion by 1 LSB, gave no read time.
+     - low
+     - Wrap error, 2.4 ns read time, offsets' basis stated.
+     - macro bench
+     - Wrap conversion 1.200 LSB; word settled 1.98 ns after pin (sign-off run).

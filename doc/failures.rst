@@ -419,10 +419,12 @@ linearity bench's sample 1 at tt_1v20_27 gave a DNL of 0.552 LSB against 0.252 L
 falling taps were taken 63.5 ps before the leaf and rising taps 49.1 ps before it, and on ss_1v08_m40 99.9 ps and
 68.9 ps. A falling tap makes dn rise, and a rising level passes the master switch mostly through its PMOS half, so
 the weaker PMOS of the tap inverter slowed that side only. Scratch decks of the bench's sampling deck (ten
-flip-flops on two leaves, no mismatch, same bisection) gave the falling less rising offset for the tap inverter's
-PMOS at 0.6 um with the decision inverter halved: 9.2 ps (tt), 17.7 ps (ss); 0.45 um: 8.2 ps (tt), 10.1 ps (ss);
-0.35 um: -5.8 ps (tt), -14.0 ps (ss); 0.4 um: 1.6 ps (tt), -0.9 ps (ss), 6.0 ps (ff), against 0.2, 3.7 and 3.2 ps
-for the full-width sampler. The tap inverter is 0.4/0.15 um.
+flip-flops on two leaves, no mismatch, same bisection, each tap driven through 1 kohm with an 80 ps edge) gave the
+falling less rising offset for the tap inverter's PMOS at 0.6 um with the decision inverter halved: 9.2 ps (tt),
+17.7 ps (ss); 0.45 um: 8.2 ps (tt), 10.1 ps (ss); 0.35 um: -5.8 ps (tt), -14.0 ps (ss); 0.4 um: 1.6 ps (tt), -0.9 ps
+(ss), 6.0 ps (ff), against 0.2, 3.7 and 3.2 ps for the full-width sampler. The tap inverter is 0.4/0.15 um. These
+splits hold for taps driven through 1 kohm with 80 ps edges; they leave out most of the split that the line's own
+starved taps give at ss_1v08_m40.
 
 The slow corner cannot converge
 -------------------------------

@@ -211,13 +211,13 @@ nearer limit, negative where the row is missed.
 | trim_cycles | at most 40 | 25 (code 9) | tt_1v20_27 | extracted line | 15 | macro | sign-off run |
 | | | 25 (code 12) | ff_1v32_125 | extracted line | 15 | macro | sign-off run |
 | | | no figure: saturated at code 31, not converged (pending, out of reach) | ss_1v08_m40 | extracted line | | macro | sign-off run |
-| function_typ | within 1 LSB | 0.700 LSB | tt_1v20_27 | extracted line | 0.300 LSB | macro | sign-off run |
-| function | within 1 LSB | 0.432 LSB | tt_1v20_27 | extracted line | 0.568 LSB | macro | sign-off run |
+| function_typ | within 1 LSB | 0.700 LSB, worst mean of two conversions half an LSB apart in phase (one conversion at the period's wrap: 1.200 LSB) | tt_1v20_27 | extracted line | 0.300 LSB | macro | sign-off run |
+| function | within 1 LSB | 0.432 LSB, worst mean of two conversions half an LSB apart in phase | tt_1v20_27 | extracted line | 0.568 LSB | macro | sign-off run |
 | | | 0.495 LSB | ff_1v32_125 | extracted line | 0.505 LSB | macro | sign-off run |
 | | | -0.768 LSB (search saturated at code 31) | ss_1v08_m40 | extracted line | 0.232 LSB | macro | sign-off run |
 | dac_step | at most 3 % | 2.447 % (ff_1v32_125); 1.850 % (tt_1v20_27), 1.760 % (ss_1v08_m40), with the bias settled | each corner | extracted line | 0.553 % | dac | sign-off run |
 | dnl | at most 0.5 LSB | 0.3271 LSB (sample 12); 0.1810 to 0.3271 over the 20 samples | tt_1v20_27, 20 samples | extracted line | 0.173 LSB | linearity | sign-off run |
-| inl | at most 1 LSB | 0.0304 (tt), 0.0637 (ss), 0.0452 LSB (ff); 0.3937 LSB at worst over the 20 samples at tt | each corner | extracted line | 0.936 LSB | linearity | sign-off run |
+| inl | at most 1 LSB | 0.0304 (tt), 0.0637 (ss), 0.0452 LSB (ff); 0.3937 LSB at worst over the 20 samples at tt; offsets from taps driven through 1 kohm with 80 ps edges, which leave out most of the rising and falling taps' split that the line's own taps give at ss_1v08_m40, so the ss figure, and perhaps the ff one, is low | each corner | extracted line | 0.936 LSB | linearity | sign-off run |
 | offset | within 1 LSB | 0 LSB at each corner (no mismatch: both banks alike) | each corner | extracted line | 1 LSB | linearity | sign-off run |
 | offset_mismatch | within 1 LSB | -0.2590 to 0.2183 LSB | tt_1v20_27, 20 samples | extracted line | 0.741 LSB | linearity | sign-off run |
 | word_hold | at least 8 ns | 10 ns: no bit flips in the deck's 10 ns window | ff_1v32_125 | extracted line | 2 ns | hold | sign-off run |
