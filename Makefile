@@ -48,13 +48,11 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs at once: the line's few runs fill the cores that the macro's long tail leaves idle.
-# Each log is printed whole when its run ends. The memo of decks that several runs simulate alike (achtic/memo.py)
-# starts empty, so that every record names a deck of this sign-off.
+# Each log is printed whole when its run ends.
 SIGNOFF ?= signoff
 configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all layout
 	@mkdir -p build
-	rm -rf build/memo
 	@runs=""; for config in $(configs); do \
 	  name=$$(basename $$config .toml); \
 	  $(SIGNOFF) run $$config -j $(JOBS) > build/signoff-$$name.log 2>&1 & runs="$$runs $$!:$$name"; \

@@ -8,7 +8,6 @@ import subprocess
 from pathlib import Path
 
 from achtic import decode
-from achtic import memo as _memo
 
 ROOT = Path(__file__).resolve().parent.parent
 TAPS = 40
@@ -161,17 +160,9 @@ rstop stop_source stop 50"""
                        stop_ns)
 
 
-def run(deck_text, folder, name, memo=False):
-    """Run one deck with ngspice; every measure must have run. Returns {name: value}.
-
-    With memo, a deck that another run of this sign-off has simulated alike is read from its record (achtic.memo),
-    and the command's output says so."""
-    if not memo:
-        return _simulate(deck_text, folder, name)
-    values, source = _memo.run_once(deck_text, folder, name, lambda: _simulate(deck_text, folder, name))
-    if source:
-        print(f"# {name}: the measures of {source}, whose deck and included files equal this one's")
-    return values
+def run(deck_text, folder, name):
+    """Run one deck with ngspice in this run's folder; every measure must have run. Returns {name: value}."""
+    return _simulate(deck_text, folder, name)
 
 
 def _simulate(deck_text, folder, name):
@@ -239,7 +230,7 @@ def search(header, netlist, folder, vdd, log=print):
 
     def count_at(code):
         if code not in counts:
-            values = run(core_deck(header, netlist, code, vdd), folder, f"search_{code:02d}", memo=True)
+            values = run(core_deck(header, netlist, code, vdd), folder, f"search_{code:02d}")
             word = word_of(values, vdd)
             counts[code] = decode.trim_count(word)
             keep = counts[code] is not None and counts[code] <= PERIOD_TAPS
@@ -287,7 +278,7 @@ def meets_criterion(counts, code):
 def line_times(header, netlist, folder, code, vdd):
     """Crossing times of one clock edge at every tap, and each tree's leaf arrivals after start and stop fired
     together, in seconds: (taps, start leaves, stop leaves)."""
-    values = run(event_deck(header, netlist, code, vdd), folder, f"line_{code:02d}", memo=True)
+    values = run(event_deck(header, netlist, code, vdd), folder, f"line_{code:02d}")
     taps = [values[f"line_{index}"] for index in range(TAPS)]
     start = [values[f"sck_{leaf}"] for leaf in range(LEAVES)]
     stop = [values[f"pck_{leaf}"] for leaf in range(LEAVES)]

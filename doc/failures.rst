@@ -629,9 +629,10 @@ over their budgets a run with the drawn line. Each linearity sample spent about 
 Fix: the CPU was cut with every check and every deck's circuit kept (commit 3e00612):
 
 - the lsb bench ran the same search at 27 C and 1.2 V at each of a process's five points, and the linearity and
-  power runs at the corners ran it again with the same line decks. A memo (``achtic/memo.py``) now keeps each
-  search and line deck's measures under a digest of the deck's text with its included files' texts, the kit's model
-  files and ngspice's version; the first run to need a record runs the deck and the others read it;
+  power runs at the corners ran it again with the same line decks. A memo kept each search and line deck's
+  measures under a digest of the deck's text and its included files, and the first run to need a record ran the
+  deck while the others read it; it was later removed (below, "Runs read decks that other runs had
+  simulated");
 - the sampling decks clock in 1.65 ns in place of 2.2 ns (read from a probe deck's waveforms at ss_1v08_m40, where
   q took its old level 0.12 ns before the leaf fell and its new one 0.16 to 0.23 ns after the sampling edge), and
   the bisection takes six decks over a 96 ps bracket in place of seven over 128 ps: 1.5 ps against the 2.5 ps that
@@ -769,3 +770,17 @@ less: the settling decks alone give 16.174 ns there, and 13.164 ns with 0.7/1.4 
 The settled deck costs 810 to 840 CPU seconds a run (session runs at the three corners, eight runs at once), over
 the plan's 5 minutes for the dac bench; its rate is set by the 80 flip-flops on the taps, the sampler that the
 banks' next design replaces, and it stays in ``bench_cpu_budget``.
+
+Runs read decks that other runs had simulated
+---------------------------------------------
+
+The memo of commit 3e00612 (above, "CI ran past 80 minutes on the same decks") kept each search and line deck's
+measures in build/memo, and every later run whose deck matched read them in place of simulating: the five lsb
+points of a process took one search from whichever ran first, and the linearity and power runs at the corners read
+the lsb runs' searches and line decks. A run's figure then rested on a deck that another run had simulated, which
+breaks the rule that benches share no results, and signoff judges each run alone.
+
+Fix: the memo is removed; ``achtic.search.run`` simulates every deck in the run's own folder. The figures cannot
+move, since the memo only read decks whose text and included files were equal; the CPU that it saved is spent
+again (README, CPU time of the benches). A session run of the power bench at tt_1v20_27 without it gave the same
+1.6165 mW at code 9 in 3 min 39 s, and wrote no build/memo.

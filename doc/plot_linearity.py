@@ -22,9 +22,8 @@ SAMPLES = 20
 PERIOD_TAPS = 32
 
 
-def replay(deck_text, folder, name, memo=False):
-    """search.run without ngspice: the measures of a deck that the run already simulated, from its log (a log that
-    the run took from the memo holds the record's log whole)."""
+def replay(deck_text, folder, name):
+    """search.run without ngspice: the measures of a deck that the run already simulated, from its log."""
     log = Path(folder) / f"{name}.log"
     if not log.is_file():
         raise SystemExit(f"missing {log}")

@@ -414,10 +414,9 @@ the hand-in"), measured in scratch copies of the sign-off's own decks on one mac
 The earlier cut of commit 3e00612 kept every check and every deck's circuit (Design failures, "CI ran past 80
 minutes on the same decks"):
 
-- a memo (`achtic/memo.py`) keeps the measures of each search and line deck, keyed by the deck's text with its
-  included files' texts, the kit's model files and ngspice's version, so a deck that several runs simulate alike
-  runs once: the five lsb points of a process share one search at 27 C and 1.2 V, and the linearity and power runs
-  at the corners read the lsb runs' searches and line decks. `make signoff` starts it empty;
+- a memo kept the measures of each search and line deck for other runs of the sign-off to read. It has been
+  removed, since benches share no results: every run now simulates its own search and line decks (Design
+  failures, "Runs read decks that other runs had simulated");
 - the sampling decks clock their flip-flops in 1.65 ns in place of 2.2 ns, and the bisection takes six decks over
   a 96 ps bracket (1.5 ps) in place of seven over 128 ps (1 ps), against the 2.5 ps that thresholds need;
 - the search decks read the word at 3.9 ns in place of 4.4 ns, 0.27 ns after its last bit settled on the slow
