@@ -461,3 +461,9 @@ Findings after the sign-off
      - Wrap error, 2.4 ns read time, offsets' basis stated.
      - macro bench
      - Wrap conversion 1.200 LSB; word settled 1.98 ns after pin (sign-off run).
+   * - D3
+     - Runs read decks that another run simulated (memo).
+     - high
+     - Memo removed; every run simulates its own decks.
+     - clean-clone CI run
+     - Same figures; 355 CPU minutes against 321 (run of a6cd219).

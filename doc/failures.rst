@@ -782,5 +782,8 @@ breaks the rule that benches share no results, and signoff judges each run alone
 
 Fix: the memo is removed; ``achtic.search.run`` simulates every deck in the run's own folder. The figures cannot
 move, since the memo only read decks whose text and included files were equal; the CPU that it saved is spent
-again (README, CPU time of the benches). A session run of the power bench at tt_1v20_27 without it gave the same
-1.6165 mW at code 9 in 3 min 39 s, and wrote no build/memo.
+again. A session run of the power bench at tt_1v20_27 without it gave the same 1.6165 mW at code 9 in 3 min 39 s,
+and wrote no build/memo. The clean-clone run of commit a6cd219 gave every figure of the sign-off run of f4c6d22 to
+the last digit, in 50 min 52 s against 46 min 55 s: its runs add up to 355 minutes against 321, the lsb runs 2.4
+to 3.9 minutes (1.0 to 3.1 before) and the linearity runs at the corners 4.0 to 4.1 (1.6), all within their
+budgets (README, CPU time of the benches).

@@ -366,35 +366,36 @@ code 7, 32 taps a period, as the macro bench gave then. Neither has been run on 
 ## CPU time of the benches
 
 Minutes a run, one ngspice thread a run, against the plan's CPU budget a run at the loaded rate, in clean-clone runs
-of `.ci/run` (a fresh clone, an empty HOME, nothing else on the machine): the sign-off run (commit f4c6d22,
-Results), which took 46 min 55 s from start to exit, and the run of commit 54fe898, which took 86 min 27 s on a
-slower machine with the 32-unit DAC and no settled deck. The machine's speed moves the same decks by a factor of up
-to two between runs: the macro deck took 65.3 to 72.0 minutes of analysis in the run of 54fe898 and 31.9 to 34.6
-in the sign-off run. For the macro the figure is ngspice's own analysis time from the run's log; for the other
-benches it is the time from a run's first file to its last, which is close to CPU time with one thread a run on a
-loaded machine, and for lsb includes the wait for another run's record (below). The model, density, logic, flow
-and reach benches have no budget in the plan.
+of `.ci/run` (a fresh clone, an empty HOME, nothing else on the machine): the run of commit a6cd219, the first in
+which every run simulates its own search and line decks (no memo; its figures equal the sign-off run's of f4c6d22
+to the last digit), which took 50 min 52 s from start to exit, and the run of commit 54fe898, which took 86 min 27 s
+on a slower machine with the 32-unit DAC, no settled deck and the memo. The machine's speed moves the same decks by
+a factor of up to two between runs: the macro deck took 65.3 to 72.0 minutes of analysis in the run of 54fe898 and
+33.2 to 35.4 in the run of a6cd219. For the macro the figure is ngspice's own analysis time from the run's log; for
+the other benches it is the time from a run's first file to its last, which is close to CPU time with one thread a
+run on a loaded machine. The model, density, logic, flow and reach benches have no budget in the plan.
 
-| bench | runs | sign-off run (f4c6d22) | run of 54fe898 (slower machine) | budget | within |
+| bench | runs | run of a6cd219 | run of 54fe898 (slower machine, memo) | budget | within |
 |---|---|---|---|---|---|
-| macro | 3 | 34.6 (tt), 34.3 (ff), 31.9 (ss) | 69.4 (tt), 72.0 (ff), 65.3 (ss) | 60 | yes on this machine, not on the slower one (pending, `bench_cpu_budget`) |
-| clockstop | 1 | 5.3 | 10.8 | 15 | yes |
-| lsb | 15 | 1.0 to 3.1, 1.7 on average | 2.2 to 6.7 | 5 | yes on this machine |
-| linearity | 23 | 5.4 to 7.6 for the 20 samples, 6.0 on average; 1.6 at the corners | 10.5 to 14.7; 3.2 to 3.4 | 8 | yes on this machine |
-| dac | 3 | 13.0 to 13.8 (ngspice CPU 12.9 to 13.8, most of it the settled deck) | 4.0 to 4.6, no settled deck | 5 | no (pending, `bench_cpu_budget`) |
+| macro | 3 | 35.4 (tt), 35.2 (ff), 33.2 (ss) | 69.4 (tt), 72.0 (ff), 65.3 (ss) | 60 | yes on this machine, not on the slower one (pending, `bench_cpu_budget`) |
+| clockstop | 1 | 5.5 | 10.8 | 15 | yes |
+| lsb | 15 | 2.4 to 3.9, 2.9 on average | 2.2 to 6.7 | 5 | yes on this machine |
+| linearity | 23 | 5.4 to 7.7 for the 20 samples, 6.1 on average; 4.0 to 4.1 at the corners | 10.5 to 14.7; 3.2 to 3.4 | 8 | yes on this machine |
+| dac | 3 | 13.0 to 14.1 (ngspice CPU 13.0 to 14.0, most of it the settled deck) | 4.0 to 4.6, no settled deck | 5 | no (pending, `bench_cpu_budget`) |
 | reach | 3 | 0.2 | 0.4 | none | |
-| power | 1 | 2.4 | 4.5 | 5 | yes |
+| power | 1 | 3.8 | 4.5 | 5 | yes |
 | hold | 1 | 3.1 | 6.2 | 5 | yes on this machine |
 | tap_load | 3 | 0.2 | 0.3 to 0.4 | 5 | yes |
-| model | 3 | 1.6 to 1.7 | 2.9 to 3.2 | none | |
-| density | 1 | 1.7 | 3.1 | none | |
-| flow | 1 | 1.5 | 2.7 | none | |
+| model | 3 | 1.6 | 2.9 to 3.2 | none | |
+| density | 1 | 2.7 | 3.1 | none | |
+| flow | 1 | 1.4 | 2.7 | none | |
 | logic | 1 | under 0.1 | under 0.1 | none | |
-| line (line configuration) | 3 | 2.1 to 4.2 | 5.1 to 7.7 | 5 | yes on this machine |
+| line (line configuration) | 3 | 2.9 to 4.6 | 5.1 to 7.7 | 5 | yes on this machine |
 
-The runs of the sign-off run add up to 321 minutes, the longest being the macro's 34.7 at tt. The spec phase of
-the macro's configuration took 42.9 minutes and its faults 3.3 (198 s, all three at once); the line configuration's
-runs shared the cores and its spec took 250 s. The dac bench's settled deck holds the whole loaded line for 175 ns
+The runs of the clean-clone run of a6cd219 add up to 355 minutes (321 in the sign-off run of f4c6d22, whose lsb, linearity and
+power runs read the memo's records), the longest being the macro's 35.4 at tt. The spec phase of the macro's
+configuration took 46.9 minutes and its faults 3.3 (198 s, all three at once); the line configuration's runs shared
+the cores and its spec took 280 s. The dac bench's settled deck holds the whole loaded line for 175 ns
 (Design failures, "The DAC step passed 3 % once the bias settled"), so the dac bench is now about three times its
 budget on any machine; its rate is set by the banks' 80 flip-flops on the taps. On the slower machine of the run of
 54fe898 the macro alone took near 80 minutes with the build and the faults, so `bench_cpu_budget` stays pending.
